@@ -1,0 +1,44 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+PYTHON ?= python3
+
+CELLS := dac_unit dac_unit8
+CONFIGS := dac
+SOURCES := $(shell find cirmap flows -name '*.py')
+
+timed = start=$$(date +%s); $(2); status=$$?; \
+	echo "time $(1): $$(( $$(date +%s) - start )) s"; exit $$status
+
+.PHONY: all check test signoff clean
+
+all: $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/netlist/%.spice)
+
+build/gds/%.gds build/netlist/%.spice: $(SOURCES)
+	klayout -zz -r flows/build.py -rd cell=$* -rd out=build
+
+check:
+	@$(call timed,build,$(MAKE) --no-print-directory all)
+	@$(call timed,tests,$(PYTHON) -m pytest -q tests)
+	@$(call timed,signoff,$(MAKE) --no-print-directory signoff)
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# every configuration at once; only a last line of PASS or OPEN lets the step pass
+signoff: all
+	@mkdir -p build
+	@for config in $(CONFIGS); do \
+	  ( start=$$(date +%s); signoff run signoff/$$config.toml > build/signoff-$$config.txt 2>&1; \
+	    echo "time signoff $$config: $$(( $$(date +%s) - start )) s" >> build/signoff-$$config.txt ) & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+	  cat build/signoff-$$config.txt; \
+	  verdict=$$(grep '^SIGNOFF ' build/signoff-$$config.txt | tail -n 1); \
+	  case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; \
+	    *) echo "signoff $$config: no PASS or OPEN verdict: $${verdict:-none}"; status=1;; esac; \
+	done; \
+	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,95 @@
+"""Slave current DAC cells."""
+
+from cirmap import tech
+from cirmap.circuit import Circuit
+from cirmap.devices import Mos, Tap
+from cirmap.geometry import Box
+from cirmap.primitives.pair import stacked
+from cirmap.primitives.wires import draw_box, label, strap
+
+LSB_CELL = (0.6, 10.0)
+CASCODE = (0.5, 1.0)
+UNIT_PORTS = ("VDD", "VBP", "VBC", "S", "D")
+
+
+def unit_circuit(name="dac_unit", cells=1, lsb=LSB_CELL, cascode=CASCODE):
+    """Cascoded unit source: `cells` LSB cells in parallel on one cascode."""
+    if cells < 1:
+        raise ValueError("a unit source needs at least one LSB cell")
+    circuit = Circuit(name, UNIT_PORTS)
+    source = Mos("pmosHV", *lsb)
+    for index in range(cells):
+        circuit.add(f"M{index + 1}", source, d="S", g="VBP", s="VDD", b="VDD")
+    circuit.add("MC", Mos("pmosHV", *cascode), d="D", g="VBC", s="S", b="VDD")
+    circuit.add("T1", Tap("ntap1", 1.0, 1.0), tie="VDD")
+    return circuit
+
+
+def draw_unit(layout, circuit):
+    """LSB cells in a column, the first on one diffusion with the cascode, tap on the left."""
+    cell = layout.create_cell(circuit.name)
+    lsb = [i for i in circuit.instances if "g" in i.connections and i.net("g").name == "VBP"]
+    cascode = circuit.instance("MC")
+    tap = circuit.instance("T1")
+
+    # LSB column, row 0 shares its drain diffusion with the cascode source
+    first, casc, shared = stacked(cell, lsb[0].master, cascode.master, 0.0, 0.0)
+    rows = [first]
+    pitch = _row_pitch(first)
+    for index, instance in enumerate(lsb[1:], start=1):
+        rows.append(instance.master.draw(cell, 0.0, index * pitch))
+
+    # gates
+    gate_x = rows[0].gate.cx
+    for row in rows:
+        row.gate_contact(cell, "top", gate_x)
+    casc.gate_contact(cell, "bottom")
+    if len(rows) > 1:
+        pads = [r.pins["g"] for r in rows]
+        strap(cell, "Metal1", Box(pads[0].x1, pads[0].y1, pads[0].x2, pads[-1].y2))
+
+    # source and drain columns of the LSB cells
+    column_top = rows[-1].activ.y2
+    vdd = Box(rows[0].pins["s"].x1, 0.0, rows[0].pins["s"].x2, column_top)
+    strap(cell, "Metal1", vdd)
+    s_net = Box(rows[0].pins["d"].x1, 0.0, rows[0].pins["d"].x2, column_top)
+    strap(cell, "Metal1", s_net)
+
+    # well tie, spaced from the P+ Activ by its buried layer's margin and NBL.f
+    tie = tap.master
+    footprint = tie.footprint(layout)
+    buried = Box.union(footprint["nBuLay"] or footprint["Activ"])
+    margin = tech.snap_up(buried.x2 - tie.w + tech.rule("NBL_f"))
+    drawn_tap = tie.draw(cell, -margin - tie.w, 0.0)
+    strap(cell, "Metal1", Box(drawn_tap.pins["tie"].x1, 0.0, vdd.x2, column_top))
+
+    # common n-well and thick oxide around devices and tie
+    enclosure = tech.rule("NW_e1")
+    outline = [b for r in rows + [casc] for b in r.shapes["NWell"] + r.shapes["ThickGateOx"]]
+    outline.append(drawn_tap.activ.grown(enclosure))
+    well = Box.union(outline).snapped()
+    draw_box(cell, "NWell", well)
+    draw_box(cell, "ThickGateOx", well)
+
+    # ports
+    pins = {
+        "VDD": Box(drawn_tap.pins["tie"].x1, 0.0, drawn_tap.pins["tie"].x2, column_top),
+        "VBP": rows[0].pins["g"],
+        "VBC": casc.pins["g"],
+        "S": shared,
+        "D": casc.pins["d"],
+    }
+    for port in circuit.ports:
+        label(cell, "Metal1", port, pins[port])
+    return cell
+
+
+def _row_pitch(row):
+    """Activ to Activ pitch of LSB rows with a gate contact above each row."""
+    contact_top = tech.rule("Cnt_e") + tech.rule("Cnt_a")
+    head = contact_top + tech.rule("Cnt_d")
+    pad = contact_top + max(tech.rule("M1_c1"), tech.rule("M1_c"))
+    endcap = row.activ.y1 - row.gate.y1
+    clear = max(head + endcap + tech.rule("Gat_b"), head + tech.rule("Gat_d"),
+                pad + tech.rule("M1_b"))
+    return tech.snap_up(row.activ.height + clear)

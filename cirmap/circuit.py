@@ -1,0 +1,163 @@
+"""Circuit description shared by the netlist writer and the layout drawers."""
+
+import re
+
+_NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_\[\]<>.]*$")
+
+
+class CircuitError(Exception):
+    pass
+
+
+def _check_name(kind, name):
+    if not isinstance(name, str) or not _NAME.match(name):
+        raise CircuitError(f"{kind} name {name!r} is not a legal SPICE name")
+    return name
+
+
+def _format(value):
+    if isinstance(value, float):
+        return f"{value:.6g}"
+    return str(value)
+
+
+class Net:
+    def __init__(self, name):
+        self.name = _check_name("net", name)
+
+    def __repr__(self):
+        return f"Net({self.name})"
+
+
+class Instance:
+    def __init__(self, name, master, connections, params=None):
+        self.name = _check_name("instance", name)
+        self.master = master
+        self.connections = dict(connections)
+        self.params = dict(params or {})
+
+    def net(self, terminal):
+        if terminal not in self.connections:
+            raise CircuitError(f"{self.name} has no terminal {terminal}")
+        return self.connections[terminal]
+
+    @property
+    def netlisted(self):
+        return getattr(self.master, "netlisted", True)
+
+    def spice_line(self):
+        nets = " ".join(self.connections[t].name for t in self.master.terminals)
+        params = dict(getattr(self.master, "spice_params", lambda: {})())
+        params.update(self.params)
+        words = " ".join(f"{key}={_format(value)}" for key, value in params.items())
+        return f"X{self.name} {nets} {self.master.spice_name}" + (f" {words}" if words else "")
+
+
+class Circuit:
+    """A cell: ports in a stated order, named nets and instances."""
+
+    def __init__(self, name, ports):
+        self.name = _check_name("circuit", name)
+        self.ports = list(ports)
+        if len(set(self.ports)) != len(self.ports):
+            raise CircuitError(f"{name} lists a port twice: {self.ports}")
+        self.nets = {}
+        self.instances = []
+        for port in self.ports:
+            self.net(port)
+
+    # a Circuit is a master of its own instances
+    @property
+    def terminals(self):
+        return self.ports
+
+    @property
+    def spice_name(self):
+        return self.name
+
+    def net(self, name):
+        if isinstance(name, Net):
+            name = name.name
+        if name not in self.nets:
+            self.nets[name] = Net(name)
+        return self.nets[name]
+
+    def add(self, name, master, params=None, **connections):
+        if any(instance.name == name for instance in self.instances):
+            raise CircuitError(f"{self.name} has two instances named {name}")
+        if isinstance(master, Circuit):
+            if params and "m" in params:
+                raise CircuitError(
+                    f"{name}: m= on our own subcircuit {master.name} is refused; repeat the instance")
+            if params:
+                raise CircuitError(f"{name}: subcircuit {master.name} takes no parameters")
+        missing = [t for t in master.terminals if t not in connections]
+        extra = [t for t in connections if t not in master.terminals]
+        if missing or extra:
+            raise CircuitError(
+                f"{name} of {master.spice_name}: terminals missing {missing}, unknown {extra}")
+        instance = Instance(
+            name, master, {t: self.net(n) for t, n in connections.items()}, params)
+        self.instances.append(instance)
+        return instance
+
+    def instance(self, name):
+        for instance in self.instances:
+            if instance.name == name:
+                return instance
+        raise CircuitError(f"{self.name} has no instance {name}")
+
+    def terminals_on(self, net):
+        net = self.net(net).name
+        return [(i, t) for i in self.instances for t, n in i.connections.items() if n.name == net]
+
+    def validate(self):
+        if not self.instances:
+            raise CircuitError(f"{self.name} has no instances")
+        for instance in self.instances:
+            if instance.master is self:
+                raise CircuitError(f"{self.name} instantiates itself")
+            for terminal, net in instance.connections.items():
+                if self.nets.get(net.name) is not net:
+                    raise CircuitError(
+                        f"{instance.name}.{terminal} is on {net.name}, which is not a net of {self.name}")
+            if isinstance(instance.master, Circuit) and "m" in instance.params:
+                raise CircuitError(
+                    f"{instance.name}: m= on our own subcircuit {instance.master.name} is refused")
+        used = {n.name for i in self.instances if i.netlisted for n in i.connections.values()}
+        floating = [p for p in self.ports if p not in used]
+        if floating:
+            raise CircuitError(f"{self.name}: ports {floating} reach no device")
+        for name in self.nets:
+            touching = [(i, t) for i, t in self.terminals_on(name) if i.netlisted]
+            if len(touching) == 1 and name not in self.ports:
+                raise CircuitError(f"{self.name}: net {name} reaches only {touching[0][0].name}")
+
+    def subcircuits(self):
+        """Our own subcircuits below this one, each once, leaves first."""
+        order = []
+
+        def visit(circuit, path):
+            for instance in circuit.instances:
+                master = instance.master
+                if isinstance(master, Circuit):
+                    if master.name in path:
+                        raise CircuitError(f"{master.name} contains itself")
+                    visit(master, path | {master.name})
+                    if all(m is not master for m in order):
+                        if any(m.name == master.name for m in order):
+                            raise CircuitError(f"two different subcircuits are named {master.name}")
+                        order.append(master)
+
+        visit(self, {self.name})
+        return order
+
+    def spice(self):
+        blocks = []
+        for circuit in self.subcircuits() + [self]:
+            circuit.validate()
+            lines = [f".subckt {circuit.name} " + " ".join(circuit.ports)]
+            lines += [i.spice_line() for i in circuit.instances if i.netlisted]
+            lines.append(f".ends {circuit.name}")
+            blocks.append("\n".join(lines))
+        return f"* {self.name}, written by cirmap from its circuit description\n" + "\n\n".join(blocks) + "\n"

@@ -1,0 +1,210 @@
+"""Kit devices from the SG13_dev PCells, with named terminals and Metal1 pins."""
+
+from dataclasses import dataclass, field
+
+from cirmap import tech
+from cirmap.geometry import Box
+
+
+class DeviceError(Exception):
+    pass
+
+
+def _on_grid(value):
+    grid = tech.rule("grid")
+    return abs(value / grid - round(value / grid)) < 1e-6
+
+
+def _check_length(kind, what, value, key):
+    minimum = tech.device_length(f"{kind}_min{key}")
+    maximum = tech.device_length(f"{kind}_max{key}")
+    if value < minimum - 1e-9:
+        raise DeviceError(
+            f"{kind} {what} = {value:g} um is under the kit minimum {kind}_min{key} = {minimum:g} um")
+    if value > maximum + 1e-9:
+        raise DeviceError(
+            f"{kind} {what} = {value:g} um is over the kit maximum {kind}_max{key} = {maximum:g} um")
+    if not _on_grid(value):
+        raise DeviceError(f"{kind} {what} = {value:g} um is off the {tech.rule('grid'):g} um grid")
+
+
+@dataclass(frozen=True)
+class Mos:
+    """A MOS transistor of one finger; w and l in um."""
+
+    kind: str
+    w: float
+    l: float
+    terminals = ("d", "g", "s", "b")
+
+    def __post_init__(self):
+        if self.kind not in ("pmosHV", "nmosHV", "pmos", "nmos"):
+            raise DeviceError(f"no MOS PCell named {self.kind}")
+        _check_length(self.kind, "W", self.w, "W")
+        _check_length(self.kind, "L", self.l, "L")
+
+    @property
+    def spice_name(self):
+        return tech.model(self.kind)
+
+    def spice_params(self):
+        return {"w": f"{self.w:g}u", "l": f"{self.l:g}u", "ng": 1}
+
+    def pcell_params(self):
+        return {"w": f"{self.w:g}u", "l": f"{self.l:g}u", "ng": "1"}
+
+    def footprint(self, layout):
+        """Shapes of the PCell with its Activ's lower left corner at the origin."""
+        return _footprint(layout, self.kind, self.pcell_params())[1]
+
+    def draw(self, cell, x, y):
+        drawn = DrawnMos(self, *_place(cell, self.kind, self.pcell_params(), x, y))
+        drawn.meet_metal_area(cell)
+        return drawn
+
+
+@dataclass(frozen=True)
+class Tap:
+    """A well tie (ntap1) or substrate tie (ptap1); a wire to LVS, so it is not netlisted."""
+
+    kind: str
+    w: float
+    l: float
+    terminals = ("tie",)
+    netlisted = False
+
+    def __post_init__(self):
+        if self.kind not in ("ntap1", "ptap1"):
+            raise DeviceError(f"no tap PCell named {self.kind}")
+        minimum = tech.device_length(f"{self.kind}_minLW")
+        for what, value in (("W", self.w), ("L", self.l)):
+            if value < minimum - 1e-9:
+                raise DeviceError(
+                    f"{self.kind} {what} = {value:g} um is under the kit minimum "
+                    f"{self.kind}_minLW = {minimum:g} um")
+            if not _on_grid(value):
+                raise DeviceError(f"{self.kind} {what} = {value:g} um is off the grid")
+
+    @property
+    def spice_name(self):
+        return self.kind
+
+    def pcell_params(self):
+        return {"w": f"{self.w:g}u", "l": f"{self.l:g}u"}
+
+    def footprint(self, layout):
+        return _footprint(layout, self.kind, self.pcell_params())[1]
+
+    def draw(self, cell, x, y):
+        return DrawnTap(self, *_place(cell, self.kind, self.pcell_params(), x, y))
+
+
+_LAYERS = ("Activ", "GatPoly", "Cont", "Metal1", "NWell", "nBuLay", "pSD", "ThickGateOx")
+
+
+def _footprint(layout, kind, params):
+    library = tech.pcell_library()
+    master = layout.create_cell(kind, library.name(), params)
+    if master is None:
+        raise DeviceError(f"the kit has no PCell {kind}")
+    origin = Box.union(_shapes(master, "Activ"))
+    shapes = {name: [b.moved(-origin.x1, -origin.y1) for b in _shapes(master, name)]
+              for name in _LAYERS}
+    return master, shapes, (origin.x1, origin.y1)
+
+
+def _place(cell, kind, params, x, y):
+    """Instance a PCell with its lower left Activ corner at (x, y); return its shapes in um."""
+    import klayout.db as db
+
+    layout = cell.layout()
+    master, shapes, (x0, y0) = _footprint(layout, kind, params)
+    x, y = tech.snap(x), tech.snap(y)
+    cell.insert(db.DCellInstArray(master.cell_index(), db.DTrans(x - x0, y - y0)))
+    return {name: [b.moved(x, y) for b in boxes] for name, boxes in shapes.items()}, (x, y)
+
+
+def _shapes(master, name):
+    layout = master.layout()
+    number, datatype = tech.layer(name)
+    index = layout.find_layer(number, datatype)
+    if index is None:
+        return []
+    import klayout.db as db
+
+    region = db.Region(master.begin_shapes_rec(index)).merged()
+    return [Box.from_dbox(p.bbox().to_dtype(layout.dbu)) for p in region.each()]
+
+
+@dataclass
+class DrawnMos:
+    device: Mos
+    shapes: dict
+    offset: tuple
+    pins: dict = field(default_factory=dict)
+
+    def __post_init__(self):
+        metal = sorted(self.shapes["Metal1"], key=lambda b: b.x1)
+        if len(metal) != 2 or len(self.shapes["GatPoly"]) != 1:
+            raise DeviceError(f"{self.device.kind}: expected two Metal1 columns and one gate")
+        self.pins["s"], self.pins["d"] = metal
+        self.activ = Box.union(self.shapes["Activ"])
+        self.gate = self.shapes["GatPoly"][0]
+
+    def meet_metal_area(self, cell):
+        """Lengthen a source or drain strip that is under the Metal1 area rule (narrow W)."""
+        from cirmap.primitives.wires import draw_box
+
+        area = tech.rule("M1_d")
+        for terminal in ("s", "d"):
+            strip = self.pins[terminal]
+            if strip.width * strip.height < area:
+                extra = tech.snap_up(area / strip.width - strip.height) / 2
+                self.pins[terminal] = draw_box(cell, "Metal1", strip.grown(0, tech.snap_up(extra)))
+
+    def contacts(self, terminal):
+        column = self.pins[terminal]
+        return [c for c in self.shapes["Cont"] if column.contains(c)]
+
+    def gate_contact(self, cell, side="top", x=None):
+        """Poly head, contact and Metal1 pad beyond the Activ; the pad becomes pin g."""
+        from cirmap.primitives.wires import draw_box
+
+        size, poly_enclosure = tech.rule("Cnt_a"), tech.rule("Cnt_d")
+        metal_enclosure = max(tech.rule("M1_c1"), tech.rule("M1_c"))
+        head = max(self.gate.width, size + 2 * poly_enclosure)
+        centre = self.gate.cx if x is None else x
+        if side == "top":
+            y_contact = self.activ.y2 + tech.rule("Cnt_e")
+        else:
+            y_contact = self.activ.y1 - tech.rule("Cnt_e") - size
+        contact = Box(centre - size / 2, y_contact, centre + size / 2, y_contact + size).snapped()
+        poly = contact.grown(poly_enclosure)
+        poly = Box(min(poly.x1, centre - head / 2), min(poly.y1, self.gate.y1),
+                   max(poly.x2, centre + head / 2), max(poly.y2, self.gate.y2)).snapped()
+        if poly.x1 < self.gate.x1 - 1e-9 or poly.x2 > self.gate.x2 + 1e-9:
+            raise DeviceError("the gate contact would reach past the gate's own poly")
+        pad = contact.grown(metal_enclosure)
+        area = tech.rule("M1_d")
+        if pad.width * pad.height < area:
+            extra = tech.snap_up(area / pad.height - pad.width) / 2
+            pad = Box(pad.x1 - extra, pad.y1, pad.x2 + extra, pad.y2).snapped()
+        draw_box(cell, "GatPoly", poly)
+        draw_box(cell, "Cont", contact)
+        draw_box(cell, "Metal1", pad)
+        self.pins["g"] = pad
+        return pad
+
+
+@dataclass
+class DrawnTap:
+    device: Tap
+    shapes: dict
+    offset: tuple
+    pins: dict = field(default_factory=dict)
+
+    def __post_init__(self):
+        self.activ = Box.union(self.shapes["Activ"])
+        self.pins["tie"] = Box.union(self.shapes["Metal1"])
+        self.well = Box.union(self.shapes["NWell"] + self.shapes["nBuLay"]) \
+            if self.shapes["NWell"] or self.shapes["nBuLay"] else None

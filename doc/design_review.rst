@@ -1,0 +1,251 @@
+=============
+Design review
+=============
+
+This table lists the eleven findings of *Design review of the architecture*
+and the project's response to each. It gives the fix that *CIRMAP
+architecture* now carries, the section of the plan where it is written, and
+the test or run that covers it. A row whose covering part is not built yet
+names the key in the pending list that holds it.
+
+Findings
+========
+
+So far the foundation is built (``cirmap/tech.py``, ``cirmap/circuit.py``,
+``cirmap/devices.py``, the ``pair`` and ``wires`` primitives), together with
+the cascoded unit source ``dac_unit`` and its ``unit`` bench in
+``signoff/dac.toml``. The cell is one LSB cell of sg13_hv_pmos 0.6 um by
+10 um on one cascode 0.5 um by 1 um, drawn from the kit's PCells. The bench
+compares the cell's output current with a reference copy fed by an ideal
+78.4 nA and measures the cell's DC output resistance at tt, ss and ff.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 27 27 12 28
+
+   * - finding
+     - severity
+     - failing case
+     - fix
+     - section of *CIRMAP architecture*
+     - covered by
+   * - 1
+     - serious
+     - Read data bits settle at different times, because a read bit line
+       that discharges resolves later than one that stays high. At the sine
+       table's MSB carry (121 to 128) a 2 ns skew at ss makes a combinational
+       DAC show 0 or 249 for a moment, near -48 dBc at 1 MHz before the
+       filter, and the settling row with ideal D cannot see it.
+     - The decoder outputs pass through 34 retiming latches at 1.2 V before
+       the level shifters. The latches are open while CLK is low, so all
+       units switch together at the falling edge, and the DC benches hold
+       CLK low. Read data and decoder must settle within 7.8 ns at ss.
+     - Slave DAC (Interface, Budgets)
+     - Not built yet. The DAC transient with D bits skewed by 2 ns before
+       the falling edge is held by ``unbuilt:dac:skew_bench``. The tile
+       transient at ss over entries 126 to 1 and 63 to 66 is held by
+       ``unbuilt:dds:tile``.
+   * - 2
+     - serious
+     - The opened cascode gate was meant to fail the 10 kHz output
+       resistance row. Under rshunt the gate falls to 0 V and the cascode
+       goes into triode, but the 10 um LSB cells alone still give 34 to
+       52 MOhm for all 255, so the 10 MOhm row passes and one opened gate
+       only moves it from 40 to 35 MOhm.
+     - A locked row, ``rout_dc``, requires a DC output resistance of at
+       least 2 GOhm. One unit without its cascode brings the array under
+       (255 / 8) x 52 MOhm = 1.7 GOhm at every corner, while the intact
+       schematic gives 2.7 GOhm at ss and 8.8 GOhm at tt. One fault puts a
+       unit's cascode gate on a net of its own in both views, and a second
+       cuts VBC at the bank.
+     - Slave DAC (Budgets), Verification
+     - Not built yet. Both faults run against ``spec:rout_dc`` at three
+       corners, with one schematic run of each beside the hand figure. They
+       are held by ``unbuilt:dac:fault_open_cascode_gate``,
+       ``unbuilt:dac:fault_open_cascode_bias`` and ``dac:spec:rout_dc``.
+   * - 3
+     - serious
+     - The 256-code sweep that checks the superposition was planned without
+       mismatch, where all units are equal and DNL and INL are a few
+       thousandths of an LSB. A factor of 2, a wrong line or a flipped sign
+       in the post script would stay inside the planned 0.05 LSB.
+     - The sweep is compared code by code within 0.01 LSB on one fixed-seed
+       mismatch sample at tt (DNL near 0.1 LSB, INL near 0.25 LSB), and on
+       the halved-W copy, whose hand value is -4.05 LSB. The post script is
+       tested with a synthetic 4-LSB unit placed early and late.
+     - Verification
+     - Not built yet. The comparison in CI and the post script's unit tests
+       belong to the ``op`` bench and are held by ``dac:spec:dnl`` and
+       ``dac:spec:inl``. The halved-W copy is held by
+       ``unbuilt:dac:fault_halved_thermometer_w``.
+   * - 4
+     - serious
+     - Halving a 0.5 um LSB cell asks the pmosHV PCell for 0.25 um, and the
+       PCell prints a warning and draws its 0.30 um minimum instead. LVS on
+       the faulted copy then crashes instead of catching the fault, or the
+       unit loses 31 % of its current instead of 50 %.
+     - LSB cells are 0.6 um by 10 um, so half a cell is the kit's minimum
+       width (10 um is the longest L the models cover). ``devices.py``
+       raises an error for any W or L under the kit minimum, read by rule
+       name.
+     - Slave DAC (Segmentation and cells)
+     - Partly built. The unit test
+       ``tests/test_devices.py::test_width_under_minimum_refused`` asks
+       ``devices.py`` for a 0.25 um pmosHV and must get an error that names
+       the kit minimum ``pmosHV_minW`` of 0.30 um. The same test has
+       0.30 um accepted. The fault entry with LVS clean on the faulted copy
+       is not built yet and is held by
+       ``unbuilt:dac:fault_halved_thermometer_w``.
+   * - 5
+     - serious
+     - The ripple budget counted each crossing at face value, but a
+       crossing on VBP or VBC weighs about 3.5 at 1 MHz through the 255/32
+       mirror, and a 1 MOhm and 1 pF well filter still passes 16 %. Adding
+       5 fF from VBC to VSS takes the unwired equivalent from 0.08 % to
+       0.13 or 0.14 %.
+     - VBP and VBC are decoupled to VDD with about 5 pF and 2 pF of MOS
+       capacitance and shielded with VDD. The switch well's filter uses a
+       pseudo-resistor and has its corner under 16 kHz. The equivalent then
+       reads 0.05 to 0.065 %.
+     - Slave DAC (Segmentation and cells, Budgets)
+     - Not built yet. The schematic ripple study at three corners, with
+       5 fF from each bias net to VSS, must read 0.1 % or less and is
+       compared with a hand weight. It needs the mirror and is held by
+       ``unbuilt:dac:mirror``. The ``ripple`` row on the extracted DAC is
+       held by ``dac:spec:ripple``.
+   * - 6
+     - serious
+     - The CI time was assumed rather than measured. Scaled from the plan's
+       own rates, the ``rf16x8`` pattern test needs about 18 minutes a
+       corner, Magic 7 to 11 minutes each for ``rf128x8`` and the tile, and
+       the whole check about 100 minutes on two cores.
+     - Every bench is timed on two cores (``taskset -c 0,1``) when it is
+       written, and the budget is rewritten from those figures. The pattern
+       test starts from ``.ic``, the three configurations run together, and
+       each bench has a ``minutes`` bound.
+     - Build and CI
+     - Partly built. The timing table in the Timing section of the README
+       comes from a whole ``.ci/run`` on eight cores and from one pinned
+       with ``taskset -c 0,1``. The benches that the finding names are not
+       built yet. The ``rf16x8`` pattern test is held by ``unbuilt:regfile:pattern_bench``,
+       and the Magic runs on ``rf128x8`` and the tile by
+       ``unbuilt:regfile:rf128x8`` and ``unbuilt:dds:tile``.
+   * - 7
+     - minor
+     - With wildcard pending rows such as ``dac:spec:*``, a row that once
+       passed can fail again while the verdict still reads OPEN.
+     - The pending list holds one key for each unmet row once its bench
+       runs. A key is removed in the landing where its row first passes,
+       and the locked list narrows at each review.
+     - Build and CI
+     - Not built yet. A copy with the halved-W patch must give SIGNOFF FAIL
+       once ``spec:dnl`` is met. It is held by
+       ``unbuilt:dac:fault_halved_thermometer_w`` and ``dac:spec:dnl``.
+   * - 8
+     - minor
+     - The centroid check would take in each unit's cascode, because its
+       source is on the S net too. The cascode sits outside the array and
+       shifts every unit's centroid by 1.5 um or more, so a correct DAC
+       fails.
+     - The check selects the transistors whose gate is on VBP and whose
+       diffusion is on a unit's S net, and requires exactly 8 for each
+       thermometer unit.
+     - Verification
+     - Not built yet. A small generated array with its cascodes outside
+       must pass, and a ninth device on an S net must fail as garbled
+       input. Both are held by ``unbuilt:centroid:check``.
+   * - 9
+     - minor
+     - The datasheet comes from the measured table, which only the signoff
+       run writes, after ``make``. Under ``[[rebuilt]]`` it either fails
+       every run or is compared with its own committed copy, so a moved
+       figure goes unnoticed.
+     - Datasheets are written after the runs from their measured tables,
+       and ``make check`` fails when they differ from the committed copies.
+       Datasheets are kept out of ``[[rebuilt]]``.
+     - Library, Build and CI
+     - Not built yet. A committed datasheet with one figure moved by 1 %
+       must fail, and so must a missing report. Both are held by
+       ``unbuilt:views:dac_datasheet``.
+   * - 10
+     - minor
+     - The Pelgrom budget left out the kit's 3 nm width term (0.6 % at
+       0.5 um) and used a gm/Id of 5 /V, where the kit gives 5.9, 4.7 and
+       7.0 /V at tt, ss and ff. Its prediction could be up to half too low,
+       so the 40-sample check would fail.
+     - The budget includes the width term and takes gm/Id from the
+       operating point at each corner.
+     - Slave DAC (Budgets)
+     - Not built yet. The Pelgrom code is compared with 40-sample runs of
+       the cell at three corners within 25 %, with a case at 0.3 um. It is
+       held by ``unbuilt:dac:pelgrom_sizing``.
+   * - 11
+     - minor
+     - The 500 kHz budget counted only the switch drains and the route. The
+       ON switches are in deep triode, so the cascode drains, the overlaps
+       and the switch channels also load OUTP, and with 1/0.4 um switches
+       and a 40 fF route the figure is 1.84 MOhm at ss.
+     - The cascode drains are counted with OUTP, the switches are of
+       minimum size, and the bias is decoupled as in finding 5. The
+       equivalent then reads 3.65 MOhm.
+     - Slave DAC (Budgets)
+     - Not built yet. The ``zout_500k`` figure at three corners is compared
+       with a hand sum of those capacitances. It is held by
+       ``dac:spec:zout_500k``.
+
+Second review of the plan
+=========================
+
+Three more cases were found by reading *CIRMAP architecture* a second time.
+Nothing was simulated for them. The parts they concern are not built yet,
+so each row gives the rule that the part's description must now carry and
+the pending key that holds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 36 20
+
+   * - case
+     - failing case
+     - status
+     - rule
+     - pending key
+   * - a
+     - The mirror's diode node is a bias node, so the master DAC and its
+       wire on IREF (say 100 fF to VSS) inject VDD ripple that the array
+       copies. At 1 MHz and 100 mV that is about 63 nA through 100 fF.
+       Weighted by the mirror, roughly 1.5 to 1.9 once the LSB gates shunt
+       it, this comes to around 0.5 % of full scale against the 0.1 %
+       ripple limit. Even 32 fF draws 20 nA, which is the whole budget
+       before the mirror weight.
+     - not built yet
+     - The DAC states the largest IREF capacitance to VSS that it
+       tolerates. A series resistance is placed between the reference
+       diodes and the array bias gates, and the array side is decoupled to
+       VDD. The ripple study is run with that capacitance on IREF.
+     - ``unbuilt:dac:mirror``, and the project's own row
+       ``miss:dac:iref_capacitance``, which is to be added to the pending
+       list.
+   * - b
+     - No planned run writes the 128 x 8 product array, because only
+       ``rf16x8`` gets the pattern test. A write-enable delay that suits a
+       4-bit decoder can be too short for the 7-bit one, so back-to-back
+       writes to rows 5 and 6 can overwrite row 5. A miswired WA[6:4] also
+       passes LVS, because netlist and layout come from one description.
+     - not built yet
+     - A transient runs on the extracted ``rf128x8`` at tt, ss and ff. It
+       makes back-to-back writes of opposite data to addresses that toggle
+       every address bit and then reads them back. The word lines must
+       open only after the decoder has settled.
+     - ``unbuilt:regfile:rf128x8``
+   * - c
+     - The coupling bench can read zero whatever the layout, because VDDL
+       has no supply impedance. An ideal 1.2 V source does not move, so no
+       current flows through the coupling capacitance and ``error_lsb``
+       stays near 0.
+     - not built yet
+     - VDDL and VSS are fed through a stated supply impedance with the real
+       on-chip decoupling. The bench checks that the rail moves as a hand
+       calculation predicts, and that a known capacitor added from VDDL to
+       VBP gives the expected OUTP error.
+     - ``unbuilt:dds:coupling_bench``

@@ -1,0 +1,57 @@
+import pytest
+
+from cirmap import tech
+from cirmap.tech import TechError
+
+
+@pytest.fixture(autouse=True)
+def fresh_tables():
+    tech._load.cache_clear()
+    yield
+    tech._load.cache_clear()
+
+
+def test_rule_read_from_kit_table():
+    assert tech.rule("NW_e1") == pytest.approx(0.62)
+    assert tech.rule("M1_a") == pytest.approx(0.16)
+    assert tech.rule("Cnt_a") == pytest.approx(0.16)
+
+
+def test_rule_missing_from_kit_table_fails_loudly():
+    with pytest.raises(TechError, match="rule NOKIT_z is not in the kit's rule table"):
+        tech.rule("NOKIT_z")
+
+
+@pytest.mark.parametrize("case, message", [
+    ("rules_missing_section.json", "has no 'drc_rules' section"),
+    ("rules_garbled.json", "cannot read the kit table"),
+    ("does_not_exist.json", "cannot read the kit table"),
+])
+def test_bad_rule_table_fails(root, monkeypatch, case, message):
+    monkeypatch.setenv("CIRMAP_RULE_TABLE", str(root / "tests/cases" / case))
+    with pytest.raises(TechError, match=message):
+        tech.rule("M1_a")
+
+
+def test_rule_that_is_not_a_number_fails(root, monkeypatch):
+    monkeypatch.setenv("CIRMAP_RULE_TABLE", str(root / "tests/cases/rules_text_value.json"))
+    with pytest.raises(TechError, match="not a number"):
+        tech.rule("M1_a")
+
+
+def test_device_parameter_missing_fails():
+    with pytest.raises(TechError, match="parameter nokit_minW is not in the kit's device table"):
+        tech.device_length("nokit_minW")
+
+
+def test_model_names_match_kit_table():
+    assert tech.model("pmosHV") == "sg13_hv_pmos"
+    assert tech.model("nmosHV") == "sg13_hv_nmos"
+    with pytest.raises(TechError):
+        tech.model("nokit")
+
+
+def test_snap_to_grid():
+    assert tech.snap(0.1234) == pytest.approx(0.125)
+    assert tech.snap_up(0.1201) == pytest.approx(0.125)
+    assert tech.snap_up(0.12) == pytest.approx(0.12)
