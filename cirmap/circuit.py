@@ -130,7 +130,9 @@ class Circuit:
             raise CircuitError(f"{self.name}: ports {floating} reach no device")
         for name in self.nets:
             touching = [(i, t) for i, t in self.terminals_on(name) if i.netlisted]
-            if len(touching) == 1 and name not in self.ports:
+            # a lone terminal of our own subcircuit is an inner node of it, not a dangling net
+            if len(touching) == 1 and name not in self.ports \
+                    and not isinstance(touching[0][0].master, Circuit):
                 raise CircuitError(f"{self.name}: net {name} reaches only {touching[0][0].name}")
 
     def subcircuits(self):

@@ -17,7 +17,10 @@ the cascoded unit source ``dac_unit`` and its ``unit`` bench in
 ``signoff/dac.toml``. The cell is one LSB cell of sg13_hv_pmos 0.6 um by
 10 um on one cascode 0.5 um by 1 um, drawn from the kit's PCells. The bench
 compares the cell's output current with a reference copy fed by an ideal
-78.4 nA and measures the cell's DC output resistance at tt, ss and ff.
+78.4 nA and measures the cell's DC output resistance at tt, ss and ff. The
+same generator draws ``dac_unit8``, the thermometer unit of 8 LSB cells on
+one cascode, which is signed off for DRC, LVS and extraction in the same
+run.
 
 .. list-table::
    :header-rows: 1
@@ -111,7 +114,11 @@ compares the cell's output current with a reference copy fed by an ideal
      - Not built yet. The schematic ripple study at three corners, with
        5 fF from each bias net to VSS, must read 0.1 % or less and is
        compared with a hand weight. It needs the mirror and is held by
-       ``unbuilt:dac:mirror``. The ``ripple`` row on the extracted DAC is
+       ``unbuilt:dac:mirror``. A first lumped run of the generated unit
+       sources, with ideal decoupling capacitors and no switches or well
+       filter, reads 0.056 %, 0.050 % and 0.067 % at tt, ss and ff
+       (``benches/studies/iref_capacitance.py``, ideal-sink case). The
+       ``ripple`` row on the extracted DAC is
        held by ``dac:spec:ripple``.
    * - 6
      - serious
@@ -197,9 +204,11 @@ Second review of the plan
 =========================
 
 Three more cases were found by reading *CIRMAP architecture* a second time.
-Nothing was simulated for them. The parts they concern are not built yet,
-so each row gives the rule that the part's description must now carry and
-the pending key that holds it.
+Cases a and c were then shown with short schematic runs, which are written
+up in the study *Second review cases: IREF capacitance and the VDDL rail*.
+Case b needs the register file and was not simulated. The parts that the
+cases concern are not built yet, so each row gives the rule that the part's
+description must now carry and the pending key that holds it.
 
 .. list-table::
    :header-rows: 1
@@ -218,21 +227,25 @@ the pending key that holds it.
        it, this comes to around 0.5 % of full scale against the 0.1 %
        ripple limit. Even 32 fF draws 20 nA, which is the whole budget
        before the mirror weight.
-     - not built yet
+     - Held. The lumped core of ``benches/studies/iref_capacitance.py``
+       reads 0.417 %, 0.310 % and 0.515 % at tt, ss and ff with 100 fF on
+       IREF, against 0.056 %, 0.050 % and 0.067 % with the ideal sink. With
+       1 MOhm between the reference diodes and the array gates it reads
+       0.065 %, 0.061 % and 0.071 %. The mirror is not built yet.
      - The DAC states the largest IREF capacitance to VSS that it
        tolerates. A series resistance is placed between the reference
        diodes and the array bias gates, and the array side is decoupled to
        VDD. The ripple study is run with that capacitance on IREF.
      - ``unbuilt:dac:mirror``, and the project's own row
-       ``miss:dac:iref_capacitance``, which is to be added to the pending
-       list.
+       ``miss:dac:iref_capacitance`` for the strict expected failure in
+       ``tests/test_studies.py``.
    * - b
      - No planned run writes the 128 x 8 product array, because only
        ``rf16x8`` gets the pattern test. A write-enable delay that suits a
        4-bit decoder can be too short for the 7-bit one, so back-to-back
        writes to rows 5 and 6 can overwrite row 5. A miswired WA[6:4] also
        passes LVS, because netlist and layout come from one description.
-     - not built yet
+     - Not simulated, because the register file is not built yet.
      - A transient runs on the extracted ``rf128x8`` at tt, ss and ff. It
        makes back-to-back writes of opposite data to addresses that toggle
        every address bit and then reads them back. The word lines must
@@ -243,7 +256,12 @@ the pending key that holds it.
        has no supply impedance. An ideal 1.2 V source does not move, so no
        current flows through the coupling capacitance and ``error_lsb``
        stays near 0.
-     - not built yet
+     - Held. In ``benches/studies/vddl_rail.sp`` an ideal source moves by
+       2e-13 mV under a 1 mA, 1 ns burst, and the bias node by 3e-10 uV.
+       Through 1 Ohm and 1 nH with 100 pF the rail swings 3.79 mV (hand
+       3.2 to 4.2 mV) and the bias node follows by 0.200 % of that (hand
+       0.200 %). ``tests/test_studies.py`` checks both against the hand
+       figures. The coupling bench is not built yet.
      - VDDL and VSS are fed through a stated supply impedance with the real
        on-chip decoupling. The bench checks that the rail moves as a hand
        calculation predicts, and that a known capacitor added from VDDL to

@@ -1,7 +1,8 @@
 import pytest
 
 from cirmap.blocks.dac import unit_circuit
-from conftest import ROOT, corner_header, run_ngspice
+from cirmap import sim
+from conftest import DAC_CORNERS, ROOT, run_deck
 
 DECK = ROOT / "benches/unit_op.sp"
 ILSB = 20e-6 / 255
@@ -9,7 +10,7 @@ ILSB = 20e-6 / 255
 
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_rout_matches_hand_formula(tmp_path, corner):
-    figures = run_ngspice(DECK, tmp_path / corner, corner, unit_circuit().spice())
+    figures = run_deck(DECK, tmp_path / corner, corner, unit_circuit().spice())
     assert figures["rout_dc_gohm"] == pytest.approx(figures["rhand_gohm"], rel=0.02)
     # linear estimate over a drain step of up to 0.64 V, close enough to catch a factor of 2
     shortfall = (1.65 - figures["vdref"]) / (figures["rout_dc_gohm"] * 1e9 * ILSB)
@@ -17,7 +18,7 @@ def test_rout_matches_hand_formula(tmp_path, corner):
 
 
 def test_ss_figures_quoted_beside_the_row(tmp_path):
-    figures = run_ngspice(DECK, tmp_path, "ss", unit_circuit().spice())
+    figures = run_deck(DECK, tmp_path, "ss", unit_circuit().spice())
     assert figures["rout_dc_gohm"] == pytest.approx(710, rel=0.05)
     assert figures["rlsb_gohm"] == pytest.approx(5.4, rel=0.05)
     assert figures["gjd_c"] == pytest.approx(0.91e-12, rel=0.05)
@@ -27,11 +28,13 @@ def test_cell_without_cascode_reads_under_the_bound(tmp_path):
     netlist = unit_circuit().spice().replace(
         "XMC D VBC S VDD sg13_hv_pmos w=0.5u l=1u ng=1", "Rshort D S 1")
     assert "Rshort" in netlist
-    figures = run_ngspice(ROOT / "tests/cases/unit_nocascode.sp", tmp_path, "ss", netlist)
+    figures = run_deck(ROOT / "tests/cases/unit_nocascode.sp", tmp_path, "ss", netlist)
     assert figures["rout_dc_gohm"] < 350
     assert figures["rout_dc_gohm"] == pytest.approx(figures["rlsb_gohm"], rel=0.05)
 
 
 def test_corner_header_names_each_process():
-    assert "mos_ss" in corner_header("ss") and ".temp 125" in corner_header("ss")
-    assert "mos_ff" in corner_header("ff") and ".param vdd=3.6" in corner_header("ff")
+    assert "mos_ss" in sim.corner_header(DAC_CORNERS["ss"])
+    assert ".temp 125" in sim.corner_header(DAC_CORNERS["ss"])
+    header = sim.corner_header(DAC_CORNERS["ff"])
+    assert "mos_ff" in header and ".param vdd=3.6" in header and ".param vout=1.65" in header
