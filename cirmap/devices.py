@@ -179,11 +179,17 @@ class DrawnMos:
         else:
             y_contact = self.activ.y1 - tech.rule("Cnt_e") - size
         contact = Box(centre - size / 2, y_contact, centre + size / 2, y_contact + size).snapped()
-        poly = contact.grown(poly_enclosure)
-        poly = Box(min(poly.x1, centre - head / 2), min(poly.y1, self.gate.y1),
-                   max(poly.x2, centre + head / 2), max(poly.y2, self.gate.y2)).snapped()
-        if poly.x1 < self.gate.x1 - 1e-9 or poly.x2 > self.gate.x2 + 1e-9:
-            raise DeviceError("the gate contact would reach past the gate's own poly")
+        # a head wider than a short gate starts Cnt.e - Cnt.d from the Activ, which is Gat.d
+        poly = Box(centre - head / 2, contact.y1 - poly_enclosure,
+                   centre + head / 2, contact.y2 + poly_enclosure).snapped()
+        if side == "top" and poly.y1 > self.gate.y2:
+            draw_box(cell, "GatPoly", Box(self.gate.x1, self.gate.y2, self.gate.x2, poly.y1))
+        if side == "bottom" and poly.y2 < self.gate.y1:
+            draw_box(cell, "GatPoly", Box(self.gate.x1, poly.y2, self.gate.x2, self.gate.y1))
+        gap = poly.y1 - self.activ.y2 if side == "top" else self.activ.y1 - poly.y2
+        wider = poly.x1 < self.gate.x1 - 1e-9 or poly.x2 > self.gate.x2 + 1e-9
+        if wider and gap < tech.rule("Gat_d") - 1e-9:
+            raise DeviceError("the gate contact head would come closer than Gat.d to the Activ")
         pad = contact.grown(metal_enclosure)
         area = tech.rule("M1_d")
         if pad.width * pad.height < area:
@@ -206,5 +212,3 @@ class DrawnTap:
     def __post_init__(self):
         self.activ = Box.union(self.shapes["Activ"])
         self.pins["tie"] = Box.union(self.shapes["Metal1"])
-        self.well = Box.union(self.shapes["NWell"] + self.shapes["nBuLay"]) \
-            if self.shapes["NWell"] or self.shapes["nBuLay"] else None

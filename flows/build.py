@@ -27,11 +27,11 @@ def build(name, out):
     cell = draw(layout, circuit)
     gds = Path(out) / "gds" / f"{name}.gds"
     gds.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(gds), _flat_options(layout, cell))
+    layout.write(str(gds), _top_cell_only(layout, cell))
     print(f"build.py: wrote {gds} and {netlist}")
 
 
-def _flat_options(layout, cell):
+def _top_cell_only(layout, cell):
     import klayout.db as db
 
     options = db.SaveLayoutOptions()

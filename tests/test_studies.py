@@ -42,3 +42,17 @@ def test_vddl_rail_study_against_hand_figures(tmp_path):
     assert 3.2 <= sim.figure(figures, "rail_swing_mv") <= 4.2
     share = sim.figure(figures, "rail_bias_uv") / (sim.figure(figures, "rail_swing_mv") * 1e3)
     assert share == pytest.approx(10e-15 / 5.01e-12, rel=0.02)
+
+
+def test_ripple_scale_on_a_bare_capacitor(tmp_path):
+    # 32 fF from VDD to OUTP carries 2 pi x 1 MHz x 32 fF x 100 mV = 20.1 nA, 0.1005 % of 20 uA
+    study = _study("iref_capacitance")
+    core = "\n".join([
+        ".subckt core_lumped VDD VBPR VBCR VBP VBC OUTP",
+        "C1 VDD OUTP 32f", "R1 VBPR VDD 100k", "R2 VBCR VDD 100k",
+        ".ends core_lumped", ""])
+    files = {"corner.inc": sim.corner_header(DAC_CORNERS["tt"]), "cells.spice": core}
+    deck = study.DECK.format(label="bare capacitor", cstray="1a", rseries="1m")
+    figures = sim.run(deck, tmp_path, files)
+    assert sim.figure(figures, "ripple_pct") == pytest.approx(0.1005, rel=0.01)
+    assert sim.figure(figures, "full_scale_ua") == pytest.approx(0.0, abs=1e-6)
