@@ -24,9 +24,8 @@ def stacked(cell, first, second, x, y):
 
     bottom = max(lower.activ.y1, upper.activ.y1)
     top = min(lower.activ.y2, upper.activ.y2)
-    bridge = Box(lower.pins["d"].x1, bottom, upper.pins["s"].x2, top)
-    draw_box(cell, "Activ", bridge)
     shared = Box(lower.pins["d"].x1, bottom, upper.pins["s"].x2, top)
+    draw_box(cell, "Activ", shared)
     draw_box(cell, "Metal1", shared)
     return lower, upper, shared
 
