@@ -145,8 +145,10 @@ run.
        runs. A key is removed in the landing where its row first passes,
        and the locked list narrows at each review.
      - Build and CI
-     - Not built yet. A copy with the halved-W patch must give SIGNOFF FAIL
-       once ``spec:dnl`` is met. It is held by
+     - Partly built. The DAC's rows stand in ``signoff/pending`` one key
+       each, and the unit bench's own rows are on no pending row, so a miss
+       of either fails CI. A copy with the halved-W patch must give SIGNOFF
+       FAIL once ``spec:dnl`` is met. It is held by
        ``unbuilt:dac:fault_halved_thermometer_w`` and ``dac:spec:dnl``.
    * - 8
      - minor
@@ -197,8 +199,9 @@ run.
        equivalent then reads 3.65 MOhm.
      - Slave DAC (Budgets)
      - Not built yet. The ``zout_500k`` figure at three corners is compared
-       with a hand sum of those capacitances. It is held by
-       ``dac:spec:zout_500k``.
+       with a hand sum of those capacitances. It is a stretch row, which
+       signoff only notes until the DAC exists, so it is held by
+       ``unbuilt:dac:top``.
 
 Second review of the plan
 =========================

@@ -24,6 +24,15 @@ def test_ss_figures_quoted_beside_the_row(tmp_path):
     assert figures["gjd_c"] == pytest.approx(0.91e-12, rel=0.05)
 
 
+def test_cascode_near_triode_reads_under_the_bound(tmp_path):
+    files = {"corner.inc": sim.corner_header(DAC_CORNERS["ss"], vout=1.9),
+             "cells.spice": unit_circuit().spice()}
+    figures = sim.run(DECK.read_text(), tmp_path, files)
+    assert figures["rout_dc_gohm"] < 350
+    assert figures["rout_dc_gohm"] == pytest.approx(150, rel=0.05)
+    assert figures["iout_ratio"] == pytest.approx(1.0, abs=1e-4)
+
+
 def test_cell_without_cascode_reads_under_the_bound(tmp_path):
     netlist = unit_circuit().spice().replace(
         "XMC D VBC S VDD sg13_hv_pmos w=0.5u l=1u ng=1", "Rshort D S 1")

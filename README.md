@@ -38,7 +38,7 @@ make check    # the unit tests, then signoff on every configuration
 | S | shared node between LSB cells and cascode |
 | D | cascode drain, the unit's output |
 
-The `unit` bench mirrors one cell from a reference copy with stacked diodes fed by 78.4 nA (20 uA / 255) and holds the output at vout = 1.65 V. The figures below come from `bash .ci/run` at commit 417a741, on the extracted cell. The hand figures and the bounds are written beside the rows in `signoff/dac.toml`.
+The `unit` bench mirrors one cell from a reference copy with stacked diodes fed by 78.4 nA (20 uA / 255) and holds the output at vout = 1.65 V. The figures below come from `bash .ci/run` at commit 7c9b632, on the extracted cell. The hand figures and the bounds are written beside the rows in `signoff/dac.toml`.
 
 | row | bound | tt | ss | ff |
 | --- | --- | --- | --- | --- |
@@ -49,15 +49,15 @@ At ss (125 C) the cascode drain junction's leakage conductance, 0.91 pS, halves 
 
 ## Timing
 
-Each figure is a whole `bash .ci/run` on a clean clone of commit 417a741 with the shared folder beside it.
+Each figure is a whole `bash .ci/run` on a clean clone of commit 7c9b632 with the shared folder beside it.
 
 | step | 8 cores | 2 cores (`taskset -c 0,1`) |
 | --- | --- | --- |
-| install | 1 s | 2 s |
-| build | 4 s | 5 s |
-| unit tests | 6 s | 7 s |
-| signoff dac | 6 s | 9 s |
-| whole run | 17 s | 23 s |
+| install | 2 s | 2 s |
+| build | 5 s | 6 s |
+| unit tests | 10 s | 9 s |
+| signoff dac | 8 s | 11 s |
+| whole run | 25 s | 28 s |
 
 ## Repository
 
