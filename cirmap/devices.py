@@ -182,14 +182,14 @@ class DrawnMos:
         # a head wider than a short gate starts Cnt.e - Cnt.d from the Activ, which is Gat.d
         poly = Box(centre - head / 2, contact.y1 - poly_enclosure,
                    centre + head / 2, contact.y2 + poly_enclosure).snapped()
-        if side == "top" and poly.y1 > self.gate.y2:
-            draw_box(cell, "GatPoly", Box(self.gate.x1, self.gate.y2, self.gate.x2, poly.y1))
-        if side == "bottom" and poly.y2 < self.gate.y1:
-            draw_box(cell, "GatPoly", Box(self.gate.x1, poly.y2, self.gate.x2, self.gate.y1))
         gap = poly.y1 - self.activ.y2 if side == "top" else self.activ.y1 - poly.y2
         wider = poly.x1 < self.gate.x1 - 1e-9 or poly.x2 > self.gate.x2 + 1e-9
         if wider and gap < tech.rule("Gat_d") - 1e-9:
             raise DeviceError("the gate contact head would come closer than Gat.d to the Activ")
+        if side == "top" and poly.y1 > self.gate.y2:
+            draw_box(cell, "GatPoly", Box(self.gate.x1, self.gate.y2, self.gate.x2, poly.y1))
+        if side == "bottom" and poly.y2 < self.gate.y1:
+            draw_box(cell, "GatPoly", Box(self.gate.x1, poly.y2, self.gate.x2, self.gate.y1))
         pad = contact.grown(metal_enclosure)
         area = tech.rule("M1_d")
         if pad.width * pad.height < area:

@@ -29,7 +29,11 @@ def corners(limits):
 
 
 def corner_header(corner, **params):
-    """Model sections, temperature and parameters of one corner, as signoff sets them."""
+    """MOS model sections, temperature and parameters of one corner.
+
+    The resistor, capacitor and diode sections that signoff also loads are left out,
+    because our own decks use no such device.
+    """
     models = tech.kit_root() / "libs.tech/ngspice/models"
     process = corner["process"]
     lines = [
@@ -62,7 +66,7 @@ def run(deck, folder, files=None, timeout=1200):
         raise SimError(f"ngspice did not finish in {timeout} s in {folder}") from None
     output = result.stdout + result.stderr
     (folder / "run.out").write_text(output)
-    if result.returncode != 0 or re.search(r"^\s*error|fatal|could not find|singular matrix", output, re.I | re.M):
+    if result.returncode != 0 or re.search(r"error|fatal|could not find|singular matrix", output, re.I):
         raise SimError(f"ngspice failed in {folder}:\n{output[-2000:]}")
     return {name: float(value) for name, value in FIGURE.findall(output)}
 

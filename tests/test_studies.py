@@ -28,7 +28,7 @@ def test_lumped_core_full_scale_and_ideal_sink_ripple(tmp_path):
     assert sim.figure(figures, "ripple_pct") <= 0.1
 
 
-@pytest.mark.xfail(strict=True, reason="miss:dac:iref_capacitance, the mirror as planned "
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="miss:dac:iref_capacitance, the mirror as planned "
                    "passes 100 fF on IREF to OUTP; the fix belongs to the mirror, not built yet")
 def test_ripple_with_100ff_on_iref_within_limit(tmp_path):
     figures = _ripple(tmp_path, "100f", "1m")
