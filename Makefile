@@ -3,7 +3,10 @@ export PDK_ROOT
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON ?= python3
 
-CELLS := dac_unit dac_unit8
+CELLS := $(shell $(PYTHON) -m cirmap.cells)
+ifneq ($(.SHELLSTATUS),0)
+$(error the cell list from $(PYTHON) -m cirmap.cells failed)
+endif
 CONFIGS := dac
 SOURCES := $(shell find cirmap flows -name '*.py')
 

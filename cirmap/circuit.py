@@ -21,6 +21,29 @@ def _format(value):
     return str(value)
 
 
+DIRECTIONS = ("input", "output", "inout", "supply", "ground")
+
+
+class Port:
+    def __init__(self, name, direction):
+        self.name = _check_name("port", name)
+        if direction not in DIRECTIONS:
+            raise CircuitError(
+                f"port {name} has direction {direction!r}, not one of {', '.join(DIRECTIONS)}")
+        self.direction = direction
+
+    def __repr__(self):
+        return f"Port({self.name}, {self.direction})"
+
+
+def _port(entry):
+    if isinstance(entry, Port):
+        return entry
+    if isinstance(entry, (tuple, list)) and len(entry) == 2:
+        return Port(*entry)
+    raise CircuitError(f"port {entry!r} needs a name and a direction")
+
+
 class Net:
     def __init__(self, name):
         self.name = _check_name("net", name)
@@ -54,13 +77,15 @@ class Instance:
 
 
 class Circuit:
-    """A cell: ports in a stated order, named nets and instances."""
+    """A cell: ports in a stated order, each with its direction, named nets and instances."""
 
     def __init__(self, name, ports):
         self.name = _check_name("circuit", name)
-        self.ports = list(ports)
+        declared = [_port(p) for p in ports]
+        self.ports = [p.name for p in declared]
         if len(set(self.ports)) != len(self.ports):
             raise CircuitError(f"{name} lists a port twice: {self.ports}")
+        self.directions = {p.name: p.direction for p in declared}
         self.nets = {}
         self.instances = []
         for port in self.ports:

@@ -4,6 +4,7 @@ from dataclasses import dataclass, field
 
 from cirmap import tech
 from cirmap.geometry import Box
+from cirmap.shapes import draw_box
 
 
 class DeviceError(Exception):
@@ -30,7 +31,7 @@ def _check_length(kind, what, value, key):
 
 @dataclass(frozen=True)
 class Mos:
-    """A MOS transistor of one finger; w and l in um."""
+    """A MOS transistor of one finger. W and L are in um."""
 
     kind: str
     w: float
@@ -65,7 +66,10 @@ class Mos:
 
 @dataclass(frozen=True)
 class Tap:
-    """A well tie (ntap1) or substrate tie (ptap1); a wire to LVS, so it is not netlisted."""
+    """A well tie (ntap1) or substrate tie (ptap1).
+
+    LVS treats a tie as a wire, so it is not netlisted.
+    """
 
     kind: str
     w: float
@@ -114,7 +118,10 @@ def _footprint(layout, kind, params):
 
 
 def _place(cell, kind, params, x, y):
-    """Instance a PCell with its lower left Activ corner at (x, y); return its shapes in um."""
+    """Instance a PCell with its lower left Activ corner at (x, y).
+
+    Returns the shapes in um, by layer name.
+    """
     import klayout.db as db
 
     layout = cell.layout()
@@ -125,12 +132,12 @@ def _place(cell, kind, params, x, y):
 
 
 def _shapes(master, name):
+    import klayout.db as db
+
     layout = master.layout()
-    number, datatype = tech.layer(name)
-    index = layout.find_layer(number, datatype)
+    index = layout.find_layer(*tech.layer(name))
     if index is None:
         return []
-    import klayout.db as db
 
     region = db.Region(master.begin_shapes_rec(index)).merged()
     return [Box.from_dbox(p.bbox().to_dtype(layout.dbu)) for p in region.each()]
@@ -153,8 +160,6 @@ class DrawnMos:
 
     def meet_metal_area(self, cell):
         """Lengthen a source or drain strip that is under the Metal1 area rule (narrow W)."""
-        from cirmap.primitives.wires import draw_box
-
         area = tech.rule("M1_d")
         for terminal in ("s", "d"):
             strip = self.pins[terminal]
@@ -167,9 +172,10 @@ class DrawnMos:
         return [c for c in self.shapes["Cont"] if column.contains(c)]
 
     def gate_contact(self, cell, side="top", x=None):
-        """Poly head, contact and Metal1 pad beyond the Activ; the pad becomes pin g."""
-        from cirmap.primitives.wires import draw_box
+        """Poly head, contact and Metal1 pad beyond the Activ.
 
+        The pad becomes pin g.
+        """
         size, poly_enclosure = tech.rule("Cnt_a"), tech.rule("Cnt_d")
         metal_enclosure = max(tech.rule("M1_c1"), tech.rule("M1_c"))
         head = max(self.gate.width, size + 2 * poly_enclosure)

@@ -58,7 +58,3 @@ class Box:
     def contains(self, other):
         return (self.x1 <= other.x1 + 1e-9 and self.y1 <= other.y1 + 1e-9
                 and self.x2 >= other.x2 - 1e-9 and self.y2 >= other.y2 - 1e-9)
-
-    def overlaps(self, other):
-        return (self.x1 < other.x2 and other.x1 < self.x2
-                and self.y1 < other.y2 and other.y1 < self.y2)

@@ -49,7 +49,10 @@ def corner_header(corner, **params):
 
 
 def run(deck, folder, files=None, timeout=1200):
-    """Run one deck in its own folder on one thread; return its 'name = value' figures."""
+    """Run one deck in its own folder on one thread.
+
+    Returns the figures that it printed as 'name = value'.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(tech.kit_root() / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")

@@ -1,7 +1,9 @@
 """IHP SG13G2 technology data: layers, rule values, device limits and models."""
 
 import json
+import math
 import os
+import re
 from functools import lru_cache
 from pathlib import Path
 
@@ -71,7 +73,7 @@ def _si_length(text):
 
 
 def device_param(name):
-    """A device parameter of the kit's PCell table (pmosHV_minW, ...); lengths in um."""
+    """A device parameter of the kit's PCell table (pmosHV_minW, ...), as the kit writes it."""
     path = device_table_path()
     params = _load(str(path), "techParams")
     if name not in params:
@@ -80,6 +82,7 @@ def device_param(name):
 
 
 def device_length(name):
+    """A length of the kit's device table, in um."""
     value = device_param(name)
     try:
         return _si_length(value)
@@ -93,31 +96,49 @@ def snap(value):
     return round(round(value / grid) * grid, 6)
 
 
-# GDS layer and datatype
-LAYERS = {
-    "Activ": (1, 0),
-    "GatPoly": (5, 0),
-    "Cont": (6, 0),
-    "nSD": (7, 0),
-    "Metal1": (8, 0),
-    "Metal1.pin": (8, 2),
-    "Metal1.text": (8, 25),
-    "Metal2": (10, 0),
-    "Metal2.pin": (10, 2),
-    "Metal2.text": (10, 25),
-    "pSD": (14, 0),
-    "Via1": (19, 0),
-    "NWell": (31, 0),
-    "nBuLay": (32, 0),
-    "ThickGateOx": (44, 0),
-    "TEXT": (63, 0),
-}
+def snap_up(value):
+    """Round a length in um up to the kit's grid."""
+    grid = rule("grid")
+    return round(math.ceil(value / grid - 1e-9) * grid, 6)
+
+
+def layer_table_path():
+    return Path(os.environ.get("CIRMAP_LAYER_TABLE", klayout_path() / "tech/sg13g2.lyp"))
+
+
+@lru_cache(maxsize=None)
+def _layer_table(path):
+    """Layer names of the kit's KLayout layer properties (Activ.drawing, Metal1.pin, ...)."""
+    import xml.etree.ElementTree as ElementTree
+
+    try:
+        root = ElementTree.parse(path).getroot()
+    except (OSError, ElementTree.ParseError) as error:
+        raise TechError(f"cannot read the kit's layer properties {path}: {error}") from None
+    table = {}
+    for entry in root.iter("properties"):
+        name, source = entry.findtext("name"), entry.findtext("source")
+        if name is None and source is None:
+            continue
+        match = re.fullmatch(r"\s*(\d+)/(\d+)\s*", source or "")
+        if not name or not match:
+            raise TechError(f"{path}: layer entry {name!r} has no number/datatype source: {source!r}")
+        pair = (int(match.group(1)), int(match.group(2)))
+        if table.setdefault(name.strip(), pair) != pair:
+            raise TechError(f"{path} gives layer {name} twice, as {table[name.strip()]} and {pair}")
+    if not table:
+        raise TechError(f"{path} names no layers")
+    return table
 
 
 def layer(name):
-    if name not in LAYERS:
-        raise TechError(f"no layer named {name}")
-    return LAYERS[name]
+    """GDS layer and datatype by the kit's name. A bare name stands for its drawing purpose."""
+    path = layer_table_path()
+    table = _layer_table(str(path))
+    full = name if "." in name else f"{name}.drawing"
+    if full not in table:
+        raise TechError(f"the kit's layer properties {path} have no layer {full}")
+    return table[full]
 
 
 # ngspice model names of the kit's devices
@@ -140,7 +161,10 @@ def model(kind):
 
 
 def pcell_library():
-    """The SG13_dev PCell library; only present inside klayout with KLAYOUT_PATH set."""
+    """The SG13_dev PCell library.
+
+    It is only present inside klayout with KLAYOUT_PATH set.
+    """
     import klayout.db as db
 
     library = db.Library.library_by_name(PCELL_LIBRARY)
@@ -159,11 +183,3 @@ def new_layout():
     layout.technology_name = TECHNOLOGY
     layout.dbu = DBU
     return layout
-
-
-def snap_up(value):
-    """Round a length in um up to the kit's grid."""
-    import math
-
-    grid = rule("grid")
-    return round(math.ceil(value / grid - 1e-9) * grid, 6)

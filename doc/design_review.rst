@@ -2,25 +2,24 @@
 Design review
 =============
 
-This table lists the eleven findings of *Design review of the architecture*
-and the project's response to each. It gives the fix that *CIRMAP
-architecture* now carries, the section of the plan where it is written, and
-the test or run that covers it. A row whose covering part is not built yet
-names the key in the pending list that holds it.
+The DAC so far consists of its cascoded unit source, drawn from the kit's
+PCells by ``cirmap/blocks/dac/unit.py``. ``dac_unit`` is one LSB cell of
+sg13_hv_pmos 0.6 um by 10 um on one cascode of 0.5 um by 1 um, with its
+n-well tie. ``dac_unit8`` is the thermometer unit, eight LSB cells on one
+cascode, from the same generator. Both are signed off for DRC, LVS and
+extraction in ``signoff/dac.toml``. The ``unit`` bench compares one cell's
+output current with a reference copy fed by an ideal 78.4 nA and measures
+its DC output resistance. The ``unit8`` bench measures the DC output
+resistance of the 8-cell unit against a reference copy fed by 8 LSB. Both
+run at tt, ss and ff on the extracted cells.
 
-Findings
-========
+The tables below give each finding of *Design review of the architecture*
+with its failing case, its severity, the fix that *CIRMAP architecture* now
+carries and the test or run that covers it. Where the covering part is not
+built yet, the row names the key in ``signoff/pending`` that holds it.
 
-So far the foundation is built (``cirmap/tech.py``, ``cirmap/circuit.py``,
-``cirmap/devices.py``, the ``pair`` and ``wires`` primitives), together with
-the cascoded unit source ``dac_unit`` and its ``unit`` bench in
-``signoff/dac.toml``. The cell is one LSB cell of sg13_hv_pmos 0.6 um by
-10 um on one cascode 0.5 um by 1 um, drawn from the kit's PCells. The bench
-compares the cell's output current with a reference copy fed by an ideal
-78.4 nA and measures the cell's DC output resistance at tt, ss and ff. The
-same generator draws ``dac_unit8``, the thermometer unit of 8 LSB cells on
-one cascode, which is signed off for DRC, LVS and extraction in the same
-run.
+Findings on the plan
+====================
 
 .. list-table::
    :header-rows: 1
@@ -57,10 +56,11 @@ run.
        only moves it from 40 to 35 MOhm.
      - A locked row, ``rout_dc``, requires a DC output resistance of at
        least 2 GOhm. One unit without its cascode brings the array under
-       (255 / 8) x 52 MOhm = 1.7 GOhm at every corner, while the intact
-       schematic gives 2.7 GOhm at ss and 8.8 GOhm at tt. One fault puts a
+       (255 / 8) x 52 MOhm = 1.7 GOhm at every corner. One fault puts a
        unit's cascode gate on a net of its own in both views, and a second
-       cuts VBC at the bank.
+       cuts VBC at the bank. The intact figure of 2.7 GOhm at ss did not
+       reproduce. With today's cascode the lumped schematic reads 1.68 GOhm
+       at ss, which finding 12 takes up.
      - Slave DAC (Budgets), Verification
      - Not built yet. Both faults run against ``spec:rout_dc`` at three
        corners, with one schematic run of each beside the hand figure. They
@@ -117,7 +117,7 @@ run.
        ``unbuilt:dac:mirror``. A first lumped run of the generated unit
        sources, with ideal decoupling capacitors and no switches or well
        filter, reads 0.056 %, 0.050 % and 0.067 % at tt, ss and ff
-       (``benches/studies/iref_capacitance.py``, ideal-sink case). The
+       (``benches/dac/studies/iref_capacitance.py``, ideal-sink case). The
        ``ripple`` row on the extracted DAC is
        held by ``dac:spec:ripple``.
    * - 6
@@ -230,11 +230,11 @@ description must now carry and the pending key that holds it.
        it, this comes to around 0.5 % of full scale against the 0.1 %
        ripple limit. Even 32 fF draws 20 nA, which is the whole budget
        before the mirror weight.
-     - Held. The lumped core of ``benches/studies/iref_capacitance.py``
-       reads 0.417 %, 0.310 % and 0.515 % at tt, ss and ff with 100 fF on
-       IREF, against 0.056 %, 0.050 % and 0.067 % with the ideal sink. With
-       1 MOhm between the reference diodes and the array gates it reads
-       0.065 %, 0.061 % and 0.071 %. The mirror is not built yet.
+     - Held. The lumped core of
+       ``benches/dac/studies/iref_capacitance.py`` exceeds the 0.1 % limit
+       at tt, ss and ff with 100 fF on IREF and meets it with 1 MOhm between
+       the reference diodes and the array gates. The figures are in the
+       study. The mirror is not built yet.
      - The DAC states the largest IREF capacitance to VSS that it
        tolerates. A series resistance is placed between the reference
        diodes and the array bias gates, and the array side is decoupled to
@@ -259,14 +259,123 @@ description must now carry and the pending key that holds it.
        has no supply impedance. An ideal 1.2 V source does not move, so no
        current flows through the coupling capacitance and ``error_lsb``
        stays near 0.
-     - Held. In ``benches/studies/vddl_rail.sp`` an ideal source moves by
-       2e-13 mV under a 1 mA, 1 ns burst, and the bias node by 3e-10 uV.
-       Through 1 Ohm and 1 nH with 100 pF the rail swings 3.79 mV (hand
-       3.2 to 4.2 mV) and the bias node follows by 0.200 % of that (hand
-       0.200 %). ``tests/test_studies.py`` checks both against the hand
-       figures. The coupling bench is not built yet.
+     - Held. In ``benches/dds/studies/vddl_rail.sp`` an ideal source
+       does not move under a 1 mA, 1 ns burst, while a rail fed through
+       1 Ohm and 1 nH with 100 pF moves as the hand figure in the study
+       says, and so does the bias node. ``tests/test_studies.py`` checks
+       both against the hand figures. The coupling bench is not built yet.
      - VDDL and VSS are fed through a stated supply impedance with the real
        on-chip decoupling. The bench checks that the rail moves as a hand
        calculation predicts, and that a known capacitor added from VDDL to
        VBP gives the expected OUTP error.
      - ``unbuilt:dds:coupling_bench``
+
+Review of the unit source
+=========================
+
+A second review read the landed foundation and unit source against the
+plan. It ran the unit bench, a second method for the output resistance, the
+8-cell unit and the lumped core of the IREF study. The plan now carries the
+fix of each finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 27 27 32
+
+   * - finding
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - 12
+     - critical
+     - With the 0.5 um by 1 um cascode on a stacked-diode bias, one 8-cell
+       unit at ss, 125 C and 3.0 V has its cascode only 0.14 V above
+       saturation and reads 52 GOhm. 34 such units fall under the 2 GOhm
+       ``rout_dc`` row. The single-cell bench's 350 GOhm bound would allow
+       1.37 GOhm for 255 cells, so no row saw it.
+     - The 8-cell unit is benched against 68 GOhm (2 GOhm x 34) at every
+       corner. The sizing study of the DAC core chooses the cascode and its
+       bias and records each attempt.
+     - The ``unit8_rout_dc`` row in ``signoff/dac.toml`` on the extracted
+       ``dac_unit8``. ``signoff run signoff/dac.toml`` reads 256, 52.3 and
+       333 GOhm at tt, ss and ff, so the row fails at ss and stands in
+       ``signoff/pending`` as ``dac:spec:unit8_rout_dc`` with that figure
+       until the sizing study clears it. ``tests/test_unit8_bench.py``
+       compares the AC figure with the hand formula within 2 % at tt and
+       ss. The two crossings run with ``signoff sim`` are written beside
+       the row.
+   * - 13
+     - high
+     - Neither unit cell can be the array tile. ``dac_unit`` carries its own
+       cascode and tap. ``dac_unit8`` gives the cell that shares its
+       diffusion with the cascode a drain unlike the other seven (pd
+       1.32 um against 1.88 um), a systematic mismatch.
+     - A bare LSB tile with no tap and no cascode, the same drain in every
+       copy, and a separate cascode bank.
+     - Not built yet. Held by ``unbuilt:dac:array``, and by
+       ``unbuilt:centroid:check`` for the centroid check on the drawn array.
+   * - 14
+     - medium
+     - A well tie with its buried-layer margin in every tile costs 15 % of
+       the width. 256 copies of ``dac_unit`` take about 8,800 um² against
+       about 3,700 um² of bare sites.
+     - Taps in the dummy ring, which LU.a allows because the core is about
+       24 um tall.
+     - Not built yet. The array's area figure is held by
+       ``unbuilt:dac:array``.
+   * - 15
+     - medium
+     - Metal1 straps cross every tile (VBP through the gates, the VDD strap
+       and the S strap), so no Metal1 track crosses the array, and the
+       0.16 um D pin cannot take a Via1.
+     - Gate contacts at the tile edge, VBP on Metal2 along the rows, and
+       every pad that takes a via at least a via wide with its enclosures.
+     - Not built yet. DRC and LVS of the routed array are held by
+       ``unbuilt:dac:array``.
+   * - 16
+     - medium
+     - The 1 MOhm series resistance for IREF was costed on VBC alone. On VBP,
+       with 5 pF of decoupling and about 6 pF of gates, the pole is at
+       14.6 kHz, and after an IREF step OUTP settles in 59 us against
+       6.8 us without it. A MOS pseudo-resistor would settle in seconds.
+     - An rhigh poly resistor or a MOS in triode of about 1 MOhm, and an own
+       row for the bias settling after an IREF step, within 100 us.
+     - Not built yet. Held by ``unbuilt:dac:mirror``, whose reason now
+       carries the rule. The study of the second review says the same.
+
+The same review planted a random draw of faults in the product code. Three
+of them were caught by nothing, and each now has a test. Each test applies
+the reviewer's fault, kept as a patch in ``tests/cases``, to a copy of the
+code and must see it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - fault
+     - repair
+     - covered by
+   * - The unit drawer took its origin for the first row only and drew the
+       other rows, the straps and the tap from 0.0.
+     - Every drawer takes an origin, and the unit drawer offsets every
+       shape by it.
+     - ``tests/test_origin.py`` draws every published cell at the origin
+       and at three offsets and requires an empty XOR on every layer and
+       equal labels. Its patched case (``unit_rows_ignore_origin.patch``)
+       must differ on Activ.
+   * - The Metal1 lengthening of a narrow source or drain strip was doubled,
+       and only the source strip's area was tested.
+     - No change to the drawer. The tests now pin both strips.
+     - ``tests/test_primitives.py`` holds both strips of five devices
+       between M1.d and M1.d plus two grid steps of length, and every
+       contact at Cnt.a. Its patched cases
+       (``doubled_metal_lengthening.patch`` and
+       ``wide_gate_contact.patch``) must fail those checks.
+   * - An unknown cell name, or none, given to ``flows/build.py`` printed
+       nothing and exited 0, because klayout ignores a SystemExit that
+       carries a message.
+     - The build names the cell and the known ones and exits 1, and prints
+       the traceback when a drawer raises.
+     - ``tests/test_build.py``, with the patched case
+       ``unit_drawer_raises.patch`` for the traceback.

@@ -1,37 +1,32 @@
 # Run as: klayout -zz -r flows/build.py -rd cell=NAME [-rd out=build]
 import sys
+import traceback
 from pathlib import Path
 
 root = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(root))
 
-from cirmap import tech  # noqa: E402
-from cirmap.blocks import dac  # noqa: E402
-
-CELLS = {
-    "dac_unit": (dac.unit_circuit, dac.draw_unit),
-    "dac_unit8": (lambda: dac.unit_circuit("dac_unit8", cells=8), dac.draw_unit),
-}
+from cirmap import cells, tech  # noqa: E402
 
 
 def build(name, out):
-    if name not in CELLS:
-        raise SystemExit(f"build.py: no cell {name}; known: {', '.join(sorted(CELLS))}")
-    describe, draw = CELLS[name]
-    circuit = describe()
+    if not name:
+        known = ", ".join(c.name for c in cells.published())
+        raise cells.CellError(f"no cell given; run with -rd cell=NAME, known: {known}")
+    cell = cells.named(name)
     netlist = Path(out) / "netlist" / f"{name}.spice"
     netlist.parent.mkdir(parents=True, exist_ok=True)
-    netlist.write_text(circuit.spice())
+    netlist.write_text(cell.circuit.spice())
 
     layout = tech.new_layout()
-    cell = draw(layout, circuit)
+    drawn = cell.draw(layout)
     gds = Path(out) / "gds" / f"{name}.gds"
     gds.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(gds), _top_cell_only(layout, cell))
+    layout.write(str(gds), _top_cell_only(drawn))
     print(f"build.py: wrote {gds} and {netlist}")
 
 
-def _top_cell_only(layout, cell):
+def _top_cell_only(cell):
     import klayout.db as db
 
     options = db.SaveLayoutOptions()
@@ -39,8 +34,13 @@ def _top_cell_only(layout, cell):
     return options
 
 
+# klayout -r exits 0 on SystemExit with a message, so every failure leaves through sys.exit(1)
 try:
     build(globals().get("cell", ""), globals().get("out", "build"))
-except Exception as error:  # klayout -r would print the trace and still exit 0
-    print(f"build.py: {type(error).__name__}: {error}", file=sys.stderr)
+except cells.CellError as error:
+    print(f"build.py: {error}", file=sys.stderr)
+    sys.exit(1)
+except Exception:
+    traceback.print_exc()
+    print(f"build.py: drawing {globals().get('cell', '')!r} failed", file=sys.stderr)
     sys.exit(1)

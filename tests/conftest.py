@@ -1,4 +1,6 @@
+import json
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -22,13 +24,42 @@ def root():
     return ROOT
 
 
+def klayout_env():
+    return dict(os.environ, KLAYOUT_PATH=str(kit() / "libs.tech/klayout"))
+
+
+def klayout(script, timeout=300, **variables):
+    """Run a klayout -zz -r script with -rd variables and return the finished process."""
+    command = ["klayout", "-zz", "-r", str(script)]
+    for name, value in variables.items():
+        command += ["-rd", f"{name}={value}"]
+    return subprocess.run(command, capture_output=True, text=True, env=klayout_env(),
+                          timeout=timeout)
+
+
+def klayout_facts(script, root, folder):
+    """Run a script of tests/cases against the code under root and read the JSON it writes."""
+    out = Path(folder) / "facts.json"
+    run = klayout(ROOT / "tests/cases" / script, root=root, out=out)
+    assert run.returncode == 0 and out.is_file(), run.stdout + run.stderr
+    return json.loads(out.read_text())
+
+
+def patched_copy(patch, folder):
+    """A copy of the product code with one of tests/cases' deliberate bugs applied."""
+    folder = Path(folder)
+    for part in ("cirmap", "flows"):
+        shutil.copytree(ROOT / part, folder / part,
+                        ignore=shutil.ignore_patterns("__pycache__"))
+    run = subprocess.run(["patch", "-p1", "--batch", "--forward", "-d", str(folder), "-i",
+                          str(ROOT / "tests/cases" / patch)], capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    return folder
+
+
 def build_cell(name, out):
-    """Run the klayout flow for one cell into out/; fails the test if klayout fails."""
-    env = dict(os.environ, KLAYOUT_PATH=str(kit() / "libs.tech/klayout"))
-    run = subprocess.run(
-        ["klayout", "-zz", "-r", str(ROOT / "flows/build.py"), "-rd", f"cell={name}",
-         "-rd", f"out={out}"],
-        capture_output=True, text=True, env=env, timeout=300)
+    """Run the klayout flow for one cell into out/. A klayout failure fails the test."""
+    run = klayout(ROOT / "flows/build.py", cell=name, out=out)
     assert run.returncode == 0, run.stdout + run.stderr
     return Path(out) / "gds" / f"{name}.gds", Path(out) / "netlist" / f"{name}.spice"
 

@@ -4,8 +4,14 @@ from cirmap.circuit import Circuit, CircuitError
 from cirmap.devices import Mos
 
 
+def ports(*names):
+    kinds = {"VDD": "supply", "P": "supply", "VSS": "ground", "G": "ground", "Y": "output",
+             "OUT": "output"}
+    return [(name, kinds.get(name, "input")) for name in names]
+
+
 def inverter():
-    circuit = Circuit("inv", ["A", "Y", "VDD", "VSS"])
+    circuit = Circuit("inv", ports("A", "Y", "VDD", "VSS"))
     circuit.add("MP", Mos("pmos", 0.3, 0.13), d="Y", g="A", s="VDD", b="VDD")
     circuit.add("MN", Mos("nmos", 0.15, 0.13), d="Y", g="A", s="VSS", b="VSS")
     return circuit
@@ -14,20 +20,20 @@ def inverter():
 def test_ports_in_stated_order():
     text = inverter().spice()
     assert ".subckt inv A Y VDD VSS\n" in text
-    reordered = Circuit("inv2", ["VSS", "VDD", "Y", "A"])
+    reordered = Circuit("inv2", ports("VSS", "VDD", "Y", "A"))
     reordered.add("X", inverter(), A="A", Y="Y", VDD="VDD", VSS="VSS")
     assert ".subckt inv2 VSS VDD Y A\n" in reordered.spice()
 
 
 def test_instance_nets_follow_master_terminal_order():
-    top = Circuit("top", ["IN", "OUT", "P", "G"])
+    top = Circuit("top", ports("IN", "OUT", "P", "G"))
     top.add("I1", inverter(), VSS="G", A="IN", VDD="P", Y="OUT")
     assert "XI1 IN OUT P G inv\n" in top.spice()
     assert "XMP Y A VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1" in top.spice()
 
 
 def test_each_subcircuit_written_once_and_leaves_first():
-    top = Circuit("top", ["IN", "OUT", "P", "G"])
+    top = Circuit("top", ports("IN", "OUT", "P", "G"))
     cell = inverter()
     top.add("I1", cell, A="IN", Y="MID", VDD="P", VSS="G")
     top.add("I2", cell, A="MID", Y="OUT", VDD="P", VSS="G")
@@ -37,13 +43,13 @@ def test_each_subcircuit_written_once_and_leaves_first():
 
 
 def test_m_on_own_subcircuit_refused():
-    top = Circuit("top", ["IN", "OUT", "P", "G"])
+    top = Circuit("top", ports("IN", "OUT", "P", "G"))
     with pytest.raises(CircuitError, match="m= on our own subcircuit inv"):
         top.add("I1", inverter(), params={"m": 2}, A="IN", Y="OUT", VDD="P", VSS="G")
 
 
 def test_m_slipped_in_after_add_refused_when_written():
-    top = Circuit("top", ["IN", "OUT", "P", "G"])
+    top = Circuit("top", ports("IN", "OUT", "P", "G"))
     instance = top.add("I1", inverter(), A="IN", Y="OUT", VDD="P", VSS="G")
     instance.params["m"] = 4
     with pytest.raises(CircuitError, match="m= on our own subcircuit"):
@@ -72,7 +78,7 @@ def test_dangling_net_fails():
 
 
 def test_port_on_no_device_fails():
-    circuit = Circuit("open", ["A", "B", "VSS"])
+    circuit = Circuit("open", ports("A", "B", "VSS"))
     circuit.add("MN", Mos("nmos", 0.15, 0.13), d="A", g="A", s="VSS", b="VSS")
     with pytest.raises(CircuitError, match=r"ports \['B'\] reach no device"):
         circuit.spice()
@@ -80,14 +86,31 @@ def test_port_on_no_device_fails():
 
 def test_duplicate_port_and_empty_circuit_fail():
     with pytest.raises(CircuitError, match="lists a port twice"):
-        Circuit("dup", ["A", "A"])
+        Circuit("dup", ports("A", "A"))
     with pytest.raises(CircuitError, match="has no instances"):
-        Circuit("empty", ["A"]).spice()
+        Circuit("empty", ports("A")).spice()
 
 
 def test_foreign_net_object_fails():
     circuit = inverter()
-    other = Circuit("other", ["Z"])
+    other = Circuit("other", ports("Z"))
     circuit.instance("MN").connections["g"] = other.net("Z")
     with pytest.raises(CircuitError, match="not a net of inv"):
         circuit.spice()
+
+
+def test_ports_carry_their_direction():
+    circuit = inverter()
+    assert circuit.ports == ["A", "Y", "VDD", "VSS"]
+    assert circuit.directions == {"A": "input", "Y": "output", "VDD": "supply", "VSS": "ground"}
+
+
+@pytest.mark.parametrize("port, message", [
+    ("A", "needs a name and a direction"),
+    (("A", "in"), "direction 'in', not one of input, output, inout, supply, ground"),
+    (("A", "input", "x"), "needs a name and a direction"),
+    (("A B", "input"), "not a legal SPICE name"),
+])
+def test_port_without_a_known_direction_refused(port, message):
+    with pytest.raises(CircuitError, match=message):
+        Circuit("bad", [port])

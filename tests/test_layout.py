@@ -1,22 +1,32 @@
 import pytest
 
-from cirmap.blocks.dac import UNIT_PORTS
+from cirmap import cells
 from cirmap.checks.labels import LabelError, labelled_ports, ports_off_metal
 from conftest import build_cell
 
+PUBLISHED = [c.name for c in cells.published()]
+
 
 @pytest.fixture(scope="module")
-def dac_unit(tmp_path_factory):
-    return build_cell("dac_unit", tmp_path_factory.mktemp("build"))
+def built(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("build")
+    return {name: build_cell(name, folder) for name in PUBLISHED}
 
 
-def test_dac_unit_ports_labelled_on_metal1(dac_unit):
-    gds, _ = dac_unit
-    found = labelled_ports(gds, "dac_unit")
-    assert set(found) == set(UNIT_PORTS)
-    for port in UNIT_PORTS:
+@pytest.fixture
+def dac_unit(built):
+    return built["dac_unit"]
+
+
+@pytest.mark.parametrize("name", PUBLISHED)
+def test_every_port_labelled_on_metal1(built, name):
+    gds, _ = built[name]
+    ports = cells.named(name).circuit.ports
+    found = labelled_ports(gds, name)
+    assert set(found) == set(ports)
+    for port in ports:
         assert found[port] == {"Metal1"}, port
-    assert ports_off_metal(gds, "dac_unit", UNIT_PORTS) == []
+    assert ports_off_metal(gds, name, ports) == []
 
 
 def test_dac_unit_netlist_port_order(dac_unit):

@@ -7,7 +7,7 @@ from conftest import DAC_CORNERS, ROOT
 
 
 def _study(name):
-    path = ROOT / "benches/studies" / f"{name}.py"
+    path = ROOT / "benches/dac/studies" / f"{name}.py"
     spec = importlib.util.spec_from_file_location(name, path)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
@@ -36,7 +36,7 @@ def test_ripple_with_100ff_on_iref_within_limit(tmp_path):
 
 
 def test_vddl_rail_study_against_hand_figures(tmp_path):
-    figures = sim.run((ROOT / "benches/studies/vddl_rail.sp").read_text(), tmp_path)
+    figures = sim.run((ROOT / "benches/dds/studies/vddl_rail.sp").read_text(), tmp_path)
     assert sim.figure(figures, "ideal_swing_mv") < 1e-6
     assert sim.figure(figures, "ideal_bias_uv") < 1e-3
     assert 3.2 <= sim.figure(figures, "rail_swing_mv") <= 4.2

@@ -7,8 +7,10 @@ from cirmap.tech import TechError
 @pytest.fixture(autouse=True)
 def fresh_tables():
     tech._load.cache_clear()
+    tech._layer_table.cache_clear()
     yield
     tech._load.cache_clear()
+    tech._layer_table.cache_clear()
 
 
 def test_rule_read_from_kit_table():
@@ -55,3 +57,31 @@ def test_snap_to_grid():
     assert tech.snap(0.1234) == pytest.approx(0.125)
     assert tech.snap_up(0.1201) == pytest.approx(0.125)
     assert tech.snap_up(0.12) == pytest.approx(0.12)
+
+
+def test_layers_read_from_kit_properties():
+    assert tech.layer("Activ") == (1, 0)
+    assert tech.layer("Metal1") == tech.layer("Metal1.drawing") == (8, 0)
+    assert tech.layer("Metal1.pin") == (8, 2)
+    assert tech.layer("Metal1.text") == (8, 25)
+    assert tech.layer("ThickGateOx") == (44, 0)
+    assert not hasattr(tech, "LAYERS")
+
+
+def test_layer_the_kit_does_not_have_fails():
+    with pytest.raises(TechError, match="have no layer nokit.drawing"):
+        tech.layer("nokit")
+    with pytest.raises(TechError, match="have no layer Metal1.nokit"):
+        tech.layer("Metal1.nokit")
+
+
+@pytest.mark.parametrize("case, message", [
+    ("layers_garbled.lyp", "cannot read the kit's layer properties"),
+    ("layers_bad_source.lyp", "has no number/datatype source: 'Metal1@1'"),
+    ("layers_twice.lyp", "gives layer Metal1.drawing twice"),
+    ("does_not_exist.lyp", "cannot read the kit's layer properties"),
+])
+def test_bad_layer_properties_fail(root, monkeypatch, case, message):
+    monkeypatch.setenv("CIRMAP_LAYER_TABLE", str(root / "tests/cases" / case))
+    with pytest.raises(TechError, match=message):
+        tech.layer("Activ")

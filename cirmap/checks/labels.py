@@ -53,6 +53,6 @@ def labelled_ports(gds, name):
 
 
 def ports_off_metal(gds, name, ports):
-    """Ports with no label on drawn metal in the top cell; an empty list means all are there."""
+    """Ports with no label on drawn metal in the top cell. An empty list means all are there."""
     found = labelled_ports(gds, name)
     return [port for port in ports if not found.get(port)]

@@ -2,7 +2,7 @@
 
 from cirmap import tech
 from cirmap.geometry import Box
-from cirmap.primitives.wires import draw_box
+from cirmap.shapes import draw_box
 
 
 def stacked(cell, first, second, x, y):

@@ -2,20 +2,7 @@
 
 from cirmap import tech
 from cirmap.geometry import Box
-
-
-def _index(cell, name):
-    layout = cell.layout()
-    number, datatype = tech.layer(name)
-    return layout.layer(number, datatype)
-
-
-def draw_box(cell, layer, box):
-    import klayout.db as db
-
-    box = box.snapped()
-    cell.shapes(_index(cell, layer)).insert(db.DBox(box.x1, box.y1, box.x2, box.y2))
-    return box
+from cirmap.shapes import draw_box, layer_index
 
 
 def strap(cell, layer, box):
@@ -42,10 +29,7 @@ def label(cell, metal, text, box):
     """Port label: text on the metal's text layer and a pin shape over the metal."""
     import klayout.db as db
 
-    box = box.snapped()
-    layout = cell.layout()
-    cell.shapes(_index(cell, f"{metal}.pin")).insert(db.DBox(box.x1, box.y1, box.x2, box.y2))
-    number, datatype = tech.layer(f"{metal}.text")
+    box = draw_box(cell, f"{metal}.pin", box)
     text_shape = db.DText(text, db.DTrans(box.cx, box.cy))
-    cell.shapes(layout.layer(number, datatype)).insert(text_shape)
+    cell.shapes(layer_index(cell, f"{metal}.text")).insert(text_shape)
     return box

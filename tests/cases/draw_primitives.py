@@ -23,12 +23,20 @@ def activ_pieces(cell):
     return db.Region(cell.begin_shapes_rec(index)).merged().count()
 
 
+def contact_sizes(cell):
+    index = layout.find_layer(*tech.layer("Cont"))
+    return sorted({(round(b.width() * layout.dbu, 6), round(b.height() * layout.dbu, 6))
+                   for b in (p.bbox() for p in db.Region(cell.begin_shapes_rec(index)).each())})
+
+
 for kind, w, l in (("pmosHV", 0.6, 10.0), ("nmosHV", 0.6, 0.45), ("pmos", 0.3, 0.13),
-                   ("nmos", 0.15, 0.13)):
-    cell = layout.create_cell(f"one_{kind}")
-    drawn = Mos(kind, w, l).draw(cell, 1.0, 2.0)
+                   ("nmos", 0.15, 0.13), ("pmosHV", 0.3, 10.0)):
+    device = Mos(kind, w, l)
+    cell = layout.create_cell(f"one_{kind}_{w:g}")
+    drawn = device.draw(cell, 1.0, 2.0)
     pad = drawn.gate_contact(cell, "top")
-    facts[kind] = {
+    strips = sorted(device.footprint(layout)["Metal1"], key=lambda b: b.x1)
+    facts[f"{kind} {w:g}/{l:g}"] = {
         "activ": [drawn.activ.x1, drawn.activ.y1, drawn.activ.x2, drawn.activ.y2],
         "channel": [round(v * layout.dbu, 6) for v in (
             lambda b: (b.width(), b.height()))((region(cell, "Activ") & region(cell, "GatPoly")).bbox())],
@@ -37,12 +45,18 @@ for kind, w, l in (("pmosHV", 0.6, 10.0), ("nmosHV", 0.6, 0.45), ("pmos", 0.3, 0
         "pad_above_activ": pad.y1 > drawn.activ.y2,
         "pad_area": pad.width * pad.height,
         "s_area": drawn.pins["s"].width * drawn.pins["s"].height,
+        "d_area": drawn.pins["d"].width * drawn.pins["d"].height,
+        "s_width": drawn.pins["s"].width,
+        "d_width": drawn.pins["d"].width,
+        "pcell_areas": [b.width * b.height for b in strips],
+        "contacts": contact_sizes(cell),
     }
 
 for kind in ("ntap1", "ptap1"):
     cell = layout.create_cell(f"one_{kind}")
     drawn = Tap(kind, 1.0, 1.0).draw(cell, 0.0, 0.0)
-    facts[kind] = {"activ": [drawn.activ.x1, drawn.activ.y1, drawn.activ.x2, drawn.activ.y2]}
+    facts[kind] = {"activ": [drawn.activ.x1, drawn.activ.y1, drawn.activ.x2, drawn.activ.y2],
+                   "contacts": contact_sizes(cell)}
 
 cell = layout.create_cell("stacked")
 lower, upper, shared = stacked(cell, Mos("pmosHV", 0.6, 10.0), Mos("pmosHV", 0.5, 1.0), 0, 0)

@@ -1,9 +1,5 @@
 * VDDL rail and coupling to a bias node: ideal source against a stated supply impedance
 * One read burst of the register file is a 1 mA, 1 ns current pulse from the rail.
-* Hand: 1 nH of package against 100 pF of on-chip decoupling rings at 503 MHz with
-* sqrt(L / C) = 3.2 Ohm, so the 1 mA step moves the rail by about 1 mA x 3.2 Ohm = 3.2 mV,
-* plus up to 1 mV across the 1 Ohm. 10 fF from the rail to a bias node held by 5 pF moves
-* that node by 10 fF / 5.01 pF = 0.2 % of the rail's swing. With an ideal source both are zero.
 .param rs=1 ls=1n cdec=100p
 Vid VIDEAL 0 1.2
 Iid VIDEAL 0 pulse(0 1m 10n 100p 100p 1n 1u)

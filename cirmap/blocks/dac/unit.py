@@ -1,22 +1,42 @@
-"""Slave current DAC cells."""
+"""Cascoded unit source of the slave current DAC."""
 
+from cirmap import cells as registry
 from cirmap import tech
 from cirmap.circuit import Circuit
 from cirmap.devices import Mos, Tap
 from cirmap.geometry import Box
 from cirmap.primitives.pair import stacked
-from cirmap.primitives.wires import draw_box, label, strap
+from cirmap.primitives.wires import label, strap
+from cirmap.shapes import draw_box
 
 LSB_CELL = (0.6, 10.0)
 CASCODE = (0.5, 1.0)
-UNIT_PORTS = ("VDD", "VBP", "VBC", "S", "D")
+PORTS = (
+    ("VDD", "supply"),
+    ("VBP", "input"),
+    ("VBC", "input"),
+    ("S", "inout"),
+    ("D", "output"),
+)
+PORT_NAMES = tuple(name for name, _ in PORTS)
 
 
-def unit_circuit(name="dac_unit", cells=1, lsb=LSB_CELL, cascode=CASCODE):
-    """Cascoded unit source: `cells` LSB cells in parallel on one cascode."""
+def _size(size):
+    width, length = (f"{value:g}".replace(".", "p") for value in size)
+    return f"w{width}l{length}"
+
+
+def unit_name(cells=1, lsb=LSB_CELL, cascode=CASCODE):
+    name = "dac_unit" if cells == 1 else f"dac_unit{cells}"
+    if (tuple(lsb), tuple(cascode)) != (LSB_CELL, CASCODE):
+        name += f"_{_size(lsb)}_{_size(cascode)}"
+    return name
+
+
+def describe(name, cells=1, lsb=LSB_CELL, cascode=CASCODE):
     if cells < 1:
         raise ValueError("a unit source needs at least one LSB cell")
-    circuit = Circuit(name, UNIT_PORTS)
+    circuit = Circuit(name, PORTS)
     source = Mos("pmosHV", *lsb)
     for index in range(cells):
         circuit.add(f"M{index + 1}", source, d="S", g="VBP", s="VDD", b="VDD")
@@ -25,7 +45,7 @@ def unit_circuit(name="dac_unit", cells=1, lsb=LSB_CELL, cascode=CASCODE):
     return circuit
 
 
-def draw_unit(layout, circuit):
+def draw(layout, circuit, x=0.0, y=0.0):
     """LSB cells in a column, the first on one diffusion with the cascode, tap on the left."""
     cell = layout.create_cell(circuit.name)
     lsb = [i for i in circuit.instances if "g" in i.connections and i.net("g").name == "VBP"]
@@ -33,39 +53,39 @@ def draw_unit(layout, circuit):
     tap = circuit.instance("T1")
 
     # LSB column, row 0 shares its drain diffusion with the cascode source
-    first, casc, shared = stacked(cell, lsb[0].master, cascode.master, 0.0, 0.0)
+    first, drawn_cascode, shared = stacked(cell, lsb[0].master, cascode.master, x, y)
     rows = [first]
     pitch = _row_pitch(first)
     for index, instance in enumerate(lsb[1:], start=1):
-        rows.append(instance.master.draw(cell, 0.0, index * pitch))
+        rows.append(instance.master.draw(cell, x, y + index * pitch))
 
     # gates
     gate_x = rows[0].gate.cx
     for row in rows:
         row.gate_contact(cell, "top", gate_x)
-    casc.gate_contact(cell, "bottom")
+    drawn_cascode.gate_contact(cell, "bottom")
     if len(rows) > 1:
         pads = [r.pins["g"] for r in rows]
         strap(cell, "Metal1", Box(pads[0].x1, pads[0].y1, pads[0].x2, pads[-1].y2))
 
     # source and drain columns of the LSB cells
     column_top = rows[-1].activ.y2
-    vdd = Box(rows[0].pins["s"].x1, 0.0, rows[0].pins["s"].x2, column_top)
+    vdd = Box(rows[0].pins["s"].x1, y, rows[0].pins["s"].x2, column_top)
     strap(cell, "Metal1", vdd)
-    s_net = Box(rows[0].pins["d"].x1, 0.0, rows[0].pins["d"].x2, column_top)
-    strap(cell, "Metal1", s_net)
+    source_column = Box(rows[0].pins["d"].x1, y, rows[0].pins["d"].x2, column_top)
+    strap(cell, "Metal1", source_column)
 
     # well tie, spaced from the P+ Activ by its buried layer's margin and NBL.f
     tie = tap.master
     footprint = tie.footprint(layout)
     buried = Box.union(footprint["nBuLay"] or footprint["Activ"])
     margin = tech.snap_up(buried.x2 - tie.w + tech.rule("NBL_f"))
-    drawn_tap = tie.draw(cell, -margin - tie.w, 0.0)
-    strap(cell, "Metal1", Box(drawn_tap.pins["tie"].x1, 0.0, vdd.x2, column_top))
+    drawn_tap = tie.draw(cell, x - margin - tie.w, y)
+    strap(cell, "Metal1", Box(drawn_tap.pins["tie"].x1, y, vdd.x2, column_top))
 
     # common n-well and thick oxide around devices and tie
     enclosure = tech.rule("NW_e1")
-    outline = [b for r in rows + [casc] for b in r.shapes["NWell"] + r.shapes["ThickGateOx"]]
+    outline = [b for r in rows + [drawn_cascode] for b in r.shapes["NWell"] + r.shapes["ThickGateOx"]]
     outline.append(drawn_tap.activ.grown(enclosure))
     well = Box.union(outline).snapped()
     draw_box(cell, "NWell", well)
@@ -73,11 +93,11 @@ def draw_unit(layout, circuit):
 
     # ports
     pins = {
-        "VDD": Box(drawn_tap.pins["tie"].x1, 0.0, drawn_tap.pins["tie"].x2, column_top),
+        "VDD": Box(drawn_tap.pins["tie"].x1, y, drawn_tap.pins["tie"].x2, column_top),
         "VBP": rows[0].pins["g"],
-        "VBC": casc.pins["g"],
+        "VBC": drawn_cascode.pins["g"],
         "S": shared,
-        "D": casc.pins["d"],
+        "D": drawn_cascode.pins["d"],
     }
     for port in circuit.ports:
         label(cell, "Metal1", port, pins[port])
@@ -93,3 +113,19 @@ def _row_pitch(row):
     clear = max(head + endcap + tech.rule("Gat_b"), head + tech.rule("Gat_d"),
                 pad + tech.rule("M1_b"))
     return tech.snap_up(row.activ.height + clear)
+
+
+registry.register(
+    "dac_unit", "{cells} LSB cells of {lsb[0]:g} by {lsb[1]:g} um on one cascode of "
+    "{cascode[0]:g} by {cascode[1]:g} um, with an n-well tie",
+    describe, draw, unit_name, cells=1, lsb=LSB_CELL, cascode=CASCODE)
+
+
+def unit(cells=1, lsb=LSB_CELL, cascode=CASCODE):
+    """The unit source of `cells` LSB cells on one cascode."""
+    return registry.cell("dac_unit", cells=cells, lsb=tuple(lsb), cascode=tuple(cascode))
+
+
+# the single-cell unit and the thermometer unit
+registry.publish("dac_unit")
+registry.publish("dac_unit", cells=8)

@@ -1,18 +1,18 @@
 """Ripple through stray capacitance on IREF: a lumped DAC core at code 255 on the schematic.
 
-Run: python3 benches/studies/iref_capacitance.py [corner] [folder]
+Run: python3 benches/dac/studies/iref_capacitance.py [corner] [folder]
 """
 
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+sys.path.insert(0, str(Path(__file__).resolve().parents[3]))
 
 from cirmap import sim  # noqa: E402
-from cirmap.blocks.dac import unit_circuit  # noqa: E402
+from cirmap.blocks.dac.unit import unit  # noqa: E402
 from cirmap.circuit import Circuit  # noqa: E402
 
-ROOT = Path(__file__).resolve().parents[2]
+ROOT = Path(__file__).resolve().parents[3]
 CASES = [
     # label, IREF to VSS, series resistance between reference diodes and array gates
     ("ideal sink", "1a", "1m"),
@@ -25,16 +25,17 @@ CASES = [
 def lumped_core():
     """255 LSB cells in 34 cascoded units on OUTP, and a reference of 32 cells in 4 units.
 
-    The switch pairs are left out: at code 255 the ON switches are in deep triode and the
-    cascode drains meet OUTP directly.
+    The switch pairs are left out, because at code 255 the ON switches are in deep triode
+    and the cascode drains meet OUTP directly.
     """
-    core = Circuit("core_lumped", ["VDD", "VBPR", "VBCR", "VBP", "VBC", "OUTP"])
-    thermometer = unit_circuit("dac_unit8", cells=8)
-    binary = [unit_circuit(f"dac_unit{n}", cells=n) for n in (4, 2)] + [unit_circuit()]
+    core = Circuit("core_lumped", [("VDD", "supply"), ("VBPR", "inout"), ("VBCR", "inout"),
+                                   ("VBP", "inout"), ("VBC", "inout"), ("OUTP", "output")])
+    thermometer = unit(8).circuit
+    binary = [unit(n).circuit for n in (4, 2, 1)]
     for index in range(31):
         core.add(f"U{index}", thermometer, VDD="VDD", VBP="VBP", VBC="VBC", S=f"S{index}", D="OUTP")
-    for index, unit in enumerate(binary, start=31):
-        core.add(f"U{index}", unit, VDD="VDD", VBP="VBP", VBC="VBC", S=f"S{index}", D="OUTP")
+    for index, source in enumerate(binary, start=31):
+        core.add(f"U{index}", source, VDD="VDD", VBP="VBP", VBC="VBC", S=f"S{index}", D="OUTP")
     for index in range(4):
         core.add(f"R{index}", thermometer, VDD="VDD", VBP="VBPR", VBC="VBCR", S="VBPR", D="VBCR")
     return core

@@ -1,0 +1,3 @@
+"""Slave current DAC cells."""
+
+from cirmap.blocks.dac import unit  # noqa: F401

@@ -1,0 +1,120 @@
+"""The one registry of cell kinds and of the cells that the build draws."""
+
+import importlib
+import sys
+from dataclasses import dataclass
+
+BLOCKS = ("cirmap.blocks.dac",)
+
+
+class CellError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Kind:
+    name: str
+    description: str
+    describe: object
+    draw: object
+    naming: object
+    defaults: dict
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    kind: Kind
+    arguments: dict
+    circuit: object
+
+    @property
+    def description(self):
+        return self.kind.description.format(**self.arguments)
+
+    def draw(self, layout, x=0.0, y=0.0):
+        """Draw the cell into layout with its origin at (x, y)."""
+        return self.kind.draw(layout, self.circuit, x, y)
+
+
+_kinds = {}
+_cells = {}
+_published = []
+
+
+def register(name, description, describe, draw, naming, **defaults):
+    if name in _kinds:
+        raise CellError(f"cell kind {name} is registered twice")
+    _kinds[name] = Kind(name, description, describe, draw, naming, dict(defaults))
+    return _kinds[name]
+
+
+def cell(kind, **arguments):
+    """The cell of a kind for these arguments, generated on first use.
+
+    The same arguments give back the same cell, so every caller shares one subcircuit.
+    """
+    if kind not in _kinds:
+        raise CellError(f"no cell kind {kind}; known: {', '.join(sorted(_kinds)) or 'none'}")
+    entry = _kinds[kind]
+    unknown = sorted(set(arguments) - set(entry.defaults))
+    if unknown:
+        raise CellError(f"cell kind {kind} takes no argument {', '.join(unknown)}")
+    full = {**entry.defaults, **arguments}
+    name = entry.naming(**full)
+    known = _cells.get(name)
+    if known is not None:
+        if known.kind is not entry or known.arguments != full:
+            raise CellError(
+                f"cell {name} is already {known.kind.name} {known.arguments}, not {kind} {full}")
+        return known
+    circuit = entry.describe(name, **full)
+    if circuit.name != name:
+        raise CellError(f"cell kind {kind} named its circuit {circuit.name}, not {name}")
+    _cells[name] = Cell(name, entry, full, circuit)
+    return _cells[name]
+
+
+def publish(kind, **arguments):
+    """A cell that the build draws and signoff judges."""
+    made = cell(kind, **arguments)
+    if all(c is not made for c in _published):
+        _published.append(made)
+    return made
+
+
+def load():
+    for module in BLOCKS:
+        importlib.import_module(module)
+
+
+def published():
+    load()
+    return list(_published)
+
+
+def named(name):
+    """A published cell by its name."""
+    for made in published():
+        if made.name == name:
+            return made
+    known = ", ".join(c.name for c in _published)
+    raise CellError(f"no published cell {name!r}; known: {known}")
+
+
+def main():
+    # run as a module this file is __main__, so ask the package's copy, which the blocks fill
+    from cirmap import cells as registry
+
+    names = [c.name for c in registry.published()]
+    if not names:
+        raise CellError("the blocks publish no cell")
+    print(" ".join(names))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except Exception as error:
+        print(f"cirmap.cells: {type(error).__name__}: {error}", file=sys.stderr)
+        sys.exit(1)

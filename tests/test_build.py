@@ -1,0 +1,49 @@
+import subprocess
+
+from conftest import ROOT, klayout, patched_copy
+
+BUILD = ROOT / "flows/build.py"
+
+
+def test_unknown_cell_fails_and_names_the_known_ones(tmp_path):
+    run = klayout(BUILD, cell="nosuch", out=tmp_path)
+    assert run.returncode != 0
+    assert "no published cell 'nosuch'; known: dac_unit, dac_unit8" in run.stderr
+    assert not (tmp_path / "gds").exists()
+
+
+def test_missing_cell_name_fails(tmp_path):
+    run = klayout(BUILD, out=tmp_path)
+    assert run.returncode != 0
+    assert "no cell given" in run.stderr and "known: dac_unit, dac_unit8" in run.stderr
+
+
+def test_drawer_error_prints_its_traceback(tmp_path):
+    copy = patched_copy("unit_drawer_raises.patch", tmp_path / "copy")
+    run = klayout(copy / "flows/build.py", cell="dac_unit", out=tmp_path / "out")
+    assert run.returncode == 1
+    assert "Traceback" in run.stderr and "KeyError: 'tie'" in run.stderr
+    assert "cirmap/blocks/dac/unit.py" in run.stderr
+    assert "drawing 'dac_unit' failed" in run.stderr
+
+
+def test_known_cell_builds(tmp_path):
+    run = klayout(BUILD, cell="dac_unit8", out=tmp_path)
+    assert run.returncode == 0, run.stderr
+    assert (tmp_path / "gds/dac_unit8.gds").is_file()
+    assert (tmp_path / "netlist/dac_unit8.spice").read_text().startswith("* dac_unit8")
+
+
+def test_makefile_builds_the_registry_cells():
+    run = subprocess.run(["make", "-n", "-B", "all"], cwd=ROOT, capture_output=True, text=True,
+                         timeout=60)
+    assert run.returncode == 0, run.stderr
+    built = [line.split("cell=")[1].split()[0] for line in run.stdout.splitlines() if "cell=" in line]
+    assert built == ["dac_unit", "dac_unit8"]
+
+
+def test_makefile_stops_when_the_cell_list_fails():
+    run = subprocess.run(["make", "-n", "-B", "all", "PYTHON=false"], cwd=ROOT,
+                         capture_output=True, text=True, timeout=60)
+    assert run.returncode != 0
+    assert "the cell list from false -m cirmap.cells failed" in run.stderr

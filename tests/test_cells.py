@@ -1,0 +1,76 @@
+import subprocess
+import sys
+import tomllib
+
+import pytest
+
+from cirmap import cells
+from cirmap.blocks.dac.unit import PORTS, unit
+from cirmap.circuit import Circuit
+from conftest import ROOT
+
+
+def test_same_arguments_give_the_same_cell():
+    assert unit(8) is unit(cells=8)
+    assert unit(8).circuit is unit(8, lsb=[0.6, 10.0]).circuit
+    assert unit().name == "dac_unit" and unit(8).name == "dac_unit8"
+
+
+def test_other_sizes_get_their_own_name():
+    wide = unit(8, cascode=(2.0, 1.0))
+    assert wide.name == "dac_unit8_w0p6l10_w2l1"
+    assert "cascode of 2 by 1 um" in wide.description
+    top = Circuit("two_units", PORTS)
+    top.add("U1", unit(8).circuit, VDD="VDD", VBP="VBP", VBC="VBC", S="S", D="D")
+    top.add("U2", wide.circuit, VDD="VDD", VBP="VBP", VBC="VBC", S="S2", D="D")
+    text = top.spice()
+    assert ".subckt dac_unit8 " in text and ".subckt dac_unit8_w0p6l10_w2l1 " in text
+
+
+def test_unknown_kind_and_argument_fail():
+    with pytest.raises(cells.CellError, match="no cell kind nokit_unit; known: dac_unit"):
+        cells.cell("nokit_unit")
+    with pytest.raises(cells.CellError, match="takes no argument fingers"):
+        cells.cell("dac_unit", fingers=2)
+
+
+def test_kind_registered_twice_fails():
+    with pytest.raises(cells.CellError, match="registered twice"):
+        cells.register("dac_unit", "again", None, None, None)
+
+
+def test_one_name_for_two_argument_sets_fails(monkeypatch):
+    monkeypatch.setattr(cells, "_kinds", dict(cells._kinds))
+    monkeypatch.setattr(cells, "_cells", dict(cells._cells))
+    kind = cells._kinds["dac_unit"]
+    cells.register("clash", "clash", kind.describe, kind.draw, lambda cells: "dac_unit8", cells=2)
+    with pytest.raises(cells.CellError, match="cell dac_unit8 is already dac_unit"):
+        cells.cell("clash")
+
+
+def test_unknown_published_name_lists_the_known_ones():
+    with pytest.raises(cells.CellError, match="no published cell 'nosuch'; known: dac_unit, dac_unit8"):
+        cells.named("nosuch")
+
+
+def test_module_prints_the_published_cells():
+    run = subprocess.run([sys.executable, "-m", "cirmap.cells"], cwd=ROOT, capture_output=True,
+                         text=True, timeout=60)
+    assert run.returncode == 0, run.stderr
+    assert run.stdout.split() == [c.name for c in cells.published()] == ["dac_unit", "dac_unit8"]
+
+
+def test_signoff_configuration_lists_the_published_cells():
+    config = tomllib.loads((ROOT / "signoff/dac.toml").read_text())
+    names = [c.name for c in cells.published()]
+    assert config["library"]["cells"] == names
+    ports = {c["name"]: c["ports"].split() for c in config["cell"] if "ports" in c}
+    for made in cells.published():
+        assert ports[made.name] == made.circuit.ports, made.name
+
+
+def test_every_published_port_has_a_direction():
+    for made in cells.published():
+        assert set(made.circuit.directions) == set(made.circuit.ports)
+    assert unit().circuit.directions["D"] == "output"
+    assert unit().circuit.directions["VDD"] == "supply"

@@ -1,0 +1,38 @@
+import pytest
+
+from cirmap import cells, tech
+from conftest import ROOT, klayout_facts, patched_copy
+
+
+@pytest.fixture(scope="module")
+def facts(tmp_path_factory):
+    return klayout_facts("draw_at_offset.py", ROOT, tmp_path_factory.mktemp("offsets"))
+
+
+def test_every_published_cell_is_compared(facts):
+    assert sorted(facts) == sorted(c.name for c in cells.published())
+
+
+def test_cells_drawn_at_an_offset_equal_the_cell_at_the_origin(facts):
+    for name, offsets in facts.items():
+        for offset, result in offsets.items():
+            if offset == "contacts":
+                continue
+            assert result["layers"] >= 10, (name, offset)
+            assert result["differ"] == [], (name, offset)
+
+
+def test_every_contact_of_a_published_cell_is_the_kit_size(facts):
+    size = tech.rule("Cnt_a")
+    for name, result in facts.items():
+        assert result["contacts"] == [[size, size]], name
+
+
+def test_a_row_drawn_from_zero_is_seen(tmp_path):
+    copy = patched_copy("unit_rows_ignore_origin.patch", tmp_path / "copy")
+    facts = klayout_facts("draw_at_offset.py", copy, tmp_path)
+    for offset, result in facts["dac_unit8"].items():
+        if offset != "contacts":
+            assert "1/0" in result["differ"], offset
+    # the single-cell unit has no second row, so the bug leaves it alone
+    assert all(r["differ"] == [] for o, r in facts["dac_unit"].items() if o != "contacts")

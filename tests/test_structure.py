@@ -1,0 +1,59 @@
+import ast
+
+import pytest
+
+from conftest import ROOT
+
+# a module may import from its own layer and the layers before it, never from one after it
+LAYERS = [
+    ("cirmap.tech", "cirmap.geometry", "cirmap.circuit", "cirmap.sim"),
+    ("cirmap.shapes",),
+    ("cirmap.devices",),
+    ("cirmap.primitives", "cirmap.checks"),
+    ("cirmap.blocks", "cirmap.cells"),
+]
+
+
+def imported(path):
+    names = []
+    for node in ast.walk(ast.parse(path.read_text())):
+        if isinstance(node, ast.Import):
+            names += [alias.name for alias in node.names]
+        elif isinstance(node, ast.ImportFrom) and node.module:
+            names.append(node.module)
+            names += [f"{node.module}.{alias.name}" for alias in node.names]
+    return names
+
+
+def files(module):
+    path = ROOT / module.replace(".", "/")
+    return sorted(path.rglob("*.py")) if path.is_dir() else [path.with_suffix(".py")]
+
+
+@pytest.mark.parametrize("level", range(len(LAYERS) - 1))
+def test_no_module_imports_from_a_layer_after_its_own(level):
+    later = [m for layer in LAYERS[level + 1:] for m in layer]
+    for module in LAYERS[level]:
+        for path in files(module):
+            wrong = [n for n in imported(path) for m in later if n == m or n.startswith(m + ".")]
+            assert wrong == [], f"{path.relative_to(ROOT)} imports {wrong}"
+
+
+def test_imports_inside_functions_are_seen(tmp_path):
+    module = tmp_path / "late.py"
+    module.write_text("def draw():\n    from cirmap.primitives.wires import draw_box\n")
+    assert "cirmap.primitives.wires" in imported(module)
+    module.write_text("from cirmap import primitives\n")
+    assert "cirmap.primitives" in imported(module)
+
+
+def test_every_layer_names_files_that_exist():
+    for layer in LAYERS:
+        for module in layer:
+            assert files(module) and all(p.is_file() for p in files(module)), module
+
+
+def test_one_package_a_block():
+    assert (ROOT / "cirmap/blocks/dac/unit.py").is_file()
+    assert not (ROOT / "cirmap/blocks/dac.py").exists()
+    assert sorted(p.name for p in (ROOT / "benches").iterdir()) == ["dac", "dds"]
