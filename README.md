@@ -39,7 +39,7 @@ make check    # the unit tests, then signoff on every configuration
 | S | inout | shared node between LSB cells and cascode |
 | D | output | cascode drain, the unit's output |
 
-The `unit` bench mirrors one cell from a reference copy with stacked diodes fed by 78.4 nA (20 uA / 255) and holds the output at vout = 1.65 V. The `unit8` bench does the same for `dac_unit8` with 8 x 78.4 nA. The 68 GOhm bound of the 8-cell row is the 2 GOhm `rout_dc` row of the whole DAC shared by its 34 units. The figures below come from `signoff run signoff/dac.toml` at commit FIGURES_COMMIT, on the extracted cells. The hand figures and operating points are written beside the rows in `signoff/dac.toml`.
+The `unit` bench mirrors one cell from a reference copy with stacked diodes fed by 78.4 nA (20 uA / 255) and holds the output at vout = 1.65 V. The `unit8` bench does the same for `dac_unit8` with 8 x 78.4 nA. The 68 GOhm bound of the 8-cell row is the 2 GOhm `rout_dc` row of the whole DAC shared by its 34 units. The figures below come from the signoff step of `bash .ci/run` on a clean clone of commit f8732b2, on the extracted cells. The hand figures and operating points are written beside the rows in `signoff/dac.toml`.
 
 | row | cell | bound | tt | ss | ff |
 | --- | --- | --- | --- | --- | --- |
@@ -47,7 +47,7 @@ The `unit` bench mirrors one cell from a reference copy with stacked diodes fed 
 | DC output resistance | `dac_unit` | at least 350 GOhm | 2945 GOhm | 710 GOhm | 3185 GOhm |
 | DC output resistance | `dac_unit8` | at least 68 GOhm | 256 GOhm | 52.3 GOhm | 333 GOhm |
 
-The 8-cell row fails at ss, where the cascode is left only 0.14 V above saturation, and stands in `signoff/pending` until the sizing study of the DAC core chooses another cascode or bias.
+The 8-cell row fails at ss, where the cascode comes closest to triode, and stands in `signoff/pending` until the sizing study of the DAC core chooses another cascode or bias.
 
 ## Cells
 
@@ -55,9 +55,15 @@ Every cell kind is registered once in `cirmap/cells.py` with its description, it
 
 ## Timing
 
-Each figure is a whole `bash .ci/run` on a clean clone of commit TIMING_COMMIT with the shared folder beside it.
+Each figure is a whole `bash .ci/run` on a clean clone of commit f8732b2 with the shared folder beside it.
 
-TIMING_TABLE
+| step | 8 cores | 2 cores (`taskset -c 0,1`) |
+| --- | --- | --- |
+| install | 1 s | 2 s |
+| build | 4 s | 4 s |
+| unit tests | 30 s | 28 s |
+| signoff dac | 6 s | 8 s |
+| whole run | 42 s | 43 s |
 
 ## Repository
 
