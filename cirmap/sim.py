@@ -29,16 +29,15 @@ def corners(limits):
 
 
 def corner_header(corner, **params):
-    """MOS model sections, temperature and parameters of one corner.
-
-    The resistor, capacitor and diode sections that signoff also loads are left out,
-    because our own decks use no such device.
-    """
+    """Model sections, temperature and parameters of one corner, as signoff loads them."""
     models = tech.kit_root() / "libs.tech/ngspice/models"
     process = corner["process"]
     lines = [
-        f".lib {models}/cornerMOShv.lib mos_{process}",
         f".lib {models}/cornerMOSlv.lib mos_{process}",
+        f".lib {models}/cornerMOShv.lib mos_{process}",
+        f".lib {models}/cornerRES.lib res_{corner.get('res', 'typ')}",
+        f".lib {models}/cornerCAP.lib cap_{corner.get('cap', 'typ')}",
+        f".lib {models}/cornerDIO.lib dio_{process if process in ('tt', 'ss', 'ff') else 'tt'}",
         f".temp {corner['temp']}",
         f".param vdd={corner['vdd']}",
     ]

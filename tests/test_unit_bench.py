@@ -45,5 +45,7 @@ def test_cell_without_cascode_reads_under_the_bound(tmp_path):
 def test_corner_header_names_each_process():
     assert "mos_ss" in sim.corner_header(DAC_CORNERS["ss"])
     assert ".temp 125" in sim.corner_header(DAC_CORNERS["ss"])
+    assert "cornerRES.lib res_wcs" in sim.corner_header(DAC_CORNERS["ss"])
+    assert "cornerRES.lib res_typ" in sim.corner_header(DAC_CORNERS["tt"])
     header = sim.corner_header(DAC_CORNERS["ff"])
     assert "mos_ff" in header and ".param vdd=3.6" in header and ".param vout=1.65" in header
