@@ -3,9 +3,13 @@ export PDK_ROOT
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON ?= python3
 
-CELLS := $(shell $(PYTHON) -m cirmap.cells)
+CELLS := $(shell $(PYTHON) -m cirmap.cells layout)
 ifneq ($(.SHELLSTATUS),0)
 $(error the cell list from $(PYTHON) -m cirmap.cells failed)
+endif
+SCHEMATICS := $(shell $(PYTHON) -m cirmap.cells schematic)
+ifneq ($(.SHELLSTATUS),0)
+$(error the schematic list from $(PYTHON) -m cirmap.cells failed)
 endif
 CONFIGS := dac
 SOURCES := $(shell find cirmap flows -name '*.py')
@@ -15,15 +19,20 @@ timed = start=$$(date +%s); $(2); status=$$?; \
 
 .PHONY: all check test signoff clean
 
-all: $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/netlist/%.spice)
+all: $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/netlist/%.spice) $(SCHEMATICS:%=build/netlist/%.spice)
 
 build/gds/%.gds build/netlist/%.spice: $(SOURCES)
+	klayout -zz -r flows/build.py -rd cell=$* -rd out=build
+
+# cells that have a schematic and no layout yet
+$(SCHEMATICS:%=build/netlist/%.spice): build/netlist/%.spice: $(SOURCES)
 	klayout -zz -r flows/build.py -rd cell=$* -rd out=build
 
 check:
 	@$(call timed,build,$(MAKE) --no-print-directory all)
 	@$(call timed,tests,$(PYTHON) -m pytest -q tests)
 	@$(call timed,signoff,$(MAKE) --no-print-directory signoff)
+	@$(call timed,montecarlo,$(PYTHON) -m cirmap.sizing.montecarlo build/signoff/dac/report.json)
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -32,8 +32,14 @@ class Cell:
     def description(self):
         return self.kind.description.format(**self.arguments)
 
+    @property
+    def drawn(self):
+        return self.kind.draw is not None
+
     def draw(self, layout, x=0.0, y=0.0):
         """Draw the cell into layout with its origin at (x, y)."""
+        if not self.drawn:
+            raise CellError(f"cell {self.name} has a schematic and no layout yet")
         return self.kind.draw(layout, self.circuit, x, y)
 
 
@@ -102,19 +108,21 @@ def named(name):
     raise CellError(f"no published cell {name!r}; known: {known}")
 
 
-def main():
+def main(views):
     # run as a module this file is __main__, so ask the package's copy, which the blocks fill
     from cirmap import cells as registry
 
-    names = [c.name for c in registry.published()]
-    if not names:
+    if views not in ("layout", "schematic"):
+        raise CellError(f"say layout or schematic, not {views!r}")
+    made = registry.published()
+    if not made:
         raise CellError("the blocks publish no cell")
-    print(" ".join(names))
+    print(" ".join(c.name for c in made if c.drawn == (views == "layout")))
 
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1] if len(sys.argv) > 1 else "layout")
     except Exception as error:
         print(f"cirmap.cells: {type(error).__name__}: {error}", file=sys.stderr)
         sys.exit(1)

@@ -76,6 +76,18 @@ class Instance:
         return f"X{self.name} {nets} {self.master.spice_name}" + (f" {words}" if words else "")
 
 
+def _wrapped(line, width=100):
+    """One SPICE line, continued on '+' lines past width characters."""
+    lines, current = [], ""
+    for word in line.split(" "):
+        if current and len(current) + 1 + len(word) > width:
+            lines.append(current)
+            current = "+ " + word
+        else:
+            current = f"{current} {word}" if current else word
+    return lines + [current]
+
+
 class Circuit:
     """A cell: ports in a stated order, each with its direction, named nets and instances."""
 
@@ -183,8 +195,10 @@ class Circuit:
         blocks = []
         for circuit in self.subcircuits() + [self]:
             circuit.validate()
-            lines = [f".subckt {circuit.name} " + " ".join(circuit.ports)]
-            lines += [i.spice_line() for i in circuit.instances if i.netlisted]
+            lines = _wrapped(f".subckt {circuit.name} " + " ".join(circuit.ports))
+            for instance in circuit.instances:
+                if instance.netlisted:
+                    lines += _wrapped(instance.spice_line())
             lines.append(f".ends {circuit.name}")
             blocks.append("\n".join(lines))
         return f"* {self.name}, written by cirmap from its circuit description\n" + "\n\n".join(blocks) + "\n"

@@ -103,6 +103,33 @@ class Tap:
         return DrawnTap(self, *_place(cell, self.kind, self.pcell_params(), x, y))
 
 
+@dataclass(frozen=True)
+class Resistor:
+    """A poly resistor of the kit (rhigh, rppd, rsil) with its bends. W and L are in um."""
+
+    kind: str
+    w: float
+    l: float
+    bends: int = 0
+    terminals = ("p", "n", "b")
+
+    def __post_init__(self):
+        if self.kind not in ("rhigh", "rppd", "rsil"):
+            raise DeviceError(f"no resistor PCell named {self.kind}")
+        _check_length(self.kind, "W", self.w, "W")
+        _check_length(self.kind, "L", self.l, "L")
+        most = int(tech.device_param(f"{self.kind}_maxB"))
+        if not 0 <= self.bends <= most:
+            raise DeviceError(f"{self.kind} has {self.bends} bends, outside 0 to {most}")
+
+    @property
+    def spice_name(self):
+        return self.kind
+
+    def spice_params(self):
+        return {"w": f"{self.w:g}u", "l": f"{self.l:g}u", "b": self.bends}
+
+
 _LAYERS = ("Activ", "GatPoly", "Cont", "Metal1", "NWell", "nBuLay", "pSD", "ThickGateOx")
 
 

@@ -2,7 +2,6 @@
 
 import os
 import re
-import shutil
 import subprocess
 import tomllib
 from pathlib import Path
@@ -54,7 +53,9 @@ def run(deck, folder, files=None, timeout=1200):
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(tech.kit_root() / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
+    # OMP_NUM_THREADS alone leaves ngspice starting its own threads for the OSDI models
+    kit_init = (tech.kit_root() / "libs.tech/ngspice/.spiceinit").read_text()
+    (folder / ".spiceinit").write_text(kit_init.rstrip("\n") + "\nset num_threads=1\n")
     for name, text in (files or {}).items():
         (folder / name).write_text(text)
     (folder / "run.sp").write_text(deck)

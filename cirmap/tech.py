@@ -65,7 +65,8 @@ def rule(name):
 
 
 def _si_length(text):
-    scale = {"m": 1e-3, "u": 1.0, "n": 1e-3}
+    # the kit writes lengths in metres with an SI prefix, so "1m" is a millimetre
+    scale = {"m": 1e3, "u": 1.0, "n": 1e-3}
     text = str(text).strip()
     if text and text[-1] in scale:
         return float(text[:-1]) * scale[text[-1]]

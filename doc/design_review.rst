@@ -185,9 +185,14 @@ Findings on the plan
      - The budget includes the width term and takes gm/Id from the
        operating point at each corner.
      - Slave DAC (Budgets)
-     - Not built yet. The Pelgrom code is compared with 40-sample runs of
-       the cell at three corners within 25 %, with a case at 0.3 um. It is
-       held by ``unbuilt:dac:pelgrom_sizing``.
+     - ``cirmap/sizing/pelgrom.py`` includes the width term and takes
+       gm/Id from an operating point at each corner
+       (``tests/test_pelgrom.py``). ``make check`` holds its prediction
+       within 25 % of the ``unit_mismatch`` row, 40 samples of the unit
+       bench at tt, ss and ff, by ``cirmap/sizing/montecarlo.py``
+       (``tests/test_montecarlo.py``). The case at 0.3 um has no
+       40-sample run in CI yet and is held by
+       ``unbuilt:dac:pelgrom_sizing``.
    * - 11
      - minor
      - The 500 kHz budget counted only the switch drains and the route. The

@@ -17,6 +17,9 @@ def build(name, out):
     netlist = Path(out) / "netlist" / f"{name}.spice"
     netlist.parent.mkdir(parents=True, exist_ok=True)
     netlist.write_text(cell.circuit.spice())
+    if not cell.drawn:
+        print(f"build.py: wrote {netlist}, and no layout because {name} has none yet")
+        return
 
     layout = tech.new_layout()
     drawn = cell.draw(layout)

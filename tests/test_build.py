@@ -8,14 +8,14 @@ BUILD = ROOT / "flows/build.py"
 def test_unknown_cell_fails_and_names_the_known_ones(tmp_path):
     run = klayout(BUILD, cell="nosuch", out=tmp_path)
     assert run.returncode != 0
-    assert "no published cell 'nosuch'; known: dac_unit, dac_unit8" in run.stderr
+    assert "no published cell 'nosuch'; known: dac_unit, dac_unit8, " in run.stderr
     assert not (tmp_path / "gds").exists()
 
 
 def test_missing_cell_name_fails(tmp_path):
     run = klayout(BUILD, out=tmp_path)
     assert run.returncode != 0
-    assert "no cell given" in run.stderr and "known: dac_unit, dac_unit8" in run.stderr
+    assert "no cell given" in run.stderr and "known: dac_unit, dac_unit8, " in run.stderr
 
 
 def test_drawer_error_prints_its_traceback(tmp_path):
@@ -39,7 +39,7 @@ def test_makefile_builds_the_registry_cells():
                          timeout=60)
     assert run.returncode == 0, run.stderr
     built = [line.split("cell=")[1].split()[0] for line in run.stdout.splitlines() if "cell=" in line]
-    assert built == ["dac_unit", "dac_unit8"]
+    assert built == ["dac_unit", "dac_unit8", "dac_unit8_w0p6l10_w4l0p5", "dac_core"]
 
 
 def test_makefile_stops_when_the_cell_list_fails():
@@ -47,3 +47,10 @@ def test_makefile_stops_when_the_cell_list_fails():
                          capture_output=True, text=True, timeout=60)
     assert run.returncode != 0
     assert "the cell list from false -m cirmap.cells failed" in run.stderr
+
+
+def test_schematic_only_cell_writes_its_netlist_alone(tmp_path):
+    run = klayout(BUILD, cell="dac_core", out=tmp_path)
+    assert run.returncode == 0, run.stderr
+    assert (tmp_path / "netlist/dac_core.spice").is_file()
+    assert not (tmp_path / "gds").exists()

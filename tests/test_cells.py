@@ -28,7 +28,7 @@ def test_other_sizes_get_their_own_name():
 
 
 def test_unknown_kind_and_argument_fail():
-    with pytest.raises(cells.CellError, match="no cell kind nokit_unit; known: dac_unit"):
+    with pytest.raises(cells.CellError, match="no cell kind nokit_unit; known: dac_core, dac_switch, dac_unit"):
         cells.cell("nokit_unit")
     with pytest.raises(cells.CellError, match="takes no argument fingers"):
         cells.cell("dac_unit", fingers=2)
@@ -49,24 +49,35 @@ def test_one_name_for_two_argument_sets_fails(monkeypatch):
 
 
 def test_unknown_published_name_lists_the_known_ones():
-    with pytest.raises(cells.CellError, match="no published cell 'nosuch'; known: dac_unit, dac_unit8"):
+    with pytest.raises(cells.CellError, match="no published cell 'nosuch'; known: dac_unit, dac_unit8, "):
         cells.named("nosuch")
 
 
+def listed(*views):
+    run = subprocess.run([sys.executable, "-m", "cirmap.cells", *views], cwd=ROOT,
+                         capture_output=True, text=True, timeout=60)
+    return run.returncode, run.stdout.split(), run.stderr
+
+
 def test_module_prints_the_published_cells():
-    run = subprocess.run([sys.executable, "-m", "cirmap.cells"], cwd=ROOT, capture_output=True,
-                         text=True, timeout=60)
-    assert run.returncode == 0, run.stderr
-    assert run.stdout.split() == [c.name for c in cells.published()] == ["dac_unit", "dac_unit8"]
+    drawn = ["dac_unit", "dac_unit8", "dac_unit8_w0p6l10_w4l0p5"]
+    assert listed() == listed("layout") == (0, drawn, "")
+    assert listed("schematic") == (0, ["dac_core"], "")
+    assert [c.name for c in cells.published()] == drawn + ["dac_core"]
+    status, _, error = listed("nokit")
+    assert status == 1 and "say layout or schematic, not 'nokit'" in error
 
 
 def test_signoff_configuration_lists_the_published_cells():
     config = tomllib.loads((ROOT / "signoff/dac.toml").read_text())
-    names = [c.name for c in cells.published()]
-    assert config["library"]["cells"] == names
-    ports = {c["name"]: c["ports"].split() for c in config["cell"] if "ports" in c}
+    assert config["library"]["cells"] == [c.name for c in cells.published() if c.drawn]
+    listed_cells = {c["name"]: c for c in config["cell"]}
     for made in cells.published():
-        assert ports[made.name] == made.circuit.ports, made.name
+        if made.drawn:
+            assert listed_cells[made.name]["ports"].split() == made.circuit.ports, made.name
+        else:
+            assert listed_cells[made.name]["layout"] == ""
+            assert listed_cells[made.name]["schematic"] == f"build/netlist/{made.name}.spice"
 
 
 def test_every_published_port_has_a_direction():

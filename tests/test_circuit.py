@@ -114,3 +114,16 @@ def test_ports_carry_their_direction():
 def test_port_without_a_known_direction_refused(port, message):
     with pytest.raises(CircuitError, match=message):
         Circuit("bad", [port])
+
+
+def test_long_lines_are_continued():
+    names = [f"P{index}" for index in range(40)]
+    circuit = Circuit("wide", [(name, "input") for name in names])
+    for index, name in enumerate(names):
+        circuit.add(f"M{index}", Mos("nmos", 0.15, 0.13), d=name, g=name, s=names[0], b=names[0])
+    lines = circuit.spice().splitlines()
+    header = [line for line in lines[lines.index(next(l for l in lines if l.startswith(".subckt"))):]
+              if line.startswith((".subckt", "+"))]
+    assert all(len(line) <= 100 for line in lines)
+    assert " ".join(h.lstrip("+ ") if h.startswith("+") else h for h in header) \
+        == ".subckt wide " + " ".join(names)

@@ -1,7 +1,7 @@
 import pytest
 
 from cirmap import tech
-from cirmap.devices import DeviceError, Mos, Tap
+from cirmap.devices import DeviceError, Mos, Resistor, Tap
 
 
 def test_width_under_minimum_refused():
@@ -42,3 +42,17 @@ def test_tap_under_minimum_refused():
     with pytest.raises(DeviceError, match="ntap1_minLW"):
         Tap("ntap1", 0.7, 1.0)
     assert Tap("ptap1", 0.78, 0.78).netlisted is False
+
+
+def test_resistor_limits_read_by_name():
+    resistor = Resistor("rhigh", 0.5, 340.0)
+    assert resistor.spice_params() == {"w": "0.5u", "l": "340u", "b": 0}
+    assert resistor.terminals == ("p", "n", "b")
+    with pytest.raises(DeviceError, match="rhigh_minW = 0.5 um"):
+        Resistor("rhigh", 0.495, 340.0)
+    with pytest.raises(DeviceError, match="rhigh_minL = 0.96 um"):
+        Resistor("rhigh", 0.5, 0.955)
+    with pytest.raises(DeviceError, match="101 bends, outside 0 to 100"):
+        Resistor("rhigh", 0.5, 340.0, 101)
+    with pytest.raises(DeviceError, match="no resistor PCell named nokit_res"):
+        Resistor("nokit_res", 0.5, 340.0)

@@ -4,7 +4,7 @@ from cirmap import cells
 from cirmap.checks.labels import LabelError, labelled_ports, ports_off_metal
 from conftest import build_cell
 
-PUBLISHED = [c.name for c in cells.published()]
+PUBLISHED = [c.name for c in cells.published() if c.drawn]
 
 
 @pytest.fixture(scope="module")

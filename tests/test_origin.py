@@ -10,7 +10,7 @@ def facts(tmp_path_factory):
 
 
 def test_every_published_cell_is_compared(facts):
-    assert sorted(facts) == sorted(c.name for c in cells.published())
+    assert sorted(facts) == sorted(c.name for c in cells.published() if c.drawn)
 
 
 def test_cells_drawn_at_an_offset_equal_the_cell_at_the_origin(facts):

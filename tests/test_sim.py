@@ -62,3 +62,10 @@ def test_measure_lines_read(tmp_path):
                            "tran 1n 10n\nmeas tran vb_max max v(b)")
     figures = sim.run(deck, tmp_path)
     assert sim.figure(figures, "vb_max") == pytest.approx(0.75)
+
+
+def test_each_run_is_held_to_one_thread(tmp_path):
+    sim.run(DIVIDER, tmp_path)
+    init = (tmp_path / ".spiceinit").read_text()
+    assert init.rstrip().endswith("set num_threads=1")
+    assert "osdi" in init

@@ -85,3 +85,9 @@ def test_bad_layer_properties_fail(root, monkeypatch, case, message):
     monkeypatch.setenv("CIRMAP_LAYER_TABLE", str(root / "tests/cases" / case))
     with pytest.raises(TechError, match=message):
         tech.layer("Activ")
+
+
+def test_device_lengths_read_with_their_prefix():
+    assert tech.device_length("pmosHV_minW") == pytest.approx(0.30)
+    assert tech.device_length("rhigh_maxL") == pytest.approx(1000.0)
+    assert tech.device_length("ntap1_maxLW") == pytest.approx(10000.0)

@@ -1,5 +1,6 @@
 import pytest
 
+from cirmap.blocks.dac.core import REFERENCE_CASCODE
 from cirmap.blocks.dac.unit import unit
 from conftest import ROOT, run_deck
 
@@ -7,7 +8,7 @@ DECK = ROOT / "benches/dac/unit8_op.sp"
 
 
 def unit8_netlist():
-    return unit(8).circuit.spice()
+    return unit(8).circuit.spice() + unit(8, cascode=REFERENCE_CASCODE).circuit.spice()
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss"])
@@ -19,7 +20,8 @@ def test_rout_matches_hand_formula(tmp_path, corner):
 
 def test_ss_figures_quoted_beside_the_row(tmp_path):
     figures = run_deck(DECK, tmp_path, "ss", unit8_netlist())
-    assert figures["rout_dc_gohm"] == pytest.approx(52.3, rel=0.05)
-    assert figures["rhand_gohm"] == pytest.approx(52.9, rel=0.05)
-    assert figures["vsd_c"] == pytest.approx(0.42, rel=0.05)
-    assert figures["vdsat_c"] == pytest.approx(0.28, rel=0.05)
+    assert figures["rout_dc_gohm"] == pytest.approx(121.4, rel=0.05)
+    assert figures["rhand_gohm"] == pytest.approx(121.8, rel=0.05)
+    assert figures["vsd_c"] == pytest.approx(0.666, rel=0.05)
+    assert figures["vdsat_c"] == pytest.approx(0.275, rel=0.05)
+    assert figures["vsd_l"] == pytest.approx(0.684, rel=0.05)

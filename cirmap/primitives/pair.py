@@ -5,13 +5,17 @@ from cirmap.geometry import Box
 from cirmap.shapes import draw_box
 
 
-def stacked(cell, first, second, x, y):
+def stacked(cell, first, second, x, y, align="centre"):
     """Draw first at (x, y) and second to its right, first's d and second's s on one diffusion.
 
     The two contact columns are kept one contact space apart and joined by Activ and
     Metal1, so devices of unequal W share the node without an odd-shaped contact and
-    neither gate comes closer than Gat.d to the other device's Activ.
+    neither gate comes closer than Gat.d to the other device's Activ. The second device
+    is centred on the first, or with align="top" their tops are level, so that a wider
+    second device grows downwards only.
     """
+    if align not in ("centre", "top"):
+        raise ValueError(f"align is centre or top, not {align!r}")
     lower = first.draw(cell, x, y)
     drain = lower.contacts("d")
     source = [c for c in second.footprint(cell.layout())["Cont"] if c.x1 < second.l / 2]
@@ -19,7 +23,10 @@ def stacked(cell, first, second, x, y):
         raise ValueError(f"{first.kind} or {second.kind} has no contacts on the shared side")
     inset = min(c.x1 for c in source)
     x_second = tech.snap(max(c.x2 for c in drain) + tech.rule("Cnt_b") - inset)
-    y_second = tech.snap(lower.activ.cy - second.w / 2)
+    if align == "centre":
+        y_second = tech.snap(lower.activ.cy - second.w / 2)
+    else:
+        y_second = tech.snap(lower.activ.y2 - second.w)
     upper = second.draw(cell, x_second, y_second)
 
     bottom = max(lower.activ.y1, upper.activ.y1)

@@ -54,7 +54,7 @@ def contact_sizes(cell):
 
 
 facts = {}
-for made in cells.published():
+for made in [c for c in cells.published() if c.drawn]:
     origin = drawn(made, 0.0, 0.0)
     reference_shapes, reference_texts = flat(origin, 0.0, 0.0)
     facts[made.name] = {"contacts": contact_sizes(origin)}

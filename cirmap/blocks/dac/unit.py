@@ -53,7 +53,9 @@ def draw(layout, circuit, x=0.0, y=0.0):
     tap = circuit.instance("T1")
 
     # LSB column, row 0 shares its drain diffusion with the cascode source
-    first, drawn_cascode, shared = stacked(cell, lsb[0].master, cascode.master, x, y)
+    # a cascode wider than the LSB cells grows downwards, clear of the rows above
+    align = "top" if cascode.master.w > lsb[0].master.w else "centre"
+    first, drawn_cascode, shared = stacked(cell, lsb[0].master, cascode.master, x, y, align)
     rows = [first]
     pitch = _row_pitch(first)
     for index, instance in enumerate(lsb[1:], start=1):

@@ -1,0 +1,48 @@
+* dac_core: code 255 with OUTP and OUTN at vout, VDD ripple and OUTP impedance
+Vdd VDD 0 {vdd} ac 1
+Iref IREF 0 {iref}
+Voutp OUTP 0 {vout} ac 0
+Voutn OUTN 0 {vout}
+Cxbp VBP 0 5f
+Cxbc VBC 0 5f
+
+* every unit on OUTP: its OUTP switch gate at VSS, its OUTN switch gate at VDD
+Xdut VDD 0 IREF OUTP OUTN VBP VBC
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
++ VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
++ dac_core
+
+.control
+set numdgt=8
+op
+let full_scale_ua = i(voutp) * 1e6
+let idd_ua = -i(vdd) * 1e6
+let vbp_v = v(vbp)
+let vbc_v = v(vbc)
+let vddq_v = v(xdut.vddq)
+let lsb_vsd_v = v(vdd) - v(xdut.s0)
+let casc_vsd_v = v(xdut.s0) - v(xdut.d0)
+let casc_margin_v = casc_vsd_v - @n.xdut.xu0.xmc.nsg13_hv_pmos[vdss]
+let lsb_margin_v = lsb_vsd_v - @n.xdut.xu0.xm1.nsg13_hv_pmos[vdss]
+print full_scale_ua idd_ua vbp_v vbc_v vddq_v lsb_vsd_v casc_vsd_v casc_margin_v lsb_margin_v
+let full_scale = i(voutp)
+
+ac lin 1 1meg 1meg
+let ripple_pct = mag(i(voutp)) * 0.1 / op1.full_scale * 100
+print ripple_pct
+
+alter vdd acmag = 0
+alter voutp acmag = 1
+ac lin 1 1e-3 1e-3
+let rout_dc_mohm = 1 / mag(i(voutp)) / 1e6
+print rout_dc_mohm
+ac lin 1 10k 10k
+let rout_mohm = 1 / mag(i(voutp)) / 1e6
+print rout_mohm
+ac lin 1 500k 500k
+let zout500k_mohm = 1 / mag(i(voutp)) / 1e6
+print zout500k_mohm
+.endc
+.end

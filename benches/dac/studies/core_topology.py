@@ -1,0 +1,238 @@
+"""Ripple, output resistance and headroom of the DAC core's topologies on the schematic.
+
+Run: python3 benches/dac/studies/core_topology.py [part] [folder]
+where part is ripple, rout, zout, iref, crossings or all.
+"""
+
+import re
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[3]
+sys.path.insert(0, str(ROOT))
+
+from cirmap import sim  # noqa: E402
+from cirmap.blocks.dac.core import UNIT_CELLS, core  # noqa: E402
+
+CORNERS = ("tt", "ss", "ff")
+BENCH = ROOT / "benches/dac/core.sp"
+
+
+def replaced(text, old, new, count=1):
+    """text with old replaced by new exactly count times, so an edit never misses silently."""
+    found = text.count(old)
+    if found != count:
+        raise ValueError(f"expected {count} of {old!r} to edit, found {found}")
+    return text.replace(old, new)
+
+
+def bench(extra=""):
+    """The core bench with the includes that signoff would supply and extra control lines."""
+    deck = replaced(BENCH.read_text(), "\nVdd VDD", "\n.include corner.inc\n.include cells.spice\nVdd VDD")
+    if extra:
+        deck = replaced(deck, "\nlet full_scale = i(voutp)", f"\n{extra}\nlet full_scale = i(voutp)")
+    return deck
+
+
+def netlist(made=None):
+    made = made or core()
+    text = made.circuit.spice()
+    return text if made.name == "dac_core" else replaced(text, f".subckt {made.name} ", ".subckt dac_core ")
+
+
+def run(deck, cells, folder, corner="tt", **params):
+    table = sim.corners(ROOT / "signoff/dac.limits.toml")
+    files = {"corner.inc": sim.corner_header(table[corner], **params), "cells.spice": cells}
+    return sim.run(deck, folder, files)
+
+
+# topologies of the plan's ripple table, as edits of the generated netlist
+def per_cell_cascodes(text, minimum=False):
+    """Every LSB cell on a cascode of its own, the cascodes of a unit joined at its switch."""
+    lines = []
+    for line in text.splitlines():
+        match = re.fullmatch(r"XU(\d+) VDD VBP VBC S(\d+) D(\d+) dac_unit(\d*)", line)
+        if not match:
+            lines.append(line)
+            continue
+        # the first cell keeps the unit's names, so that the bench's probes still find them
+        index, cells = match.group(1), int(match.group(4) or 1)
+        lines.append(f"XU{index} VDD VBP VBC S{index} D{index} dac_unit")
+        for cell in range(1, cells):
+            lines.append(f"XU{index}_{cell} VDD VBP VBC S{index}_{cell} D{index} dac_unit")
+    text = "\n".join(lines) + "\n"
+    if len(re.findall(r"^XU\S+ VDD VBP VBC \S+ D\d+ dac_unit$", text, re.M)) != sum(UNIT_CELLS):
+        raise ValueError("the per-cell cascode edit did not give one unit a cell")
+    if minimum:
+        # the array's four unit sizes each hold the cascode line
+        text = replaced(text, "XMC D VBC S VDD sg13_hv_pmos w=0.5u l=1u",
+                        "XMC D VBC S VDD sg13_hv_pmos w=0.3u l=0.4u", 4)
+    return text
+
+
+def switch_well_on_vdd(text):
+    return replaced(text, "OUTP OUTN VDDQ dac_switch", "OUTP OUTN VDD dac_switch", len(UNIT_CELLS))
+
+
+def quiet_off_gates(deck):
+    """OFF switch gates on a DC source of their own, so they carry no ripple."""
+    lines = deck.splitlines()
+    edited = 0
+    for number, line in enumerate(lines):
+        if line.startswith("+ VDD VDD"):
+            lines[number] = line.replace("VDD", "VQUIET")
+            edited += line.count("VDD")
+    if edited != len(UNIT_CELLS):
+        raise ValueError(f"found {edited} OFF gates in the bench, not {len(UNIT_CELLS)}")
+    return replaced("\n".join(lines) + "\n", "\nVoutn OUTN", "\nVquiet VQUIET 0 {vdd}\nVoutn OUTN")
+
+
+def no_crossings(deck):
+    return replaced(replaced(deck, "Cxbp VBP 0 5f\n", ""), "Cxbc VBC 0 5f\n", "")
+
+
+ARRANGEMENTS = [
+    ("cascode per LSB cell, switches in the VDD well", lambda n: switch_well_on_vdd(per_cell_cascodes(n)), no_crossings),
+    ("the same, switch well quiet", per_cell_cascodes, no_crossings),
+    ("cascode per LSB cell at minimum size, switch well quiet, off gates quiet",
+     lambda n: per_cell_cascodes(n, minimum=True), lambda d: quiet_off_gates(no_crossings(d))),
+    ("cascode per unit (34), switch well on VDD", switch_well_on_vdd, no_crossings),
+    ("cascode per unit (34), switch well quiet", lambda n: n, no_crossings),
+    ("cascode per unit (34), switch well quiet, 5 fF from VBP and VBC to VSS", lambda n: n, lambda d: d),
+]
+
+
+def ripple(folder):
+    print("| arrangement | " + " | ".join(CORNERS) + " |")
+    print("| --- | " + " | ".join("---" for _ in CORNERS) + " |")
+    for number, (label, edit, deck_edit) in enumerate(ARRANGEMENTS):
+        cells, deck = edit(netlist()), deck_edit(bench())
+        figures = [run(deck, cells, Path(folder) / f"ripple{number}" / c, c) for c in CORNERS]
+        print(f"| {label} | " + " | ".join(f"{sim.figure(f, 'ripple_pct'):.3f} %" for f in figures) + " |")
+
+
+# output resistance intact and under the two cascode faults
+HAND_ROUT = "\n".join(
+    f"let gl{i} = {UNIT_CELLS[i]} * @n.xdut.xu{i}.xm1.nsg13_hv_pmos[gds]\n"
+    f"let gcas{i} = @n.xdut.xu{i}.xmc.nsg13_hv_pmos[gm] + @n.xdut.xu{i}.xmc.nsg13_hv_pmos[gmb]"
+    f" + @n.xdut.xu{i}.xmc.nsg13_hv_pmos[gds]\n"
+    f"let gd{i} = @n.xdut.xu{i}.xmc.nsg13_hv_pmos[gds]\n"
+    f"let gj{i} = abs(@n.xdut.xu{i}.xmc.nsg13_hv_pmos[gjd]) + abs(@n.xdut.xw{i}.xmp.nsg13_hv_pmos[gjd])"
+    f" + abs(@n.xdut.xw{i}.xmp.nsg13_hv_pmos[gjs]) + abs(@n.xdut.xw{i}.xmn.nsg13_hv_pmos[gjs])\n"
+    f"let gu{i} = 1 / (gcas{i} / (gd{i} * gl{i}) + 1 / gl{i}) + gj{i}"
+    for i in range(len(UNIT_CELLS)))
+HAND_ROUT += "\nlet rhand_dc_mohm = 1 / (" + " + ".join(f"gu{i}" for i in range(len(UNIT_CELLS))) + ") / 1e6"
+HAND_ROUT += "\nlet rlsb_mohm = 1 / (" + " + ".join(f"gl{i}" for i in range(len(UNIT_CELLS))) + ") / 1e6"
+HAND_ROUT += "\nlet gl_unit0 = gl0\nlet gu_unit0 = gu0\nprint rhand_dc_mohm rlsb_mohm gl_unit0 gu_unit0"
+
+
+# Every node gets rshunt to VSS so that a floating gate has a figure. The plan's 1e12 puts
+# 1 pS on OUTP and on each of the 34 cascode drains, which reads 8.2 GOhm at tt as 6.2 GOhm.
+RSHUNT = "1e15"
+
+
+def open_cascode_gate(text):
+    """Unit 0's cascode gate on a net of its own, held near VSS by rshunt."""
+    return replaced(text, "XU0 VDD VBP VBC S0 D0 dac_unit8", "XU0 VDD VBP VBC_OPEN S0 D0 dac_unit8")
+
+
+def cut_cascode_bias(text):
+    """VBC cut where it enters the cascode bank: every array unit's gate on one floating net."""
+    text, found = re.subn(r"^(XU\d+ VDD VBP) VBC ", r"\1 VBC_CUT ", text, flags=re.M)
+    if found != len(UNIT_CELLS):
+        raise ValueError(f"cut the bias of {found} units, not {len(UNIT_CELLS)}")
+    return text
+
+
+def rout(folder):
+    deck = replaced(bench(HAND_ROUT), "\nVdd VDD", f"\n.option rshunt={RSHUNT}\nVdd VDD")
+    print("| case | corner | DC output resistance | hand |")
+    print("| --- | --- | --- | --- |")
+    intact = {c: run(deck, netlist(), Path(folder) / "rout" / "intact" / c, c) for c in CORNERS}
+    for corner, figures in intact.items():
+        print(f"| intact | {corner} | {sim.figure(figures, 'rout_dc_mohm'):.0f} MOhm "
+              f"| {sim.figure(figures, 'rhand_dc_mohm'):.0f} MOhm |")
+    for corner in CORNERS:
+        # unit 0 gives its LSB cells' gds at the faulted point in place of its cascoded conductance
+        opened = replaced(deck, "\nprint rhand_dc_mohm", "\nlet open_gate_v = v(xdut.vbc_open)\nprint open_gate_v\nprint rhand_dc_mohm")
+        figures = run(opened, open_cascode_gate(netlist()), Path(folder) / "rout" / "open" / corner, corner)
+        others = 1 / sim.figure(intact[corner], "rhand_dc_mohm") - sim.figure(intact[corner], "gu_unit0") * 1e6
+        hand = 1 / (others + sim.figure(figures, "gl_unit0") * 1e6)
+        print(f"| unit 0 cascode gate open | {corner} | {sim.figure(figures, 'rout_dc_mohm'):.0f} MOhm "
+              f"| {hand:.0f} MOhm | gate at {sim.figure(figures, 'open_gate_v'):.2f} V |")
+    for corner in CORNERS:
+        figures = run(deck, cut_cascode_bias(netlist()), Path(folder) / "rout" / "cut" / corner, corner)
+        print(f"| VBC cut at the bank | {corner} | {sim.figure(figures, 'rout_dc_mohm'):.0f} MOhm "
+              f"| {sim.figure(figures, 'rlsb_mohm'):.0f} MOhm |")
+
+
+# OUTP impedance at 500 kHz against the capacitance summed by hand
+# On the cascode drain: its junction, overlap and intrinsic drain capacitance. The ON switch is
+# in deep triode with its gate at VSS, so its whole gate capacitance and both junctions count.
+# The OFF switch adds its source junction and overlap, its gate being on VDD.
+def _capacitance(index):
+    cascode = f"@n.xdut.xu{index}.xmc.nsg13_hv_pmos"
+    on, off = f"@n.xdut.xw{index}.xmp.nsg13_hv_pmos", f"@n.xdut.xw{index}.xmn.nsg13_hv_pmos"
+    terms = [f"{cascode}[{name}]" for name in ("cjd", "cgdol", "cdd")]
+    terms += [f"{on}[{name}]" for name in ("cgg", "cgsol", "cgdol", "cjd", "cjs")]
+    terms += [f"{off}[{name}]" for name in ("cjs", "cgsol")]
+    return f"let c{index} = " + " + ".join(f"abs({term})" for term in terms)
+
+
+CAPACITANCE = "\n".join(_capacitance(i) for i in range(len(UNIT_CELLS)))
+CAPACITANCE += "\nlet outp_ff = (" + " + ".join(f"c{i}" for i in range(len(UNIT_CELLS))) + ") * 1e15"
+CAPACITANCE += "\nlet zhand500k_mohm = 1 / (2 * pi * 500e3 * outp_ff * 1e-15) / 1e6\nprint outp_ff zhand500k_mohm"
+
+
+def zout(folder):
+    print("| corner | capacitance on OUTP and the cascode drains | hand at 500 kHz | measured |")
+    print("| --- | --- | --- | --- |")
+    for corner in CORNERS:
+        figures = run(bench(CAPACITANCE), netlist(), Path(folder) / "zout" / corner, corner)
+        print(f"| {corner} | {sim.figure(figures, 'outp_ff'):.0f} fF "
+              f"| {sim.figure(figures, 'zhand500k_mohm'):.2f} MOhm "
+              f"| {sim.figure(figures, 'zout500k_mohm'):.2f} MOhm |")
+
+
+# the chosen core across the ranges
+def crossings(folder):
+    names = ("ripple_pct", "rout_dc_mohm", "casc_margin_v", "lsb_vsd_v", "lsb_margin_v",
+             "idd_ua", "full_scale_ua")
+    print("| process | temp | VDD | " + " | ".join(names) + " |")
+    print("|" + " --- |" * (3 + len(names)))
+    for corner in CORNERS:
+        for temp in (-40, 27, 125):
+            for vdd in (3.0, 3.3, 3.6):
+                table = sim.corners(ROOT / "signoff/dac.limits.toml")
+                point = dict(table[corner], temp=temp, vdd=vdd)
+                files = {"corner.inc": sim.corner_header(point), "cells.spice": netlist()}
+                figures = sim.run(bench(), Path(folder) / "cross" / f"{corner}_{temp}_{vdd}", files)
+                print(f"| {corner} | {temp} | {vdd} | "
+                      + " | ".join(f"{sim.figure(figures, n):.4g}" for n in names) + " |")
+
+
+# stray capacitance on the IREF pin, which the master DAC and its wire bring
+def iref(folder):
+    loads = ("0", "100f", "200f", "300f", "1p")
+    print("| IREF to VSS | " + " | ".join(CORNERS) + " |")
+    print("| --- | " + " | ".join("---" for _ in CORNERS) + " |")
+    for load in loads:
+        deck = replaced(bench(), "\nIref IREF 0 {iref}", f"\nIref IREF 0 {{iref}}\nCiref IREF 0 {load}")
+        figures = [run(deck, netlist(), Path(folder) / "iref" / load / c, c) for c in CORNERS]
+        print(f"| {load}F | " + " | ".join(f"{sim.figure(f, 'ripple_pct'):.3f} %" for f in figures) + " |")
+
+
+PARTS = {"ripple": ripple, "rout": rout, "zout": zout, "iref": iref, "crossings": crossings}
+
+
+def main(part="all", folder="build/studies/core_topology"):
+    for name, function in PARTS.items():
+        if part in (name, "all"):
+            start = time.time()
+            function(folder)
+            print(f"\n{name}: {time.time() - start:.0f} s\n")
+
+
+if __name__ == "__main__":
+    main(*sys.argv[1:])

@@ -1,0 +1,87 @@
+import re
+from collections import Counter
+
+import pytest
+
+from cirmap.blocks.dac.core import REFERENCE_UNITS, UNIT_CELLS, core
+from cirmap.circuit import Circuit
+
+
+@pytest.fixture(scope="module")
+def netlist():
+    return core().circuit.spice()
+
+
+def flat_devices(circuit, path=""):
+    """Kit devices of a circuit with our own subcircuits expanded, as (path, model, nets)."""
+    found = []
+    for instance in circuit.instances:
+        if not instance.netlisted:
+            continue
+        if isinstance(instance.master, Circuit):
+            found += flat_devices(instance.master, f"{path}{instance.name}.")
+        else:
+            found.append((path + instance.name, instance.master.spice_name, instance))
+    return found
+
+
+def test_unit_counts_of_the_segmentation():
+    assert len(UNIT_CELLS) == 34 and sum(UNIT_CELLS) == 255
+    assert Counter(UNIT_CELLS) == {8: 31, 4: 1, 2: 1, 1: 1}
+
+
+def test_lsb_cells_cascodes_and_switches_are_counted(netlist):
+    devices = flat_devices(core().circuit)
+    lsb = [d for d in devices if re.fullmatch(r"U\d+\.M\d+", d[0])]
+    cascodes = [d for d in devices if re.fullmatch(r"U\d+\.MC", d[0])]
+    switches = [d for d in devices if re.fullmatch(r"W\d+\.M[PN]", d[0])]
+    reference = [d for d in devices if re.fullmatch(r"R\d+\.M\d+", d[0])]
+    assert len(lsb) == 255 and len(cascodes) == 34 and len(switches) == 68
+    assert len(reference) == 8 * REFERENCE_UNITS
+    assert all(d[2].master.w == 0.6 and d[2].master.l == 10.0 for d in lsb + reference)
+
+
+def test_no_ideal_element_in_the_cell(netlist):
+    kit = {"sg13_hv_pmos", "sg13_hv_nmos", "rhigh"}
+    own = {line.split()[1] for line in netlist.splitlines() if line.startswith(".subckt")}
+    assert own >= {"dac_unit8", "dac_unit4", "dac_unit2", "dac_unit", "dac_switch"}
+    for line in netlist.splitlines():
+        if line.startswith((".", "*", "+")) or not line.strip():
+            continue
+        assert line[0] == "X", line
+        words = [w for w in line.split() if "=" not in w]
+        assert words[-1] in kit | own, line
+    assert " m=" not in netlist
+
+
+def test_switch_pairs_sit_in_the_quiet_well():
+    devices = flat_devices(core().circuit)
+    for path, _, instance in devices:
+        if re.fullmatch(r"W\d+\.M[PN]", path):
+            assert instance.net("b").name == "VDDQ"
+    top = core().circuit
+    assert top.instance("W0").net("VDDQ").name == "VDDQ"
+    assert top.instance("W0").net("GP").name == "SP0" and top.instance("W33").net("GN").name == "SN33"
+
+
+def test_bias_is_decoupled_to_vdd_and_resistors_sit_on_vdd():
+    top = core().circuit
+    for prefix, net, count in (("CP", "VBP", 12), ("CC", "VBC", 5)):
+        caps = [i for i in top.instances if i.name.startswith(prefix)]
+        assert len(caps) == count
+        assert all(i.net("g").name == net and i.net("s").name == "VDD" for i in caps)
+    for name in ("RSP", "RSC"):
+        assert top.instance(name).net("b").name == "VDD", name
+
+
+def test_reference_is_stacked_diodes_on_its_own_cascode():
+    top = core().circuit
+    for index in range(REFERENCE_UNITS):
+        reference = top.instance(f"R{index}")
+        assert reference.master.name == "dac_unit8_w0p6l10_w4l0p5"
+        assert reference.net("S").name == reference.net("VBP").name == "VBPR"
+        assert reference.net("D").name == reference.net("VBC").name == "IREF"
+    assert top.instance("U0").master.name == "dac_unit8"
+    other = core(reference_cascode=(2.0, 0.5))
+    assert other.name == "dac_core_reference_cascode_2x0p5"
+    assert other.circuit.instance("R0").master.name == "dac_unit8_w0p6l10_w2l0p5"

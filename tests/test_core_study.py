@@ -1,0 +1,66 @@
+import importlib.util
+
+import pytest
+
+from cirmap import sim
+from conftest import ROOT
+
+
+@pytest.fixture(scope="module")
+def study():
+    path = ROOT / "benches/dac/studies/core_topology.py"
+    spec = importlib.util.spec_from_file_location("core_topology", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def instance_lines(text, prefix):
+    return [line for line in text.splitlines() if line.startswith(prefix)]
+
+
+def test_open_gate_moves_one_unit_alone(study):
+    text = study.netlist()
+    edited = study.open_cascode_gate(text)
+    changed = [pair for pair in zip(text.splitlines(), edited.splitlines()) if pair[0] != pair[1]]
+    assert changed == [("XU0 VDD VBP VBC S0 D0 dac_unit8", "XU0 VDD VBP VBC_OPEN S0 D0 dac_unit8")]
+
+
+def test_cut_bias_moves_every_array_unit_and_nothing_else(study):
+    text = study.netlist()
+    edited = study.cut_cascode_bias(text)
+    assert len(instance_lines(edited, "XU")) == 34
+    assert all(" VBC_CUT " in line for line in instance_lines(edited, "XU"))
+    assert instance_lines(edited, "XR") == instance_lines(text, "XR")
+    assert instance_lines(edited, "XCC") == instance_lines(text, "XCC")
+
+
+def test_per_cell_cascodes_give_every_cell_its_own(study):
+    edited = study.per_cell_cascodes(study.netlist())
+    units = [line for line in instance_lines(edited, "XU") if line.endswith(" dac_unit")]
+    assert len(units) == 255
+    assert len({line.split()[4] for line in units}) == 255
+    assert sum(" D0 " in line for line in units) == 8
+
+
+def test_an_edit_that_finds_nothing_fails(study):
+    with pytest.raises(ValueError, match="expected 1"):
+        study.open_cascode_gate(study.open_cascode_gate(study.netlist()))
+    with pytest.raises(ValueError, match="cut the bias of 0 units"):
+        study.cut_cascode_bias(study.netlist().replace(" VBC S", " VBX S"))
+    with pytest.raises(ValueError, match="found 0 OFF gates"):
+        study.quiet_off_gates(study.bench().replace("+ VDD VDD", "+ VX VX"))
+
+
+def test_core_holds_ripple_with_100ff_on_iref(study, tmp_path):
+    deck = study.replaced(study.bench(), "\nIref IREF 0 {iref}", "\nIref IREF 0 {iref}\nCiref IREF 0 100f")
+    figures = study.run(deck, study.netlist(), tmp_path, "tt")
+    assert sim.figure(figures, "ripple_pct") <= 0.1
+
+
+def test_one_open_cascode_gate_brings_the_core_under_2_gohm(study, tmp_path):
+    deck = study.replaced(study.bench(), "\nVdd VDD", "\n.option rshunt=1e12\nVdd VDD")
+    intact = study.run(deck, study.netlist(), tmp_path / "intact", "tt")
+    opened = study.run(deck, study.open_cascode_gate(study.netlist()), tmp_path / "open", "tt")
+    assert sim.figure(intact, "rout_dc_mohm") >= 2000
+    assert sim.figure(opened, "rout_dc_mohm") < 2000
