@@ -3,15 +3,18 @@ Design review
 =============
 
 The DAC so far consists of its cascoded unit source, drawn from the kit's
-PCells by ``cirmap/blocks/dac/unit.py``. ``dac_unit`` is one LSB cell of
-sg13_hv_pmos 0.6 um by 10 um on one cascode of 0.5 um by 1 um, with its
+PCells by ``cirmap/blocks/dac/unit.py``, and its current-steering core as a
+schematic from ``cirmap/blocks/dac/core.py``. ``dac_unit`` is one LSB cell
+of sg13_hv_pmos 0.6 um by 10 um on one cascode of 0.5 um by 1 um, with its
 n-well tie. ``dac_unit8`` is the thermometer unit, eight LSB cells on one
-cascode, from the same generator. Both are signed off for DRC, LVS and
-extraction in ``signoff/dac.toml``. The ``unit`` bench compares one cell's
-output current with a reference copy fed by an ideal 78.4 nA and measures
-its DC output resistance. The ``unit8`` bench measures the DC output
-resistance of the 8-cell unit against a reference copy fed by 8 LSB. Both
-run at tt, ss and ff on the extracted cells.
+cascode, and ``dac_unit8_w0p6l10_w4l0p5`` the mirror's reference unit with
+a 4 um by 0.5 um cascode. All three are signed off for DRC, LVS and
+extraction in ``signoff/dac.toml``. ``dac_core`` holds the 34 units, their
+switch pairs in a quiet well, and a stacked-diode mirror whose bias reaches
+the array through about 1 MOhm and is decoupled to VDD. The ``unit``,
+``unit8`` and ``core`` benches run at tt, ss and ff, the first two on the
+extracted cells and the third on the schematic. The study *DAC core:
+topology, bias and headroom* holds the figures that the rows below cite.
 
 The tables below give each finding of *Design review of the architecture*
 with its failing case, its severity, the fix that *CIRMAP architecture* now
@@ -62,9 +65,15 @@ Findings on the plan
        reproduce. With today's cascode the lumped schematic reads 1.68 GOhm
        at ss, which finding 12 takes up.
      - Slave DAC (Budgets), Verification
-     - Not built yet. Both faults run against ``spec:rout_dc`` at three
-       corners, with one schematic run of each beside the hand figure. They
-       are held by ``unbuilt:dac:fault_open_cascode_gate``,
+     - Partly built. On the schematic core, ``python3
+       benches/dac/studies/core_topology.py rout`` reads 8034, 3071 and
+       9499 MOhm intact at tt, ss and ff, 1337, 861 and 1616 MOhm with one
+       unit's cascode gate open, and 50, 37 and 61 MOhm with VBC cut at the
+       bank, each beside its hand figure in the study.
+       ``tests/test_core_study.py`` holds the open gate under 2 GOhm and the
+       intact core over it at tt. The faults against ``spec:rout_dc`` on
+       the extracted DAC are held by
+       ``unbuilt:dac:fault_open_cascode_gate``,
        ``unbuilt:dac:fault_open_cascode_bias`` and ``dac:spec:rout_dc``.
    * - 3
      - serious
@@ -111,15 +120,12 @@ Findings on the plan
        pseudo-resistor and has its corner under 16 kHz. The equivalent then
        reads 0.05 to 0.065 %.
      - Slave DAC (Segmentation and cells, Budgets)
-     - Not built yet. The schematic ripple study at three corners, with
-       5 fF from each bias net to VSS, must read 0.1 % or less and is
-       compared with a hand weight. It needs the mirror and is held by
-       ``unbuilt:dac:mirror``. A first lumped run of the generated unit
-       sources, with ideal decoupling capacitors and no switches or well
-       filter, reads 0.056 %, 0.050 % and 0.067 % at tt, ss and ff
-       (``benches/dac/studies/iref_capacitance.py``, ideal-sink case). The
-       ``ripple`` row on the extracted DAC is
-       held by ``dac:spec:ripple``.
+     - Partly built. The ``core_ripple`` row runs the schematic core with
+       5 fF from each bias net to VSS at tt, ss and ff in every signoff run
+       and must read 0.1 % or less (0.045, 0.044 and 0.047 %). The study
+       rebuilds the plan's ripple table at three corners and compares the
+       crossings' share with a hand weight. The ``ripple`` row on the
+       extracted DAC is held by ``dac:spec:ripple``.
    * - 6
      - serious
      - The CI time was assumed rather than measured. Scaled from the plan's
@@ -203,9 +209,11 @@ Findings on the plan
        minimum size, and the bias is decoupled as in finding 5. The
        equivalent then reads 3.65 MOhm.
      - Slave DAC (Budgets)
-     - Not built yet. The ``zout_500k`` figure at three corners is compared
-       with a hand sum of those capacitances. It is a stretch row, which
-       signoff only notes until the DAC exists, so it is held by
+     - Partly built. The ``core_zout_500k`` stretch row reads 7.38, 6.82
+       and 7.14 MOhm on the schematic core at tt, ss and ff, and ``python3
+       benches/dac/studies/core_topology.py zout`` sets a hand sum of the
+       capacitance on the cascode drains and OUTP beside it (41 to 43 fF,
+       7.3 to 7.7 MOhm). The ``zout_500k`` row on the whole DAC is held by
        ``unbuilt:dac:top``.
 
 Second review of the plan
@@ -303,13 +311,15 @@ fix of each finding.
        corner. The sizing study of the DAC core chooses the cascode and its
        bias and records each attempt.
      - The ``unit8_rout_dc`` row in ``signoff/dac.toml`` on the extracted
-       ``dac_unit8``. ``signoff run signoff/dac.toml`` reads 256, 52.3 and
-       333 GOhm at tt, ss and ff, so the row fails at ss and stands in
-       ``signoff/pending`` as ``dac:spec:unit8_rout_dc`` with that figure
-       until the sizing study clears it. ``tests/test_unit8_bench.py``
-       compares the AC figure with the hand formula within 2 % at tt and
-       ss. The two crossings run with ``signoff sim`` are written beside
-       the row.
+       ``dac_unit8``. With a reference copy of the array's own unit it read
+       256, 52.3 and 333 GOhm at tt, ss and ff and stood in
+       ``signoff/pending``. The sizing study gave the mirror a 4 um by
+       0.5 um reference cascode, and the row, now mirrored from that
+       reference, reads 245, 121 and 293 GOhm and is met.
+       ``tests/test_unit8_bench.py`` compares the AC figure with the hand
+       formula within 2 % at tt and ss. The crossings are written beside
+       the row, and ``benches/dac/studies/cascode_bias.py`` runs all 27
+       points of process, temperature and VDD.
    * - 13
      - high
      - Neither unit cell can be the array tile. ``dac_unit`` carries its own
@@ -384,3 +394,71 @@ code and must see it.
        the traceback when a drawer raises.
      - ``tests/test_build.py``, with the patched case
        ``unit_drawer_raises.patch`` for the traceback.
+
+Review of the sizing study
+==========================
+
+The sizing study of the DAC core changed the plan in the places below. Each
+row gives the case that the study found, the change, and what now holds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 27 27 32
+
+   * - case
+     - severity
+     - failing case
+     - change
+     - covered by
+   * - s1
+     - critical
+     - The plan left the bias open between stacked diodes and a high-swing
+       branch. Plain stacked diodes read 53 GOhm per unit at ss. A
+       self-biased mirror with rhigh between VBP and VBC meets 68 GOhm only
+       in a narrow window, falls to 41 GOhm when the resistor corner is
+       crossed with the MOS corner, leaves its reference cascode in triode,
+       and falls apart when the master DAC lowers IREF.
+     - Stacked diodes with a 4 um by 0.5 um reference cascode, which lifts
+       VBC and splits the headroom about evenly. No resistor and no extra
+       current. The array's units are unchanged.
+     - ``benches/dac/studies/cascode_bias.py`` over 27 points of process,
+       temperature and VDD, and at half and quarter IREF. The
+       ``unit8_rout_dc`` row on the extracted cells and the
+       ``core_cascode_margin`` row on the schematic core at tt, ss and ff.
+   * - s2
+     - serious
+     - The 1 MOhm series resistors of the mirror are poly over the
+       substrate. Their capacitance to VSS brings VDD ripple onto VBP in
+       the same way as the 5 fF crossing of finding 5.
+     - The resistors' bodies sit in an n-well on VDD, in the schematic by
+       their body terminal and in the drawn mirror by the well.
+     - ``python3 benches/dac/studies/core_topology.py ripple`` reads
+       0.146, 0.124 and 0.167 % at tt, ss and ff with the bodies on VSS,
+       against 0.045, 0.044 and 0.047 % on VDD.
+       The drawn well is held by ``unbuilt:dac:mirror``.
+   * - s3
+     - medium
+     - The plan's benches set rshunt to 1e12 Ohm. That puts 1 pS on OUTP
+       and on each of the 34 cascode drains and reads 6.2 GOhm at tt for an
+       8.0 GOhm core, 7 % of the 2 GOhm budget.
+     - The benches that measure the DC output resistance set rshunt to
+       1e15 Ohm. The open gate still settles at 0 V.
+     - ``python3 benches/dac/studies/core_topology.py rout``. The ``op``
+       bench is held by ``dac:spec:rout_dc``, whose reason carries the
+       rule.
+   * - s4
+     - medium
+     - With the 1 MOhm series resistors, 200 fF on IREF reads 0.102 % of
+       ripple at ff, over the limit.
+     - The DAC states 100 fF as the largest IREF capacitance to VSS that it
+       takes (0.066, 0.061 and 0.073 % at tt, ss and ff).
+     - ``python3 benches/dac/studies/core_topology.py iref`` and
+       ``tests/test_core_study.py`` at tt.
+   * - s5
+     - minor
+     - The switch well is fed only through the pseudo-resistor, so VDDQ
+       settles where leakage leaves it, 2.53 V at ss, 0.47 V under VDD.
+     - No change. An own row holds VDDQ at least 0.5 V above the switches'
+       junctions at vout.
+     - The ``core_vddq`` row on the schematic core. The drawn switch bank
+       is held by ``unbuilt:dac:top``.

@@ -64,3 +64,10 @@ def test_one_open_cascode_gate_brings_the_core_under_2_gohm(study, tmp_path):
     opened = study.run(deck, study.open_cascode_gate(study.netlist()), tmp_path / "open", "tt")
     assert sim.figure(intact, "rout_dc_mohm") >= 2000
     assert sim.figure(opened, "rout_dc_mohm") < 2000
+
+
+def test_resistor_bodies_move_to_vss_alone(study):
+    text = study.netlist()
+    edited = study.resistors_over_substrate(text)
+    changed = [pair for pair in zip(text.splitlines(), edited.splitlines()) if pair[0] != pair[1]]
+    assert len(changed) == 2 and all(" VSS rhigh " in new for _, new in changed)

@@ -88,6 +88,12 @@ def quiet_off_gates(deck):
     return replaced("\n".join(lines) + "\n", "\nVoutn OUTN", "\nVquiet VQUIET 0 {vdd}\nVoutn OUTN")
 
 
+def resistors_over_substrate(text):
+    """The series resistors' bodies on VSS, as over bare substrate, in place of a VDD well."""
+    text = replaced(text, "XRSP VBPR VBP VDD rhigh", "XRSP VBPR VBP VSS rhigh")
+    return replaced(text, "XRSC IREF VBC VDD rhigh", "XRSC IREF VBC VSS rhigh")
+
+
 def no_crossings(deck):
     return replaced(replaced(deck, "Cxbp VBP 0 5f\n", ""), "Cxbc VBC 0 5f\n", "")
 
@@ -100,6 +106,7 @@ ARRANGEMENTS = [
     ("cascode per unit (34), switch well on VDD", switch_well_on_vdd, no_crossings),
     ("cascode per unit (34), switch well quiet", lambda n: n, no_crossings),
     ("cascode per unit (34), switch well quiet, 5 fF from VBP and VBC to VSS", lambda n: n, lambda d: d),
+    ("the same with the series resistors over substrate", resistors_over_substrate, lambda d: d),
 ]
 
 

@@ -1,6 +1,6 @@
 # CIRMAP
 
-CIRMAP is a Python layout-primitive library for the IHP SG13G2 process and the blocks that our EIT front ends share. Each block is described once as a circuit of named nets and instances. The netlist writer and the layout drawer both read that description, every transistor comes from the kit's SG13_dev PCells under `klayout -zz -r`, and every rule value is read by name from the kit's own rule table. The first block is the 8-bit segmented PMOS current DAC at 3.3 V. So far its cascoded unit source is drawn and signed off, as a single cell and as the 8-cell thermometer unit.
+CIRMAP is a Python layout-primitive library for the IHP SG13G2 process and the blocks that our EIT front ends share. Each block is described once as a circuit of named nets and instances. The netlist writer and the layout drawer both read that description, every transistor comes from the kit's SG13_dev PCells under `klayout -zz -r`, and every rule value is read by name from the kit's own rule table. The first block is the 8-bit segmented PMOS current DAC at 3.3 V. So far its cascoded unit source is drawn and signed off, as a single cell, as the 8-cell thermometer unit and as the mirror's reference unit, and its current-steering core exists as a schematic.
 
 ## Set-up
 
@@ -8,10 +8,10 @@ Two commands do everything:
 
 ```
 make          # every layout, netlist and view, into build/
-make check    # the unit tests, then signoff on every configuration
+make check    # the unit tests, signoff on every configuration, then the Monte Carlo check
 ```
 
-`make check` is what `.ci/run` calls. CI installs pytest, runs `make check` with an empty HOME, prints the time of each step and the open items in `signoff/pending`, and fails on any signoff verdict other than PASS or OPEN.
+`make check` is what `.ci/run` calls. CI installs pytest and GNU patch, runs `make check` with an empty HOME, prints the time of each step and the open items in `signoff/pending`, and fails on any signoff verdict other than PASS or OPEN and on a Monte Carlo figure more than 25 % from its Pelgrom prediction.
 
 ## Tools
 
@@ -29,7 +29,7 @@ make check    # the unit tests, then signoff on every configuration
 
 ## The cascoded unit source
 
-`dac_unit` is one LSB cell (sg13_hv_pmos, W 0.6 um, L 10 um) on one cascode (sg13_hv_pmos, W 0.5 um, L 1 um). The LSB cell's drain and the cascode's source share one diffusion, and an ntap1 on the left ties the common n-well to VDD. The generator in `cirmap/blocks/dac/unit.py` takes the two sizes and the number of LSB cells and names the cell from them, so `unit(8)` is the thermometer unit `dac_unit8` (8 LSB cells on one cascode) and `unit(8, cascode=(2.0, 1.0))` is `dac_unit8_w0p6l10_w2l1`. Both published cells are signed off for DRC, LVS and extraction.
+`dac_unit` is one LSB cell (sg13_hv_pmos, W 0.6 um, L 10 um) on one cascode (sg13_hv_pmos, W 0.5 um, L 1 um). The LSB cell's drain and the cascode's source share one diffusion, and an ntap1 on the left ties the common n-well to VDD. The generator in `cirmap/blocks/dac/unit.py` takes the two sizes and the number of LSB cells and names the cell from them. So `unit(8)` is the thermometer unit `dac_unit8` (8 LSB cells on one cascode), and `unit(8, cascode=(4.0, 0.5))` is the mirror's reference unit `dac_unit8_w0p6l10_w4l0p5`, whose wider cascode grows downwards from the first row. The three published units are signed off for DRC, LVS and extraction.
 
 | port | direction | function |
 | --- | --- | --- |
@@ -39,19 +39,55 @@ make check    # the unit tests, then signoff on every configuration
 | S | inout | shared node between LSB cells and cascode |
 | D | output | cascode drain, the unit's output |
 
-The `unit` bench mirrors one cell from a reference copy with stacked diodes fed by 78.4 nA (20 uA / 255) and holds the output at vout = 1.65 V. The `unit8` bench does the same for `dac_unit8` with 8 x 78.4 nA. The 68 GOhm bound of the 8-cell row is the 2 GOhm `rout_dc` row of the whole DAC shared by its 34 units. The figures below come from the signoff step of `bash .ci/run` on a clean clone of commit f8732b2, on the extracted cells. The hand figures and operating points are written beside the rows in `signoff/dac.toml`.
+The `unit` bench mirrors one cell from a reference copy with stacked diodes fed by 78.4 nA (20 uA / 255) and holds the output at vout = 1.65 V. The `unit8` bench mirrors `dac_unit8` from the DAC's own reference, four reference units on stacked diodes fed by IREF. Its 68 GOhm bound is the 2 GOhm `rout_dc` row of the whole DAC shared by the 34 units. The hand figures and operating points are written beside the rows in `signoff/dac.toml`. The figures below come from the signoff step of the run named under Timing, on the extracted cells.
 
 | row | cell | bound | tt | ss | ff |
 | --- | --- | --- | --- | --- | --- |
-| output current over 78.4 nA | `dac_unit` | 0.97 to 1.03 | 0.999998 | 0.999990 | 1.000000 |
-| DC output resistance | `dac_unit` | at least 350 GOhm | 2945 GOhm | 710 GOhm | 3185 GOhm |
-| DC output resistance | `dac_unit8` | at least 68 GOhm | 256 GOhm | 52.3 GOhm | 333 GOhm |
+| output current over 78.4 nA | `dac_unit` | 0.97 to 1.03 | UNIT_CURRENT |
+| DC output resistance | `dac_unit` | at least 350 GOhm | UNIT_ROUT |
+| DC output resistance | `dac_unit8` | at least 68 GOhm | UNIT8_ROUT |
 
-The 8-cell row fails at ss, where the cascode comes closest to triode, and stands in `signoff/pending` until the sizing study of the DAC core chooses another cascode or bias.
+## The DAC core
+
+`dac_core` is the current-steering core as a schematic, from `cirmap/blocks/dac/core.py`: the 255 LSB cells in 31 thermometer units of 8 cells and binary units of 4, 2 and 1, one cascode and one switch pair (`dac_switch`, two sg13_hv_pmos of 0.3 um by 0.4 um) per unit, the switch pairs in a quiet n-well on VDDQ behind a MOS pseudo-resistor, and the mirror. The mirror is four reference units fed by IREF, then about 1 MOhm of rhigh to each of VBP and VBC, which are decoupled to VDD with about 5 pF and 2 pF of MOS capacitance. The study *DAC core: topology, bias and headroom* explains each choice.
+
+| port | direction | function |
+| --- | --- | --- |
+| VDD | supply | 3.3 V, sources, wells and bias |
+| VSS | ground | substrate and the VDDQ capacitor |
+| IREF | input | reference current sunk by the master DAC, 2.5 uA at full amplitude, at most 100 fF to VSS |
+| OUTP, OUTN | output | the steered currents |
+| VBP, VBC | inout | the array's bias, brought out for the benches |
+| SP0 to SP33 | input | switch gates to OUTP, low to steer unit k to OUTP |
+| SN0 to SN33 | input | switch gates to OUTN, the complement of SPk |
+
+Units 0 to 30 are the thermometer units and 31, 32 and 33 carry 4, 2 and 1 LSB. The `core` bench sets code 255 and adds 5 fF from VBP and VBC to VSS. Its rows are judged on the schematic until the core is drawn, and their layout items stand in `signoff/pending`. The figures come from the signoff step of the run named under Timing.
+
+| row | bound | tt | ss | ff |
+| --- | --- | --- | --- | --- |
+CORE_TABLE
+
+## Unit sizing
+
+The LSB cell is sized by the Pelgrom code in `cirmap/sizing/pelgrom.py`. It reads the kit's HV PMOS mismatch terms by name from its model library (threshold 4.5 mV um, current factor 0.4 % um, width and length 3 nm each) and takes gm/Id from an ngspice operating point of the cell at each corner, diode-connected at one LSB like the reference copy of the unit bench. One cell's relative current sigma is
+
+```
+sigma(I)/I = sqrt((gm/Id x Avt)^2 / (W L) + Abeta^2 / (W L) + (dW / W)^2 + (dL / L)^2)
+```
+
+From that the code works out the INL and DNL sigma of the 5 + 3 segmentation, with INL taken against the line through codes 0 and 255, and the share of DACs with |DNL| <= 0.5 LSB and |INL| <= 1 LSB at every code. The share is an analytic estimate, and a synthetic Monte Carlo of 4000 DACs in plain Python stands beside it. `python3 -m cirmap.sizing.pelgrom` prints:
+
+PELGROM_TABLE
+
+With `--target 0.0125` it sizes the cell of least area that meets 1.25 % at every corner, with W from 0.6 um (twice the kit minimum, so that a halved cell can still be drawn) up to `--max-width` and L up to the kit's 10 um. A target that even the largest of these cells misses is refused. Because gm/Id rises with W/L, the search uses a gm/Id curve over W/L at each corner and then checks the answer at its own operating point.
+
+The `unit_mismatch` stretch row runs the `unit` bench on 40 fixed-seed mismatch samples at tt, ss and ff. Both the reference copy and the measured cell vary, so the ratio's sigma is sqrt(2) times one cell's. After signoff, `make check` runs `python3 -m cirmap.sizing.montecarlo build/signoff/dac/report.json`, which fails when a corner lies more than 25 % from the prediction, or when the report, the row or a corner is missing or garbled. The corners are read from `spec/values.csv` of the same run, because report.json holds one figure a row.
+
+MONTECARLO_TABLE
 
 ## Cells
 
-Every cell kind is registered once in `cirmap/cells.py` with its description, its circuit generator, its drawer and the rule that names a cell from its arguments. The same arguments give back the same cell. `python3 -m cirmap.cells` prints the published cells, and the Makefile, `flows/build.py` and the layout tests all read that list. Every drawer takes an origin, and `tests/test_origin.py` draws each published cell at the origin and at three offsets and requires the two to be equal. Layer numbers are read by name from the kit's layer properties (`libs.tech/klayout/tech/sg13g2.lyp`) and rule values from its rule table.
+Every cell kind is registered once in `cirmap/cells.py` with its description, its circuit generator, its drawer and the rule that names a cell from its arguments. The same arguments give back the same cell. `python3 -m cirmap.cells` prints the published cells that have a layout and `python3 -m cirmap.cells schematic` those that have only a schematic so far (`dac_core`). The Makefile, `flows/build.py` and the layout tests all read those lists. Every drawer takes an origin, and `tests/test_origin.py` draws each published cell at the origin and at three offsets and requires the two to be equal. Layer numbers are read by name from the kit's layer properties (`libs.tech/klayout/tech/sg13g2.lyp`) and rule values from its rule table.
 
 ## Timing
 
@@ -76,14 +112,15 @@ Each figure is a whole `bash .ci/run` on a clean clone of commit f8732b2 with th
 | `cirmap/geometry.py` | rectangles on the kit's grid |
 | `cirmap/primitives/` | `pair` (two devices on one diffusion, or side by side) and `wires` (vias, straps, labels) |
 | `cirmap/cells.py` | the cell registry |
-| `cirmap/blocks/dac/` | the DAC's cells, one module a cell kind (so far `unit.py`) |
+| `cirmap/blocks/dac/` | the DAC's cells, one module a cell kind: `unit.py`, `switch.py` and `core.py` |
 | `cirmap/checks/labels.py` | port labels on metal in a GDS cell |
 | `cirmap/sim.py` | our own ngspice runs for studies and hand-calculation tests |
+| `cirmap/sizing/` | hand calculations kept as code: `pelgrom` (LSB cell sizing, linearity sigma and yield) and `montecarlo` (the prediction against signoff's samples) |
 | `flows/build.py` | the `klayout -zz -r` entry point that writes `build/gds/CELL.gds` and `build/netlist/CELL.spice` |
-| `benches/dac/` | the signoff benches `unit.sp` and `unit8.sp`, their hand-calculation decks `unit_op.sp` and `unit8_op.sp`, and `studies/` |
+| `benches/dac/` | the signoff benches `unit.sp`, `unit8.sp` and `core.sp`, the hand-calculation decks `unit_op.sp` and `unit8_op.sp`, and `studies/` (IREF capacitance, cascode bias, core topology) |
 | `benches/dds/studies/` | the VDDL rail study |
 | `signoff/` | `dac.toml`, the locked limits copied from the shared lock, and `pending` |
 | `tests/` | pytest tests, with their inputs in `tests/cases/`, among them the deliberate bugs that some tests apply to a copy |
-| `doc/` | the design review table and study reports |
+| `doc/` | the design review table and the study reports in `doc/studies/` |
 
 The locked limits in `signoff/*.limits.toml` are copies of the specification and are never edited here.

@@ -1,0 +1,113 @@
+# DAC core: topology, bias and headroom
+
+The core of the slave DAC is generated as a schematic by `cirmap/blocks/dac/core.py`. It holds 255 LSB cells of sg13_hv_pmos 0.6 um by 10 um in 34 cascoded units (31 thermometer units of 8 cells, binary units of 4, 2 and 1), one 0.5 um by 1 um cascode per unit, and one switch pair per unit (two sg13_hv_pmos of 0.3 um by 0.4 um) to OUTP and OUTN. The switch pairs sit in their own n-well on VDDQ, which is fed from VDD through a MOS pseudo-resistor and held by a 430 fF MOS capacitor to VSS. The mirror is four 8-cell units on stacked diodes fed by IREF. Its cascode is 4 um by 0.5 um, wider and shorter than the array's. VBP and VBC reach the array through rhigh resistors of about 1 MOhm, and each is decoupled to VDD with MOS capacitors (12 and 5 sg13_hv_pmos of 10 um by 10 um, about 5 pF and 2 pF). There is no ideal element in the cell. The switch gates are 34 complementary pairs (SP0 to SP33 and SN0 to SN33) that the level shifters will drive between VSS and VDD.
+
+The `core` bench (`benches/dac/core.sp`) sets code 255, holds OUTP and OUTN at vout and adds 5 fF from VBP and from VBC to VSS. It reads the full scale, the VDD current, the cascode's margin over its saturation voltage, the ripple at 1 MHz, and the OUTP impedance at 1 mHz, 10 kHz and 500 kHz. Its rows in `signoff/dac.toml` are judged on the schematic until the core is drawn.
+
+## Results
+
+From `signoff run signoff/dac.toml` on the schematic, in the run that the README names:
+
+| figure | bound | tt | ss | ff |
+| --- | --- | --- | --- | --- |
+| full scale | 19 to 21 uA | 19.91 uA | 19.91 uA | 19.91 uA |
+| VDD current | at most 30 uA | 22.41 uA | 22.41 uA | 22.41 uA |
+| ripple, 100 mV at 1 MHz | at most 0.1 % | 0.045 % | 0.044 % | 0.047 % |
+| DC output resistance | at least 2000 MOhm | 8199 MOhm | 3072 MOhm | 9529 MOhm |
+| output impedance at 10 kHz | at least 10 MOhm | 246 MOhm | 220 MOhm | 234 MOhm |
+| cascode Vsd over Vdsat | at least 0.1 V | 0.668 V | 0.359 V | 1.017 V |
+| output impedance at 500 kHz (stretch) | at least 2 MOhm | 7.38 MOhm | 6.82 MOhm | 7.14 MOhm |
+
+The VDD current is the full scale plus the 2.5 uA reference branch, and leakage adds nothing visible even at 125 C. The cascode margin at ss is taken at 3.0 V and 125 C with OUTP at 1.65 V, as the ss corner sets them. `python3 benches/dac/studies/core_topology.py crossings` runs the same bench over every combination of tt, ss and ff with -40, 27 and 125 C and 3.0, 3.3 and 3.6 V. The worst figures of those 27 points are a ripple of 0.050 % (ss, -40 C, 3.0 V), a DC output resistance of 3072 MOhm (ss, 125 C, 3.0 V) and a cascode margin of 0.297 V (ss, -40 C, 3.0 V). The LSB cells see 0.58 to 0.83 V everywhere.
+
+## Bias choice
+
+With both copies on the array's 0.5 um by 1 um cascode, a stacked-diode mirror leaves the LSB cells about 0.93 V and the cascode only 0.42 V at ss, 3.0 V, 125 C. The cascode then sits 0.14 V above its Vdsat, and one 8-cell unit reads 53 GOhm against the 68 GOhm that 34 units need for the 2 GOhm row. `python3 benches/dac/studies/cascode_bias.py` compares the ways out over the same 27 points. It models one 8-cell unit mirrored from four reference units fed by 2.5 uA, with the resistor corner following the MOS corner and, separately, crossed with it.
+
+| option | least unit Rout | least cascode margin | reference cascode | extra VDD current |
+| --- | --- | --- | --- | --- |
+| stacked diodes, reference equal to the array | 53.1 GOhm (ss, 125 C, 3.0 V) | 0.127 V | saturated | none |
+| self-biased, rhigh 333 kOhm between VBP and VBC | 60.8 GOhm, 41.4 GOhm with the resistor corner crossed | 0.258 V | up to 0.16 V in triode | none |
+| self-biased, rhigh 373 kOhm | 88.4 GOhm, 73.9 GOhm crossed | 0.148 V | up to 0.26 V in triode | none |
+| self-biased, rppd 316 kOhm | 119.7 GOhm, 115.0 GOhm crossed | 0.432 V | up to 0.09 V in triode | none |
+| stacked diodes, 2 um by 1 um array cascode | 122.9 GOhm | 0.196 V | saturated | none |
+| stacked diodes, 4 um by 0.5 um reference cascode | 121.4 GOhm | 0.323 V | a diode, always saturated | none |
+
+A self-biased mirror splits the headroom by IREF x R, and the reference LSB cell and the reference cascode then share exactly one VSG of the LSB cell (0.82 to 1.02 V). An even split therefore leaves the reference cascode at its Vdsat, and rhigh's temperature coefficient moves the split by about 0.3 V over the range. The split also scales with IREF. At half amplitude the rhigh and rppd versions fall to 3.9 and 36 GOhm (scaled to full scale) at ff, 125 C, because the master DAC lowers IREF. A wider array cascode holds too, but it adds drain capacitance on OUTP and gate-drain overlap from VBC, which follows VDD, onto the output.
+
+We take the stacked diodes with a 4 um by 0.5 um reference cascode. It needs less VSG than the array's cascode, which lifts VBC, so the array's LSB cells get 0.68 V and the cascode 0.67 V at ss, 125 C. It tracks process, temperature and IREF, needs no resistor and no current, and keeps the array and its OUTP capacitance unchanged. Its cost is a systematic mirror gain of 0.9991 to 0.9996, which moves the full scale only. The IREF pin sits at VBC, 1.10 V at ss, which the master DAC's sink must allow. A high-swing branch was not simulated, because it would need an NMOS mirror from IREF and 1.3 to 2.5 uA more from VDD, which the chosen bias does without. The `unit8` row of `signoff/dac.toml` mirrors from this reference and reads 245, 121 and 293 GOhm at tt, ss and ff on the extracted cells.
+
+## Supply ripple
+
+`python3 benches/dac/studies/core_topology.py ripple` rebuilds the arrangements of the plan's ripple table from the generated netlist, at the three corners. The figures are the OUTP change under 100 mV at 1 MHz as a share of full scale, with no crossings to VSS unless the row says so.
+
+| arrangement | tt | ss | ff | the plan's figure at tt |
+| --- | --- | --- | --- | --- |
+| cascode per LSB cell, switches in the VDD well | 0.237 % | 0.259 % | 0.222 % | 0.87 % |
+| the same, switch well quiet | 0.197 % | 0.214 % | 0.185 % | 0.29 % |
+| cascode per LSB cell at minimum size, switch well quiet, off gates quiet | 0.130 % | 0.143 % | 0.122 % | 0.11 % |
+| cascode per unit (34), switch well on VDD | 0.076 % | 0.085 % | 0.071 % | 0.12 % |
+| cascode per unit (34), switch well quiet | 0.033 % | 0.036 % | 0.031 % | 0.05 % |
+| the same, 5 fF from VBP and from VBC to VSS | 0.045 % | 0.044 % | 0.047 % | |
+| the same, series resistors over substrate | 0.146 % | 0.124 % | 0.167 % | |
+
+Our figures keep the plan's order, and the chosen arrangement (one cascode per unit, quiet switch well) is again the best. The arrangements with a cascode per LSB cell read well under the plan's figures, which came from lumped, unwired equivalents. We have not traced that difference, because those arrangements are not used.
+
+The 5 fF crossings take the chosen arrangement from 0.033 % to 0.045 % at tt. By hand, 5 fF from VBP to VSS against 9 to 10 pF from VBP to VDD (5 pF of decoupling and 4 to 5 pF of LSB gates) leaves VBP 0.05 to 0.056 % of the ripple, 50 to 56 uV. 255 LSB cells at 0.50 uS (gm/Id of 6.3 /V from the Pelgrom code) turn that into 6.4 to 7.1 nA, 0.032 to 0.036 % of full scale. That current is in phase with the ripple, while the junction currents that make the 0.033 % lead it by 90 degrees, so the two add in quadrature to 0.046 to 0.049 %, against 0.045 % simulated.
+
+The series resistors must not sit over bare substrate. Their poly has capacitance to what lies below, and on the VBP side that is the same kind of crossing as the 5 fF above. The last row of the table puts their bodies on VSS. Drawn in an n-well on VDD, their bodies follow VDD instead, which is why the core ties the resistors' body terminal to VDD. The mirror's layout must carry that well.
+
+Stray capacitance on the IREF pin is the case of the second review. `python3 benches/dac/studies/core_topology.py iref` puts a capacitor from IREF to VSS:
+
+| IREF to VSS | tt | ss | ff |
+| --- | --- | --- | --- |
+| none | 0.045 % | 0.044 % | 0.047 % |
+| 100 fF | 0.066 % | 0.061 % | 0.073 % |
+| 200 fF | 0.090 % | 0.083 % | 0.102 % |
+| 300 fF | 0.115 % | 0.106 % | 0.132 % |
+| 1 pF | 0.262 % | 0.234 % | 0.312 % |
+
+With the 1 MOhm series resistors the core takes 100 fF on IREF and stays within 0.1 % at every corner. 200 fF is already over at ff. So the DAC states 100 fF as the largest IREF capacitance to VSS that it takes, and the master DAC and its wire must stay within it.
+
+## Output resistance and the cascode faults
+
+`python3 benches/dac/studies/core_topology.py rout` reads the DC output resistance intact, with unit 0's cascode gate on a net of its own, and with VBC cut where it enters the array. Every node carries rshunt = 1e15 Ohm to VSS, so that a floating gate has a defined voltage (it settles at 0 V). The hand figures come from each run's own operating point. Intact, each unit gives (gm_c + gmb_c + gds_c) / (gds_c n gds_l) + 1 / (n gds_l) for its n LSB cells, in parallel with the junction conductance of its cascode drain and switches, and the 34 units are in parallel. With the gate open, unit 0 gives its 8 LSB cells' conductance at the faulted point in place of its cascoded one. With VBC cut, every cascode is in triode and the 255 LSB cells face OUTP.
+
+| case | tt | ss | ff |
+| --- | --- | --- | --- |
+| intact | 8034 MOhm (hand 7631) | 3071 MOhm (hand 2892) | 9499 MOhm (hand 9223) |
+| unit 0's cascode gate open | 1337 MOhm (hand 1076) | 861 MOhm (hand 720) | 1616 MOhm (hand 1309) |
+| VBC cut at the bank | 50 MOhm (hand 39) | 37 MOhm (hand 30) | 61 MOhm (hand 48) |
+
+The intact figures agree with the hand sum within 7 %. One open cascode gate brings the core under the 2 GOhm row at every corner, with margin, so the fault of finding 2 can be caught by `spec:rout_dc`. The faulted figures read 20 to 28 % above their hand figures. We have not found what the hand figures leave out there, but both lie far from the 2 GOhm bound.
+
+The plan asks the benches for rshunt = 1e12 Ohm. That puts 1 pS on OUTP and on each of the 34 cascode drains, and the same study reads 6179 MOhm intact at tt against 8034 MOhm with 1e15. At the 2 GOhm bound those 35 pS are 7 % of the budget, so the `op` bench should use 1e15.
+
+## Output impedance at 500 kHz
+
+`python3 benches/dac/studies/core_topology.py zout` sums by hand, from the operating point, everything that sits on the cascode drains and OUTP at code 255: each cascode's drain junction, overlap and drain capacitance, each ON switch's gate capacitance with its overlaps and both junctions (it is in deep triode with its gate at VSS), and each OFF switch's source junction and overlap.
+
+| corner | capacitance | hand at 500 kHz | simulated |
+| --- | --- | --- | --- |
+| tt | 41 fF | 7.73 MOhm | 7.38 MOhm |
+| ss | 43 fF | 7.32 MOhm | 6.82 MOhm |
+| ff | 41 fF | 7.70 MOhm | 7.14 MOhm |
+
+The hand figure reads 5 to 7 % high, which leaves 2 to 4 fF for the wells and the terms left out. The stretch row's 2 MOhm allows 160 fF, so the route to OUTP has about 115 fF left.
+
+## Headroom and VDDQ
+
+The switch well is fed only through the pseudo-resistor, so VDDQ settles where the pseudo-resistor's current meets the well's leakage. It reads 3.19 V at tt, 2.53 V at ss and 2.97 V at ff. The lowest is still 0.88 V above the switches' sources and drains, so no junction comes near forward bias. The level is not a design value, and the drawn switch bank must keep its well leakage small.
+
+## Bench times
+
+Each time is one `signoff sim` of the bench at tt, ss and ff with `taskset -c 0,1`.
+
+| bench | cells | time |
+| --- | --- | --- |
+| `unit` | extracted `dac_unit` | 1.5 s |
+| `unit` with the 40 mismatch samples of `unit_mismatch` | extracted `dac_unit` | 12.4 s |
+| `unit8` | extracted `dac_unit8` and its reference | 1.7 s |
+| `core` | schematic `dac_core` | 6.6 s |
+
+The studies run many more points. In unpinned runs on this machine the ripple part of `core_topology.py` took 235 s, most of it in the arrangements with a cascode per LSB cell, the crossings part 90 s and the others under a minute each. `cascode_bias.py` took 88 s with `taskset -c 0,1`.
