@@ -14,6 +14,7 @@ def test_same_arguments_give_the_same_cell():
     assert unit(8) is unit(cells=8)
     assert unit(8).circuit is unit(8, lsb=[0.6, 10.0]).circuit
     assert unit().name == "dac_unit" and unit(8).name == "dac_unit8"
+    assert unit(lsb=(0.3, 10.0)).name == "dac_unit_w0p3l10_w0p5l1"
 
 
 def test_other_sizes_get_their_own_name():
@@ -60,7 +61,7 @@ def listed(*views):
 
 
 def test_module_prints_the_published_cells():
-    drawn = ["dac_unit", "dac_unit8", "dac_unit8_w0p6l10_w4l0p5"]
+    drawn = ["dac_unit", "dac_unit8", "dac_unit_w0p3l10_w0p5l1", "dac_unit8_w0p6l10_w4l0p5"]
     assert listed() == listed("layout") == (0, drawn, "")
     assert listed("schematic") == (0, ["dac_core"], "")
     assert [c.name for c in cells.published()] == drawn + ["dac_core"]

@@ -1,5 +1,6 @@
-"""The Pelgrom prediction against signoff's 40-sample mismatch figures of the unit bench."""
+"""The Pelgrom prediction against signoff's 40-sample mismatch figures of the unit benches."""
 
+import argparse
 import csv
 import json
 import math
@@ -9,25 +10,39 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from cirmap import sim, tech
-from cirmap.blocks.dac.unit import LSB_CELL
+from cirmap.blocks.dac.unit import LSB_CELL, NARROW_LSB_CELL
 from cirmap.devices import DeviceError
 from cirmap.sizing import pelgrom
 
-ROW = "unit_mismatch"
 STATISTIC = "sigma/mean"
 SAMPLES = 40
 TOLERANCE = 0.25
+PENDING = pelgrom.ROOT / "signoff/pending"
+MISS = "miss:pelgrom"
 
 # The bench's reference copy sets VBP from its own cell, so the ratio carries the mismatch of
 # two cells. The cascodes reach it only through the LSB cell's gds, about 2e-5 of the ratio.
 CELLS_IN_RATIO = 2
 
 
+@dataclass(frozen=True)
+class Row:
+    name: str
+    bench: str
+    cell: tuple
+
+
+ROWS = (
+    Row("unit_mismatch", "unit", LSB_CELL),
+    Row("unit_narrow_mismatch", "unit_narrow", NARROW_LSB_CELL),
+)
+
+
 class MonteCarloError(Exception):
     pass
 
 
-def read_figures(report):
+def read_figures(report, row):
     """The row's figure at each corner, from a signoff run's report.json and its values.csv.
 
     report.json holds one figure a row, so the corners are read from spec/values.csv, which
@@ -43,13 +58,13 @@ def read_figures(report):
     figures = data.get("figures") if isinstance(data, dict) else None
     if not isinstance(figures, dict):
         raise MonteCarloError(f"signoff's report {report} is garbled: it has no figures")
-    if f"spec.{ROW}" not in figures:
-        raise MonteCarloError(f"signoff's report {report} has no figure of the row {ROW}")
-    headline = figures[f"spec.{ROW}"]
+    if f"spec.{row}" not in figures:
+        raise MonteCarloError(f"signoff's report {report} has no figure of the row {row}")
+    headline = figures[f"spec.{row}"]
     if isinstance(headline, bool) or not isinstance(headline, (int, float)):
-        raise MonteCarloError(f"signoff's report {report} is garbled: the figure of {ROW} is "
+        raise MonteCarloError(f"signoff's report {report} is garbled: the figure of {row} is "
                               f"{headline!r}")
-    headline = _number(headline, f"the figure of {ROW} in {report}")
+    headline = _number(headline, f"the figure of {row} in {report}")
 
     table = report.parent / "spec" / "values.csv"
     try:
@@ -64,24 +79,24 @@ def read_figures(report):
                               f"no row, where and value columns")
 
     values = {}
-    for row in rows:
-        if row["row"] != ROW:
+    for line in rows:
+        if line["row"] != row:
             continue
-        where = re.fullmatch(r"(\w+), (\S+) of (\d+) samples", row["where"] or "")
+        where = re.fullmatch(r"(\w+), (\S+) of (\d+) samples", line["where"] or "")
         if not where:
-            raise MonteCarloError(f"{table}: {ROW} is not given per corner and statistic: "
-                                  f"{row['where']!r}")
+            raise MonteCarloError(f"{table}: {row} is not given per corner and statistic: "
+                                  f"{line['where']!r}")
         corner, statistic, samples = where.group(1), where.group(2), int(where.group(3))
         if (statistic, samples) != (STATISTIC, SAMPLES):
-            raise MonteCarloError(f"{table}: {ROW} at {corner} is the {statistic} of {samples} "
+            raise MonteCarloError(f"{table}: {row} at {corner} is the {statistic} of {samples} "
                                   f"samples, not the {STATISTIC} of {SAMPLES}")
         if corner in values:
-            raise MonteCarloError(f"{table} gives {ROW} at {corner} twice")
-        values[corner] = _number(row["value"], f"{ROW} at {corner} in {table}")
+            raise MonteCarloError(f"{table} gives {row} at {corner} twice")
+        values[corner] = _number(line["value"], f"{row} at {corner} in {table}")
     if not values:
-        raise MonteCarloError(f"signoff's figures {table} have no row {ROW}")
+        raise MonteCarloError(f"signoff's figures {table} have no row {row}")
     if not any(math.isclose(headline, value, rel_tol=1e-9) for value in values.values()):
-        raise MonteCarloError(f"{report} gives {ROW} as {headline:g}, which is none of the "
+        raise MonteCarloError(f"{report} gives {row} as {headline:g}, which is none of the "
                               f"corners' figures in {table}; the two are not from one run")
     return values
 
@@ -107,14 +122,14 @@ class Prediction:
         return math.sqrt(CELLS_IN_RATIO) * self.cell_sigma
 
 
-def predict(corners, folder):
-    """The Pelgrom sigma of the unit bench's ratio at each corner, from the operating point."""
+def predict(corners, folder, size=LSB_CELL):
+    """The Pelgrom sigma of a unit bench's ratio at each corner, from the cell's operating point."""
     terms = pelgrom.mismatch()
     predictions = {}
     for corner in corners:
-        point = pelgrom.operating_point(corner, Path(folder) / corner)
+        point = pelgrom.operating_point(corner, Path(folder) / corner, size)
         predictions[corner] = Prediction(corner, point.gm_id,
-                                         pelgrom.cell_sigma(*LSB_CELL, point.gm_id, terms))
+                                         pelgrom.cell_sigma(*size, point.gm_id, terms))
     return predictions
 
 
@@ -133,20 +148,42 @@ class Comparison:
         return abs(self.deviation) <= TOLERANCE
 
 
-def compare(measured, predicted):
+def compare(measured, predicted, row):
     """One comparison for each predicted corner, in the order of predicted (ratio sigmas)."""
     missing = [corner for corner in predicted if corner not in measured]
     if missing:
-        raise MonteCarloError(f"signoff gives no figure of {ROW} at {', '.join(missing)}")
+        raise MonteCarloError(f"signoff gives no figure of {row} at {', '.join(missing)}")
     unknown = [corner for corner in measured if corner not in predicted]
     if unknown:
-        raise MonteCarloError(f"signoff gives {ROW} at {', '.join(unknown)}, which is no "
+        raise MonteCarloError(f"signoff gives {row} at {', '.join(unknown)}, which is no "
                               f"corner of the locked table")
     return [Comparison(corner, predicted[corner], measured[corner]) for corner in predicted]
 
 
 def worst(comparisons):
     return max(comparisons, key=lambda comparison: abs(comparison.deviation))
+
+
+def listed_misses(path=PENDING):
+    """Row and corner of every miss:pelgrom:ROW:CORNER key in a pending list."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise MonteCarloError(f"cannot read the pending list {path}: {error}") from None
+    misses = set()
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("#") or not words[0].startswith(f"{MISS}:"):
+            continue
+        parts = words[0].split(":")
+        if len(parts) != 4 or not all(parts):
+            raise MonteCarloError(f"{path} lists {words[0]}, which is not "
+                                  f"{MISS}:ROW:CORNER")
+        if len(words) < 2:
+            raise MonteCarloError(f"{path} lists {words[0]} without a reason")
+        misses.add((parts[2], parts[3]))
+    return misses
 
 
 def describe(comparison):
@@ -156,32 +193,69 @@ def describe(comparison):
             f"{verdict} {TOLERANCE * 100:.0f} %")
 
 
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1:
-        print("usage: python3 -m cirmap.sizing.montecarlo build/signoff/dac/report.json",
-              file=sys.stderr)
-        return 2
-    try:
-        measured = read_figures(argv[0])
-        corners = list(sim.corners(pelgrom.LIMITS))
-        predictions = predict(corners, pelgrom.ROOT / "build/sizing/montecarlo")
+def check(report, pending, folder):
+    """Every row against its prediction. Returns the printed lines and whether all held."""
+    misses = listed_misses(pending)
+    corners = list(sim.corners(pelgrom.LIMITS))
+    results = []
+    for row in ROWS:
+        measured = read_figures(report, row.name)
+        predictions = predict(corners, Path(folder) / row.bench, row.cell)
         comparisons = compare(measured, {corner: prediction.ratio_sigma
-                                         for corner, prediction in predictions.items()})
+                                         for corner, prediction in predictions.items()},
+                              row.name)
+        results.append((row, predictions, comparisons))
+
+    compared = {(row.name, c.corner) for row, _, comparisons in results for c in comparisons}
+    stale = sorted(misses - compared)
+    if stale:
+        raise MonteCarloError(f"{pending} lists {', '.join(f'{MISS}:{r}:{c}' for r, c in stale)}, "
+                              f"which no row and corner of this check has")
+
+    # A miss listed in the pending list is printed as open, as signoff does with its own rows.
+    # A listed miss that now holds fails, so that the list cannot hide a later regression.
+    lines, held = [], True
+    for row, predictions, comparisons in results:
+        width, length = row.cell
+        for comparison in comparisons:
+            prediction = predictions[comparison.corner]
+            key = f"{MISS}:{row.name}:{comparison.corner}"
+            listed = (row.name, comparison.corner) in misses
+            note = ""
+            if listed and comparison.within:
+                note, held = f"  but {key} is pending and must be removed", False
+            elif listed:
+                note = f"  open: {key}"
+            elif not comparison.within:
+                held = False
+            lines.append(f"{row.name:<20} {comparison.corner:<3} {width:g}/{length:g} um  "
+                         f"gm/Id {prediction.gm_id:.2f} /V  cell "
+                         f"{prediction.cell_sigma * 100:.3f} %  {describe(comparison)}{note}")
+    for row, _, comparisons in results:
+        last = worst(comparisons)
+        lines.append(f"{row.name} worst corner {last.corner}: {last.deviation * 100:+.1f} %")
+    return lines, held
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m cirmap.sizing.montecarlo",
+        description=f"sigma/mean of each unit bench's iout_ratio over {SAMPLES} samples against "
+                    f"sqrt({CELLS_IN_RATIO}) x the Pelgrom sigma(I)/I of its LSB cell, within "
+                    f"{TOLERANCE:.0%} at every corner")
+    parser.add_argument("report", help="build/signoff/dac/report.json")
+    parser.add_argument("--pending", default=str(PENDING),
+                        help=f"pending list whose {MISS}:ROW:CORNER keys are open misses")
+    arguments = parser.parse_args(sys.argv[1:] if argv is None else argv)
+    try:
+        lines, held = check(arguments.report, arguments.pending,
+                            pelgrom.ROOT / "build/sizing/montecarlo")
     except (MonteCarloError, pelgrom.PelgromError, DeviceError, sim.SimError,
             tech.TechError) as error:
         print(f"montecarlo: {error}", file=sys.stderr)
         return 1
-
-    print(f"{ROW}: sigma/mean of unit.iout_ratio against sqrt({CELLS_IN_RATIO}) x the Pelgrom "
-          f"sigma(I)/I of the {LSB_CELL[0]:g} um by {LSB_CELL[1]:g} um cell")
-    for comparison in comparisons:
-        prediction = predictions[comparison.corner]
-        print(f"{comparison.corner:<4} gm/Id {prediction.gm_id:.2f} /V  cell "
-              f"{prediction.cell_sigma * 100:.3f} %  {describe(comparison)}")
-    last = worst(comparisons)
-    print(f"worst corner {last.corner}: {last.deviation * 100:+.1f} %")
-    return 0 if all(comparison.within for comparison in comparisons) else 1
+    print("\n".join(lines))
+    return 0 if held else 1
 
 
 if __name__ == "__main__":

@@ -10,6 +10,7 @@ from cirmap.primitives.wires import label, strap
 from cirmap.shapes import draw_box
 
 LSB_CELL = (0.6, 10.0)
+NARROW_LSB_CELL = (0.3, 10.0)
 CASCODE = (0.5, 1.0)
 PORTS = (
     ("VDD", "supply"),
@@ -131,3 +132,6 @@ def unit(cells=1, lsb=LSB_CELL, cascode=CASCODE):
 # the single-cell unit and the thermometer unit
 registry.publish("dac_unit")
 registry.publish("dac_unit", cells=8)
+
+# a single cell at half the LSB width, the size of the halved-W fault, for the Pelgrom check
+registry.publish("dac_unit", lsb=NARROW_LSB_CELL)
