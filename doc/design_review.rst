@@ -196,9 +196,12 @@ Findings on the plan
        (``tests/test_pelgrom.py``). ``make check`` holds its prediction
        within 25 % of the ``unit_mismatch`` row, 40 samples of the unit
        bench at tt, ss and ff, by ``cirmap/sizing/montecarlo.py``
-       (``tests/test_montecarlo.py``). The case at 0.3 um has no
-       40-sample run in CI yet and is held by
-       ``unbuilt:dac:pelgrom_sizing``.
+       (``tests/test_montecarlo.py``). The same check runs the case at
+       0.3 um on ``dac_unit_w0p3l10_w0p5l1`` (``unit_narrow_mismatch``).
+       It reads 23 to 25 % under the prediction and misses by 0.2 % at tt,
+       which stands as ``miss:pelgrom:unit_narrow_mismatch:tt``. Every
+       figure of both rows lies under its prediction, so the width term
+       looks too heavy at narrow W.
    * - 11
      - minor
      - The 500 kHz budget counted only the switch drains and the route. The

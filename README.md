@@ -29,7 +29,7 @@ make check    # the unit tests, signoff on every configuration, then the Monte C
 
 ## The cascoded unit source
 
-`dac_unit` is one LSB cell (sg13_hv_pmos, W 0.6 um, L 10 um) on one cascode (sg13_hv_pmos, W 0.5 um, L 1 um). The LSB cell's drain and the cascode's source share one diffusion, and an ntap1 on the left ties the common n-well to VDD. The generator in `cirmap/blocks/dac/unit.py` takes the two sizes and the number of LSB cells and names the cell from them. So `unit(8)` is the thermometer unit `dac_unit8` (8 LSB cells on one cascode), and `unit(8, cascode=(4.0, 0.5))` is the mirror's reference unit `dac_unit8_w0p6l10_w4l0p5`, whose wider cascode grows downwards from the first row. The three published units are signed off for DRC, LVS and extraction.
+`dac_unit` is one LSB cell (sg13_hv_pmos, W 0.6 um, L 10 um) on one cascode (sg13_hv_pmos, W 0.5 um, L 1 um). The LSB cell's drain and the cascode's source share one diffusion, and an ntap1 on the left ties the common n-well to VDD. The generator in `cirmap/blocks/dac/unit.py` takes the two sizes and the number of LSB cells and names the cell from them. So `unit(8)` is the thermometer unit `dac_unit8` (8 LSB cells on one cascode), and `unit(8, cascode=(4.0, 0.5))` is the mirror's reference unit `dac_unit8_w0p6l10_w4l0p5`, whose wider cascode grows downwards from the first row. `dac_unit_w0p3l10_w0p5l1` has a 0.3 um LSB cell, half the width, for the Pelgrom check at the size of the halved-W fault. The four published units are signed off for DRC, LVS and extraction.
 
 | port | direction | function |
 | --- | --- | --- |
@@ -81,7 +81,7 @@ PELGROM_TABLE
 
 With `--target 0.0125` it sizes the cell of least area that meets 1.25 % at every corner, with W from 0.6 um (twice the kit minimum, so that a halved cell can still be drawn) up to `--max-width` and L up to the kit's 10 um. A target that even the largest of these cells misses is refused. Because gm/Id rises with W/L, the search uses a gm/Id curve over W/L at each corner and then checks the answer at its own operating point.
 
-The `unit_mismatch` stretch row runs the `unit` bench on 40 fixed-seed mismatch samples at tt, ss and ff. Both the reference copy and the measured cell vary, so the ratio's sigma is sqrt(2) times one cell's. After signoff, `make check` runs `python3 -m cirmap.sizing.montecarlo build/signoff/dac/report.json`, which fails when a corner lies more than 25 % from the prediction, or when the report, the row or a corner is missing or garbled. The corners are read from `spec/values.csv` of the same run, because report.json holds one figure a row.
+The `unit_mismatch` stretch row runs the `unit` bench on 40 fixed-seed mismatch samples at tt, ss and ff, and `unit_narrow_mismatch` does the same on the 0.3 um cell. Both the reference copy and the measured cell vary, so the ratio's sigma is sqrt(2) times one cell's. After signoff, `make check` runs `python3 -m cirmap.sizing.montecarlo build/signoff/dac/report.json`, which fails when a corner lies more than 25 % from the prediction, or when the report, a row or a corner is missing or garbled. The corners are read from `spec/values.csv` of the same run, because report.json holds one figure a row. A corner that misses fails unless `signoff/pending` lists it as a `miss:pelgrom:ROW:CORNER` row, and a listed corner that holds fails too, so that its row comes off the list. The 0.3 um cell misses at tt and is listed.
 
 MONTECARLO_TABLE
 
