@@ -14,6 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[3]))
 
 from cirmap import sim  # noqa: E402
 from cirmap.blocks.dac.unit import CASCODE, unit  # noqa: E402
+from cirmap.devices import Resistor  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[3]
 REFERENCE_UNITS = 4
@@ -27,19 +28,14 @@ AMPLITUDES = (2.5e-6, 1.25e-6, 0.625e-6)
 HOT_POINTS = (("ss", 125, 3.0), ("ff", 125, 3.0))
 
 
-@dataclass(frozen=True)
-class Resistor:
-    model: str
-    w: float
-    l: float
-    b: int = 0
+def resistor_line(resistor, name, top, bottom):
+    # body on VDD; the DC figures do not depend on it
+    words = " ".join(f"{key}={value}" for key, value in resistor.spice_params().items())
+    return f"X{name} {top} {bottom} VDD {resistor.spice_name} {words}"
 
-    def line(self, name, top, bottom):
-        # body on VDD; the DC figures do not depend on it
-        return f"X{name} {top} {bottom} VDD {self.model} w={self.w:g}e-6 l={self.l:g}e-6 b={self.b}"
 
-    def __str__(self):
-        return f"{self.model} w {self.w:g} um, l {self.l:g} um, b {self.b}"
+def resistor_label(resistor):
+    return f"{resistor.kind} w {resistor.w:g} um, l {resistor.l:g} um, b {resistor.bends}"
 
 
 @dataclass(frozen=True)
@@ -71,7 +67,7 @@ class Option:
         else:
             for index in range(REFERENCE_UNITS):
                 lines.append(f"Xref{index} VDD VBP VBC SREF{index} VBP {cell}")
-            lines.append(self.shift.line("shift", "VBP", "VBC"))
+            lines.append(resistor_line(self.shift, "shift", "VBP", "VBC"))
 
         lines.append("Iref VBC 0 {iref}")
         # Without a starting point the rhigh model can settle at a nonsense point far outside
@@ -247,7 +243,7 @@ def resistors(title, options, table):
             drop = figures["vbc_drop"] - figures["vbp_drop"]
             rows.append((corner, {"kohm": drop / corner["params"]["iref"] / 1e3}))
         high = max(rows, key=lambda row: row[1]["kohm"])
-        print(f"| {option.label} | {option.shift} | {typical_point(rows)['kohm']:.0f} "
+        print(f"| {option.label} | {resistor_label(option.shift)} | {typical_point(rows)['kohm']:.0f} "
               f"| {least(rows, 'kohm', 0)} | {high[1]['kohm']:.0f} ({where(high[0])}) |")
 
 
