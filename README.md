@@ -43,9 +43,9 @@ The `unit` bench mirrors one cell from a reference copy with stacked diodes fed 
 
 | row | cell | bound | tt | ss | ff |
 | --- | --- | --- | --- | --- | --- |
-| output current over 78.4 nA | `dac_unit` | 0.97 to 1.03 | UNIT_CURRENT |
-| DC output resistance | `dac_unit` | at least 350 GOhm | UNIT_ROUT |
-| DC output resistance | `dac_unit8` | at least 68 GOhm | UNIT8_ROUT |
+| output current over 78.4 nA | `dac_unit` | 0.97 to 1.03 | 0.999998 | 0.999990 | 1.000000 |
+| DC output resistance | `dac_unit` | at least 350 GOhm | 2945 GOhm | 710 GOhm | 3185 GOhm |
+| DC output resistance | `dac_unit8` | at least 68 GOhm | 245 GOhm | 121 GOhm | 293 GOhm |
 
 ## The DAC core
 
@@ -65,7 +65,14 @@ Units 0 to 30 are the thermometer units and 31, 32 and 33 carry 4, 2 and 1 LSB. 
 
 | row | bound | tt | ss | ff |
 | --- | --- | --- | --- | --- |
-CORE_TABLE
+| full scale | 19 to 21 uA | 19.91 uA | 19.91 uA | 19.91 uA |
+| VDD current | at most 30 uA | 22.41 uA | 22.41 uA | 22.41 uA |
+| ripple, 100 mV at 1 MHz | at most 0.1 % | 0.045 % | 0.044 % | 0.047 % |
+| DC output resistance | at least 2000 MOhm | 8199 MOhm | 3072 MOhm | 9529 MOhm |
+| output impedance at 10 kHz | at least 10 MOhm | 246 MOhm | 220 MOhm | 234 MOhm |
+| cascode Vsd over Vdsat | at least 0.1 V | 0.668 V | 0.359 V | 1.017 V |
+| VDDQ | at least 2.15 V | 3.19 V | 2.53 V | 2.97 V |
+| output impedance at 500 kHz (stretch) | at least 2 MOhm | 7.38 MOhm | 6.82 MOhm | 7.14 MOhm |
 
 ## Unit sizing
 
@@ -75,15 +82,26 @@ The LSB cell is sized by the Pelgrom code in `cirmap/sizing/pelgrom.py`. It read
 sigma(I)/I = sqrt((gm/Id x Avt)^2 / (W L) + Abeta^2 / (W L) + (dW / W)^2 + (dL / L)^2)
 ```
 
-From that the code works out the INL and DNL sigma of the 5 + 3 segmentation, with INL taken against the line through codes 0 and 255, and the share of DACs with |DNL| <= 0.5 LSB and |INL| <= 1 LSB at every code. The share is an analytic estimate, and a synthetic Monte Carlo of 4000 DACs in plain Python stands beside it. `python3 -m cirmap.sizing.pelgrom` prints:
+From that the code works out the INL and DNL sigma of the 5 + 3 segmentation, with INL taken against the line through codes 0 and 255, and the share of DACs with |DNL| <= 0.5 LSB and |INL| <= 1 LSB at every code. The share is an analytic estimate, and a synthetic Monte Carlo of 4000 DACs in plain Python stands beside it. At commit d64054f, `python3 -m cirmap.sizing.pelgrom` prints:
 
-PELGROM_TABLE
+| corner | gm/Id | W | L | sigma(I)/I | INL sigma | DNL sigma | yield | Monte Carlo yield |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 6.32 /V | 0.6 um | 10 um | 1.275 % | 0.102 LSB | 0.049 LSB | 1.0000 | 1.0000 |
+| ss | 5.02 /V | 0.6 um | 10 um | 1.062 % | 0.085 LSB | 0.041 LSB | 1.0000 | 1.0000 |
+| ff | 7.58 /V | 0.6 um | 10 um | 1.488 % | 0.119 LSB | 0.058 LSB | 1.0000 | 1.0000 |
 
 With `--target 0.0125` it sizes the cell of least area that meets 1.25 % at every corner, with W from 0.6 um (twice the kit minimum, so that a halved cell can still be drawn) up to `--max-width` and L up to the kit's 10 um. A target that even the largest of these cells misses is refused. Because gm/Id rises with W/L, the search uses a gm/Id curve over W/L at each corner and then checks the answer at its own operating point.
 
-The `unit_mismatch` stretch row runs the `unit` bench on 40 fixed-seed mismatch samples at tt, ss and ff, and `unit_narrow_mismatch` does the same on the 0.3 um cell. Both the reference copy and the measured cell vary, so the ratio's sigma is sqrt(2) times one cell's. After signoff, `make check` runs `python3 -m cirmap.sizing.montecarlo build/signoff/dac/report.json`, which fails when a corner lies more than 25 % from the prediction, or when the report, a row or a corner is missing or garbled. The corners are read from `spec/values.csv` of the same run, because report.json holds one figure a row. A corner that misses fails unless `signoff/pending` lists it as a `miss:pelgrom:ROW:CORNER` row, and a listed corner that holds fails too, so that its row comes off the list. The 0.3 um cell misses at tt and is listed.
+The `unit_mismatch` stretch row runs the `unit` bench on 40 fixed-seed mismatch samples at tt, ss and ff, and `unit_narrow_mismatch` does the same on the 0.3 um cell. Both the reference copy and the measured cell vary, so the ratio's sigma is sqrt(2) times one cell's. After signoff, `make check` runs `python3 -m cirmap.sizing.montecarlo build/signoff/dac/report.json`, which fails when a corner lies more than 25 % from the prediction, or when the report, a row or a corner is missing or garbled. The corners are read from `spec/values.csv` of the same run, because report.json holds one figure a row. A corner that misses fails unless `signoff/pending` lists it as a `miss:pelgrom:ROW:CORNER` row, and a listed corner that holds fails too, so that its row comes off the list. The 0.3 um cell misses at tt and is listed. The figures come from the run named under Timing:
 
-MONTECARLO_TABLE
+| row | cell | corner | predicted | 40 samples | off by |
+| --- | --- | --- | --- | --- | --- |
+| `unit_mismatch` | 0.6/10 um | tt | 1.802 % | 1.641 % | -9.0 % |
+| `unit_mismatch` | 0.6/10 um | ss | 1.502 % | 1.316 % | -12.4 % |
+| `unit_mismatch` | 0.6/10 um | ff | 2.105 % | 1.968 % | -6.5 % |
+| `unit_narrow_mismatch` | 0.3/10 um | tt | 2.278 % | 1.704 % | -25.2 %, listed miss |
+| `unit_narrow_mismatch` | 0.3/10 um | ss | 2.004 % | 1.538 % | -23.3 % |
+| `unit_narrow_mismatch` | 0.3/10 um | ff | 2.574 % | 1.978 % | -23.1 % |
 
 ## Cells
 
@@ -91,15 +109,18 @@ Every cell kind is registered once in `cirmap/cells.py` with its description, it
 
 ## Timing
 
-Each figure is a whole `bash .ci/run` on a clean clone of commit f8732b2 with the shared folder beside it.
+Each figure is a whole `bash .ci/run` on a clean clone of commit d64054f with the shared folder beside it, and every figure in this README that names no other run comes from its signoff and Monte Carlo steps.
 
 | step | 8 cores | 2 cores (`taskset -c 0,1`) |
 | --- | --- | --- |
-| install | 1 s | 2 s |
-| build | 4 s | 4 s |
-| unit tests | 30 s | 28 s |
-| signoff dac | 6 s | 8 s |
-| whole run | 42 s | 43 s |
+| install | 2 s | 2 s |
+| build | 11 s | 12 s |
+| unit tests | 51 s | 53 s |
+| signoff dac | 12 s | 38 s |
+| Monte Carlo check | 1 s | 1 s |
+| whole run | 77 s | 107 s |
+
+The signoff step on two cores is mostly the 240 mismatch runs of the two Monte Carlo rows. The study *DAC core: topology, bias and headroom* gives the time of each bench.
 
 ## Repository
 

@@ -6,19 +6,7 @@ The `core` bench (`benches/dac/core.sp`) sets code 255, holds OUTP and OUTN at v
 
 ## Results
 
-From `signoff run signoff/dac.toml` on the schematic, in the run that the README names:
-
-| figure | bound | tt | ss | ff |
-| --- | --- | --- | --- | --- |
-| full scale | 19 to 21 uA | 19.91 uA | 19.91 uA | 19.91 uA |
-| VDD current | at most 30 uA | 22.41 uA | 22.41 uA | 22.41 uA |
-| ripple, 100 mV at 1 MHz | at most 0.1 % | 0.045 % | 0.044 % | 0.047 % |
-| DC output resistance | at least 2000 MOhm | 8199 MOhm | 3072 MOhm | 9529 MOhm |
-| output impedance at 10 kHz | at least 10 MOhm | 246 MOhm | 220 MOhm | 234 MOhm |
-| cascode Vsd over Vdsat | at least 0.1 V | 0.668 V | 0.359 V | 1.017 V |
-| output impedance at 500 kHz (stretch) | at least 2 MOhm | 7.38 MOhm | 6.82 MOhm | 7.14 MOhm |
-
-The VDD current is the full scale plus the 2.5 uA reference branch, and leakage adds nothing visible even at 125 C. The cascode margin at ss is taken at 3.0 V and 125 C with OUTP at 1.65 V, as the ss corner sets them. `python3 benches/dac/studies/core_topology.py crossings` runs the same bench over every combination of tt, ss and ff with -40, 27 and 125 C and 3.0, 3.3 and 3.6 V. The worst figures of those 27 points are a ripple of 0.050 % (ss, -40 C, 3.0 V), a DC output resistance of 3072 MOhm (ss, 125 C, 3.0 V) and a cascode margin of 0.297 V (ss, -40 C, 3.0 V). The LSB cells see 0.58 to 0.83 V everywhere.
+Every row of the `core` bench is met at tt, ss and ff in `signoff run signoff/dac.toml`, and the README's table for the DAC core gives the figures of the run that it names. The VDD current is the full scale plus the 2.5 uA reference branch, and leakage adds nothing visible even at 125 C. The cascode margin at ss is taken at 3.0 V and 125 C with OUTP at 1.65 V, as the ss corner sets them. `python3 benches/dac/studies/core_topology.py crossings` runs the same bench over every combination of tt, ss and ff with -40, 27 and 125 C and 3.0, 3.3 and 3.6 V. The worst figures of those 27 points are a ripple of 0.050 % (ss, -40 C, 3.0 V), a DC output resistance of 3072 MOhm (ss, 125 C, 3.0 V) and a cascode margin of 0.297 V (ss, -40 C, 3.0 V). The LSB cells see 0.58 to 0.83 V everywhere.
 
 ## Bias choice
 
