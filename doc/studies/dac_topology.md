@@ -39,7 +39,7 @@ We take the stacked diodes with a 4 um by 0.5 um reference cascode. It needs les
 | the same, 5 fF from VBP and from VBC to VSS | 0.045 % | 0.044 % | 0.047 % | |
 | the same, series resistors over substrate | 0.146 % | 0.124 % | 0.167 % | |
 
-Our figures keep the plan's order, and the chosen arrangement (one cascode per unit, quiet switch well) is again the best. The arrangements with a cascode per LSB cell read well under the plan's figures, which came from lumped, unwired equivalents. We have not traced that difference, because those arrangements are not used.
+Our figures keep the plan's order, and the chosen arrangement (one cascode per unit, quiet switch well) is again the best. The first two arrangements read well under the plan's figures (0.24 and 0.20 % against 0.87 and 0.29 % at tt), and the third a little over (0.130 against 0.11 %). The plan's figures came from lumped, unwired equivalents. We have not traced the difference, because those arrangements are not used.
 
 The 5 fF crossings take the chosen arrangement from 0.033 % to 0.045 % at tt. By hand, 5 fF from VBP to VSS against 9 to 10 pF from VBP to VDD (5 pF of decoupling and 4 to 5 pF of LSB gates) leaves VBP 0.05 to 0.056 % of the ripple, 50 to 56 uV. 255 LSB cells at 0.50 uS (gm/Id of 6.3 /V from the Pelgrom code) turn that into 6.4 to 7.1 nA, 0.032 to 0.036 % of full scale. That current is in phase with the ripple, while the junction currents that make the 0.033 % lead it by 90 degrees, so the two add in quadrature to 0.046 to 0.049 %, against 0.045 % simulated.
 
