@@ -48,6 +48,17 @@ _cells = {}
 _published = []
 
 
+def number_word(value):
+    """A length as it goes into a cell name: 0.6 becomes 0p6."""
+    return f"{value:g}".replace(".", "p")
+
+
+def size_word(size):
+    """A device's W and L as they go into a cell name: (0.6, 10.0) becomes w0p6l10."""
+    width, length = size
+    return f"w{number_word(width)}l{number_word(length)}"
+
+
 def register(name, description, describe, draw, naming, **defaults):
     if name in _kinds:
         raise CellError(f"cell kind {name} is registered twice")

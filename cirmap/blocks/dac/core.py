@@ -41,7 +41,7 @@ def core_name(**arguments):
     for key in changed:
         value = arguments[key]
         if isinstance(value, tuple):
-            value = "x".join(f"{v:g}".replace(".", "p") for v in value)
+            value = "x".join(registry.number_word(v) for v in value)
         words.append(f"{key}_{value}")
     return "_".join(["dac_core"] + words)
 

@@ -18,8 +18,7 @@ PORTS = (
 def switch_name(size=SWITCH):
     if tuple(size) == SWITCH:
         return "dac_switch"
-    width, length = (f"{value:g}".replace(".", "p") for value in size)
-    return f"dac_switch_w{width}l{length}"
+    return f"dac_switch_{registry.size_word(size)}"
 
 
 def describe(name, size=SWITCH):

@@ -22,15 +22,10 @@ PORTS = (
 PORT_NAMES = tuple(name for name, _ in PORTS)
 
 
-def _size(size):
-    width, length = (f"{value:g}".replace(".", "p") for value in size)
-    return f"w{width}l{length}"
-
-
 def unit_name(cells=1, lsb=LSB_CELL, cascode=CASCODE):
     name = "dac_unit" if cells == 1 else f"dac_unit{cells}"
     if (tuple(lsb), tuple(cascode)) != (LSB_CELL, CASCODE):
-        name += f"_{_size(lsb)}_{_size(cascode)}"
+        name += f"_{registry.size_word(lsb)}_{registry.size_word(cascode)}"
     return name
 
 
