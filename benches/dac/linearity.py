@@ -2,7 +2,6 @@
 
 import argparse
 import importlib
-import operator
 import os
 import re
 import sys
@@ -10,20 +9,15 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-UNITS = 34
-THERMOMETER_UNITS = 31
-CODES = 256
+# Shared with the gradient model. Callers of the bench still import them from here.
+from cirmap.models.transfer import (  # noqa: E402,F401
+    BINARY_UNITS, CODES, THERMOMETER_UNITS, UNITS, LinearityError, check_order, dnl, inl,
+    transfer)
+
 DNL_LIMIT = 0.5
 INL_LIMIT = 1.0
 
-# binary units by the code bit that switches them
-BINARY_UNITS = ((4, 31), (2, 32), (1, 33))
-
 UNIT_LINE = re.compile(r"^[ \t]*iunit(\d+)[ \t]*=(.*)$", re.M | re.I)
-
-
-class LinearityError(Exception):
-    pass
 
 
 def read_units(text):
@@ -47,40 +41,6 @@ def read_units(text):
     if missing:
         raise LinearityError("no current printed for unit " + ", ".join(missing))
     return currents
-
-
-def check_order(order):
-    try:
-        order = [operator.index(unit) for unit in order]
-    except TypeError:
-        raise LinearityError(f"switching order {order!r} is not a list of unit numbers") from None
-    if sorted(order) != list(range(THERMOMETER_UNITS)):
-        raise LinearityError(f"switching order {order} is not a permutation of units 0 to "
-                             f"{THERMOMETER_UNITS - 1}")
-    return order
-
-
-def transfer(currents, order):
-    order = check_order(order)
-    if len(currents) != UNITS or not all(0 < value < float("inf") for value in currents):
-        raise LinearityError(f"need {UNITS} positive unit currents, got {currents!r}")
-
-    curve = []
-    for code in range(CODES):
-        on = order[:code // 8] + [unit for bit, unit in BINARY_UNITS if code & bit]
-        curve.append(sum(currents[unit] for unit in on))
-    return curve
-
-
-def dnl(curve):
-    lsb = curve[-1] / (CODES - 1)
-    return [(curve[code] - curve[code - 1]) / lsb - 1 for code in range(1, CODES)]
-
-
-def inl(curve):
-    lsb = curve[-1] / (CODES - 1)
-    slope = (curve[-1] - curve[0]) / (CODES - 1)
-    return [(curve[code] - curve[0] - code * slope) / lsb for code in range(CODES)]
 
 
 def figures(currents, order):

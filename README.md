@@ -89,6 +89,15 @@ Every site holds the same tile, `cirmap/blocks/dac/tile.py`: an sg13_hv_pmos of 
 
 Each thermometer unit and the binary 4 and 2 are made of point-symmetric pairs about the array's centre, so their centroids fall on it exactly and a linear gradient cancels in every unit. The 1-LSB unit shares the pair nearest the centre with the spare. The pairs are dealt to the thermometer units so that their quadratic moments (the sums of dx², dy² and dx dy) come out about equal, and the switching order is then chosen as in "Switching Sequence Optimization for Gradient Error Compensation in Thermometer-Decoded DAC Arrays" (Cong and Geiger), to keep the running error under quadratic gradients small. Of two candidate orders the placer keeps the one with the lower largest INL under unit quadratic gradients, 0.116 LSB when each gradient reaches 1 LSB at the farthest cell. `python3 -c 'from cirmap.blocks.dac import array; array.print_placement()'` prints the map and the order.
 
+The gradient loop checks the placement against process gradients. `python3 -m cirmap.models.gradient POSITIONS.json` reads the LSB cell positions that the centroid check extracts from the GDS and shifts every cell's threshold by a linear gradient (at 0 to 180 degrees in steps of 15) and then by a bowl centred on the core. A cell's current moves by gm/Id times its shift, with gm/Id from the LSB cell's operating point at tt unless `--gm-id` is given. It prints the worst INL and DNL of the placed array in the placer's switching order beside those of the same sites filled row by row and switched in sequence. By default each gradient moves a cell's current by 1 % (10 / gm/Id mV), from the first site to the last for the linear one and at the farthest site for the bowl. The transfer curve, DNL and INL are those of the bench's post script, which takes them from `cirmap/models/transfer.py`. On the placer's own sites (`tests/cases/gradient/placed_positions.json`, generated from the placer, not from a GDS) at gm/Id 6.32 /V it reads:
+
+| gradient | common centroid INL | DNL | row by row INL | DNL |
+| --- | --- | --- | --- | --- |
+| worst linear | 0.0003 LSB | 0.0003 LSB | 0.339 LSB (90 degrees) | 0.075 LSB |
+| bowl | 0.026 LSB | 0.030 LSB | 0.011 LSB | 0.016 LSB |
+
+The placed array's linear error comes from the 1-LSB unit alone, which shares the centre pair with the spare. Under the bowl the placed array reads worse than the row-by-row one, because the binary units sit at the centre where the bowl is flat. Their 7 cells carry about 0.4 % more than 7 average thermometer cells, and that shows at the carries. With the binary units set to the thermometer mean the bowl's INL falls to 0.002 LSB.
+
 The channel router in `cirmap/route/channel.py` is a left-edge router with the vertical constraint graph and doglegs at pin columns. `cirmap/route/draw.py` turns its tracks into Metal2 trunks and Metal1 branches at 0.47 um and 0.5 um pitch. In the array the drain tracks enter the channel from the top and the exits leave at the bottom in columns of their own, so the channel has no vertical constraint and takes exactly its density of 34 tracks. VDD shields run on Metal2 under the lowest trunk and outside the VBP spine, and on Metal1 under the channel and beside the array, all over the n-well, so that S and VBP face VDD and not the ring.
 
 The area by hand is (18 x 10.89 + 3.3) um by (18 x 1.33 + 2.7 + 16.1 + 2.6) um, where 3.3 um is the shields, well and ring at the two sides, 2.7 um the top taps, bus and ring, 16.1 um the channel and 2.6 um the shields, exits and ring below it. That is 199.3 um by 45.3 um, or 9,030 um².
@@ -186,6 +195,7 @@ The array's own steps were timed one by one on two cores at commit cc3372d:
 | `cirmap/checks/labels.py` | port labels on metal in a GDS cell |
 | `cirmap/sim.py` | our own ngspice runs for studies and hand-calculation tests |
 | `cirmap/sizing/` | hand calculations kept as code: `pelgrom` (LSB cell sizing, linearity sigma and yield) and `montecarlo` (the prediction against signoff's samples) |
+| `cirmap/models/` | behavioural models: `transfer` (the transfer curve, DNL and INL from unit currents) and `gradient` (the gradient loop over the array's cell positions) |
 | `flows/build.py` | the `klayout -zz -r` entry point that writes `build/gds/CELL.gds` and `build/netlist/CELL.spice` |
 | `benches/dac/` | the signoff benches `unit.sp`, `unit8.sp`, `core.sp` and `array.sp` with its post script `linearity.py`, the command bench `array_capacitance.py`, the hand-calculation decks `unit_op.sp` and `unit8_op.sp`, and `studies/` (IREF capacitance, cascode bias, core topology) |
 | `benches/dds/studies/` | the VDDL rail study |
