@@ -17,9 +17,10 @@ SOURCES := $(shell find cirmap flows -name '*.py')
 timed = start=$$(date +%s); $(2); status=$$?; \
 	echo "time $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all check test signoff clean
+.PHONY: all check check-centroid test signoff clean
 
-all: $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/netlist/%.spice) $(SCHEMATICS:%=build/netlist/%.spice)
+all: $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/netlist/%.spice) $(SCHEMATICS:%=build/netlist/%.spice) \
+	build/centroid/dac_array.json
 
 build/gds/%.gds build/netlist/%.spice: $(SOURCES)
 	klayout -zz -r flows/build.py -rd cell=$* -rd out=build
@@ -28,8 +29,18 @@ build/gds/%.gds build/netlist/%.spice: $(SOURCES)
 $(SCHEMATICS:%=build/netlist/%.spice): build/netlist/%.spice: $(SOURCES)
 	klayout -zz -r flows/build.py -rd cell=$* -rd out=build
 
+# the centroid check runs on every build of the array, and its positions feed the gradient loop
+build/centroid/dac_array.json: build/gds/dac_array.gds
+	$(PYTHON) -m cirmap.checks.centroid $< --cell dac_array --json $@
+
+check-centroid: build/gds/dac_array.gds
+	@rm -f build/centroid/dac_array.json
+	$(PYTHON) -m cirmap.checks.centroid $< --cell dac_array --json build/centroid/dac_array.json
+	$(PYTHON) -m cirmap.models.gradient build/centroid/dac_array.json --folder build/centroid/gm_id_tt
+
 check:
 	@$(call timed,build,$(MAKE) --no-print-directory all)
+	@$(call timed,centroid,$(MAKE) --no-print-directory check-centroid)
 	@$(call timed,tests,$(PYTHON) -m pytest -q tests)
 	@$(call timed,signoff,$(MAKE) --no-print-directory signoff)
 	@$(call timed,montecarlo,$(PYTHON) -m cirmap.sizing.montecarlo build/signoff/dac/report.json)
