@@ -4,7 +4,8 @@ Design review
 
 The DAC so far consists of its cascoded unit source, drawn from the kit's
 PCells by ``cirmap/blocks/dac/unit.py``, its current-source array
-``dac_array``, drawn by ``cirmap/blocks/dac/array.py``, and its
+``dac_array``, drawn by ``cirmap/blocks/dac/array.py`` and proved
+common-centroid from its GDS by ``cirmap/checks/centroid.py``, and its
 current-steering core as a schematic from ``cirmap/blocks/dac/core.py``. ``dac_unit`` is one LSB cell
 of sg13_hv_pmos 0.6 um by 10 um on one cascode of 0.5 um by 1 um, with its
 n-well tie. ``dac_unit8`` is the thermometer unit, eight LSB cells on one
@@ -167,9 +168,13 @@ Findings on the plan
        diffusion is on a unit's S net, and requires exactly 8 for each
        thermometer unit.
      - Verification
-     - Not built yet. A small generated array with its cascodes outside
-       must pass, and a ninth device on an S net must fail as garbled
-       input. Both are held by ``unbuilt:centroid:check``.
+     - ``tests/test_centroid_cases.py``: a small generated array (6 x 4
+       core, units of 8, 8, 4, 2 and 1) with a cascode on VBC outside the
+       ring on every S net passes, each net showing one device left out
+       by its gate, and the same array with a ninth device on S0 fails
+       with ``S0: 9 LSB cells, not 8``. ``make check-centroid`` runs the
+       check on ``dac_array`` in CI, and the ``unit_off_centre`` fault in
+       ``signoff/dac.toml`` must make it fail.
    * - 9
      - minor
      - The datasheet comes from the measured table, which only the signoff
@@ -553,3 +558,63 @@ bare substrate, which costs about 0.1 fF a net. In the whole DAC the ring
 will close around the cascode bank as well, so that nothing crosses it.
 Magic gives the spine's crossing no capacitance to VSS at all, against
 about 0.08 fF by hand, and the cause was not traced.
+
+
+Review of the centroid proof
+============================
+
+The centroid check and the gradient loop read the array from its GDS. Their
+first runs found the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 27 27 32
+
+   * - case
+     - severity
+     - failing case
+     - change
+     - covered by
+   * - c1
+     - serious
+     - The array is drawn under KLayout's Python (3.13) and the post scripts
+       and tests run under python3 (3.11). From Python 3.12 on, ``sum()``
+       of floats is compensated, and the placer's exchange search settled
+       near ties by such sums, so the two placed every thermometer unit differently
+       and chose different switching orders. The array bench's post script
+       therefore took python3's order for the units that KLayout drew, and
+       the placer's figures in the README (0.116 LSB, x^2 moments 11 times
+       better than row order) described a placement that was never drawn.
+       The drawn one read 0.170 LSB and 6.4 times. It showed as a
+       difference between the gradient loop's figures on the extracted
+       positions and on the placer's own sites.
+     - The search runs on whole numbers (each moment in 1e-9 of its mean),
+       so that equal moments tie exactly, and the placer's other float sums
+       use ``math.fsum``. Because the search stops in a local minimum that
+       depends on the first deal, it starts from the serpentine deal and
+       eight fixed-seed shuffles and keeps the least spread. The placement
+       now reads 0.119 LSB and 9.1 times.
+     - ``tests/test_placer.py``: the placement under KLayout's Python
+       equals python3's (all 31 thermometer units differed before), and the x^2 balance
+       test, which the drawn placement before the change fails.
+   * - c2
+     - minor
+     - On the small generated array the spare sits at site (3, 2), so the
+       23 cells on S nets centre 0.24 um from the core's centre. Every unit
+       sat exactly on that centre and still failed the 0.1 um limit.
+     - The spare counts in the centroid of all LSB cells, since it fills
+       the core beside the units. On ``dac_array`` the reference moves by
+       0.0215 um to the core's centre.
+     - ``tests/test_centroid_cases.py`` (the small array passes) and
+       ``tests/test_centroid.py`` (a spare 2.1 um out moves the reference
+       exactly to the limit, 2.105 um past it).
+   * - c3
+     - minor
+     - Under the bowl gradient the placed array reads 0.027 LSB INL against
+       0.011 LSB for the same sites filled row by row, because the binary
+       units sit at the centre, where the bowl is flat.
+     - None. Both figures are far inside the 1 LSB limit and small beside
+       one unit's mismatch. Moving the binary units outward would take the
+       1-LSB unit off its pair with the spare.
+     - The bowl line that ``make check-centroid`` prints in CI.
+

@@ -8,7 +8,7 @@ from cirmap.blocks.dac.core import UNIT_CELLS
 from cirmap.blocks.dac.array import TILE_PITCH as PITCH
 from cirmap.place.centroid import (PlacementError, better_order, greedy_order, place,
                                    worst_inl)
-from conftest import ROOT
+from conftest import ROOT, klayout_facts
 
 
 @lru_cache(maxsize=None)
@@ -136,3 +136,14 @@ def test_map_printed():
     assert [len(line.split()) for line in lines[:16]] == [16] * 16
     assert lines[8].split()[7:9] == ["33", "32"] and lines[7].split()[8] == ".."
     assert sorted(map(int, lines[16].split()[1:])) == list(range(31))
+
+
+def test_klayout_python_places_alike(tmp_path):
+    # The flows draw the array under KLayout's Python and the post scripts read the order under
+    # python3. Python 3.12 made sum() of floats compensated, which moved the placer's near ties
+    # when it used sum(), so the two disagreed on all 31 thermometer units.
+    facts = klayout_facts("placement_in_klayout.py", ROOT, tmp_path)
+    placement = dac()
+    assert [[list(site) for site in cells] for cells in placement.sites] == facts["sites"]
+    assert [list(site) for site in placement.spares] == facts["spares"]
+    assert list(placement.order) == facts["order"]

@@ -11,6 +11,7 @@ LAYERS = [
     ("cirmap.devices",),
     ("cirmap.primitives", "cirmap.checks", "cirmap.route", "cirmap.place"),
     ("cirmap.blocks", "cirmap.cells"),
+    ("cirmap.sizing", "cirmap.models"),
 ]
 
 

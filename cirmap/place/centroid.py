@@ -2,7 +2,15 @@
 
 import itertools
 import math
+import random
 from dataclasses import dataclass, replace
+
+
+# fixed-seed deals that the balance search starts from, besides the serpentine one
+SHUFFLES = 8
+
+# moments in these parts of their mean, as whole numbers
+QUANTUM = 10 ** 9
 
 
 class PlacementError(Exception):
@@ -35,13 +43,13 @@ class Placement:
 
     def centroid(self, unit):
         points = [self.position(*site) for site in self.sites[unit]]
-        return (sum(x for x, _ in points) / len(points), sum(y for _, y in points) / len(points))
+        return (math.fsum(x for x, _ in points) / len(points), math.fsum(y for _, y in points) / len(points))
 
     def moments(self, unit):
         """Sums of dx^2, dy^2 and dx dy in um^2 over a unit's cells."""
         points = [self.position(*site) for site in self.sites[unit]]
-        return (sum(x * x for x, _ in points), sum(y * y for _, y in points),
-                sum(x * y for x, y in points))
+        return (math.fsum(x * x for x, _ in points), math.fsum(y * y for _, y in points),
+                math.fsum(x * y for x, y in points))
 
     @property
     def thermometer(self):
@@ -116,24 +124,51 @@ def _balance(pairs, groups):
     """Deal pairs into equal groups whose summed moments are as nearly equal as we can make them.
 
     Each moment is divided by its mean over the pairs, so x^2, y^2 and x y weigh alike whatever
-    the pitch. In um^2 the y^2 moments of the long, thin tile would hardly count. A serpentine
-    deal, largest pairs first, is then improved by exchanging one or two pairs between two
-    groups while the squared spread of the sums falls.
+    the pitch. In um^2 the y^2 moments of the long, thin tile would hardly count. A deal is
+    improved by exchanging one or two pairs between two groups while the squared spread of the
+    sums falls. That search stops in a local minimum which depends on the deal, so it starts
+    from a serpentine deal, largest pairs first, and from SHUFFLES fixed-seed shuffles of it,
+    and the result of least spread is kept.
 
     The corner pairs carry an x y moment that no other pairs of the same group can cancel
     without upsetting x^2 and y^2, so x y keeps a spread of about one corner pair.
     """
-    scale = [sum(m[k] for _, m in pairs) / len(pairs) or 1.0 for k in range(2)]
+    # The search runs on whole numbers, so that the pairs' many equal moments tie exactly and
+    # no rounding of a sum decides an exchange.
+    scale = [math.fsum(m[k] for _, m in pairs) / len(pairs) or 1.0 for k in range(2)]
     scale.append(math.sqrt(scale[0] * scale[1]))
-    vectors = [tuple(m[k] / scale[k] for k in range(3)) for _, m in pairs]
-
+    vectors = [tuple(round(m[k] / scale[k] * QUANTUM) for k in range(3)) for _, m in pairs]
     ranked = sorted(range(len(pairs)), key=lambda p: (-sum(map(abs, vectors[p])), p))
+
+    best = None
+    for start in range(SHUFFLES + 1):
+        order = list(ranked)
+        if start:
+            random.Random(start).shuffle(order)
+        members = _exchange(_deal(order, groups), vectors)
+        spread = _spread(members, vectors)
+        if best is None or spread < best[0]:
+            best = (spread, members)
+    return [[pairs[p][0] for p in group] for group in best[1]]
+
+
+def _deal(ranked, groups):
     members = [[] for _ in range(groups)]
     for rank, pair in enumerate(ranked):
         lap, step = divmod(rank, groups)
         members[step if lap % 2 == 0 else groups - 1 - step].append(pair)
-    sums = [[sum(vectors[p][k] for p in group) for k in range(3)] for group in members]
+    return members
 
+
+def _spread(members, vectors):
+    """The squared spread of the groups' sums, times the number of groups squared."""
+    sums = [[sum(vectors[p][k] for p in group) for k in range(3)] for group in members]
+    totals = [sum(total[k] for total in sums) for k in range(3)]
+    return sum((len(sums) * total[k] - totals[k]) ** 2 for total in sums for k in range(3))
+
+
+def _exchange(members, vectors):
+    sums = [[sum(vectors[p][k] for p in group) for k in range(3)] for group in members]
     size = len(members[0])
     choices = [c for n in (1, 2) for c in itertools.combinations(range(size), n)]
 
@@ -145,8 +180,8 @@ def _balance(pairs, groups):
     improved = True
     while improved:
         improved = False
-        for a, b in itertools.combinations(range(groups), 2):
-            best, move = -1e-12, None
+        for a, b in itertools.combinations(range(len(members)), 2):
+            best, move = 0, None
             difference = [sums[a][k] - sums[b][k] for k in range(3)]
             for first, out in table[a]:
                 for second, into in table[b]:
@@ -166,7 +201,7 @@ def _balance(pairs, groups):
                     sums[b][k] -= s
                 table[a], table[b] = options(members[a]), options(members[b])
                 improved = True
-    return [[pairs[p][0] for p in group] for group in members]
+    return members
 
 
 # switching order
@@ -201,9 +236,9 @@ def deviations(placement):
     cells = len(placement.sites[units[0]])
     steps = {unit: [] for unit in units}
     for field in gradients(placement):
-        currents = {unit: sum(1 + field(*placement.position(*site))
+        currents = {unit: math.fsum(1 + field(*placement.position(*site))
                               for site in placement.sites[unit]) for unit in units}
-        mean = sum(currents.values()) / len(units)
+        mean = math.fsum(currents.values()) / len(units)
         for unit in units:
             steps[unit].append((currents[unit] - mean) / mean * cells)
     return steps

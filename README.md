@@ -1,14 +1,14 @@
 # CIRMAP
 
-CIRMAP is a Python layout-primitive library for the IHP SG13G2 process and the blocks that our EIT front ends share. Each block is described once as a circuit of named nets and instances. The netlist writer and the layout drawer both read that description, every transistor comes from the kit's SG13_dev PCells under `klayout -zz -r`, and every rule value is read by name from the kit's own rule table. The first block is the 8-bit segmented PMOS current DAC at 3.3 V. So far its cascoded unit source is drawn and signed off, as a single cell, as the 8-cell thermometer unit and as the mirror's reference unit, its current-source array is drawn, routed and signed off, and its current-steering core exists as a schematic.
+CIRMAP is a Python layout-primitive library for the IHP SG13G2 process and the blocks that our EIT front ends share. Each block is described once as a circuit of named nets and instances. The netlist writer and the layout drawer both read that description, every transistor comes from the kit's SG13_dev PCells under `klayout -zz -r`, and every rule value is read by name from the kit's own rule table. The first block is the 8-bit segmented PMOS current DAC at 3.3 V. So far its cascoded unit source is drawn and signed off, as a single cell, as the 8-cell thermometer unit and as the mirror's reference unit, its current-source array is drawn, routed, signed off and proved common-centroid from its GDS, and its current-steering core exists as a schematic.
 
 ## Set-up
 
 Two commands do everything:
 
 ```
-make          # every layout, netlist and view, into build/
-make check    # the unit tests, signoff on every configuration, then the Monte Carlo check
+make          # every layout, netlist and view, into build/, and the centroid check on the array
+make check    # the centroid check and gradient loop, the unit tests, signoff on every configuration, then the Monte Carlo check
 ```
 
 `make check` is what `.ci/run` calls. CI installs pytest and GNU patch, runs `make check` with an empty HOME, prints the time of each step and the open items in `signoff/pending`, and fails on any signoff verdict other than PASS or OPEN and on a Monte Carlo figure more than 25 % from its Pelgrom prediction.
@@ -22,7 +22,7 @@ make check    # the unit tests, signoff on every configuration, then the Monte C
 | ngspice | 45 | benches and studies, with `PDK=ihp-sg13g2` and the kit's `.spiceinit` |
 | Magic and Netgen | 8.3.629 and 1.5.321 | extraction and LVS, run by signoff |
 | signoff | 1.6c | the project's sign-off: DRC, LVS, extraction, the specification rows, the lock |
-| Python | 3.11, with pytest 9.2 | tests and studies |
+| Python | 3.11, with pytest 9.2, and KLayout's own 3.13 under `klayout -zz -r` | tests and studies, and the drawing flows |
 | GNU patch | 2.8 | applies the deliberate test bugs to copies of the code |
 
 `signoff` is a tool the project needs and cannot do without. Only a last line of `SIGNOFF PASS` is signed off. Today the DAC reads `SIGNOFF OPEN`, because every row that is not built or not met yet stands in `signoff/pending` with its reason. The plan names no Python package that is not served here, so nothing was substituted.
@@ -87,16 +87,24 @@ Units 0 to 30 are the thermometer units and 31, 32 and 33 carry 4, 2 and 1 LSB. 
 
 Every site holds the same tile, `cirmap/blocks/dac/tile.py`: an sg13_hv_pmos of 0.6 um by 10 um with no tap and no cascode, 10.89 um by 1.33 um. Its gate contact sits at the top edge beside the VDD strip, which runs the tile's full height so that a column of tiles joins it. VBP crosses every tile on Metal2 at the gate contact's height. The drain pad takes a Via1, and a Metal2 jog carries the drain to one of 19 drain tracks on Metal1 over the gate. A dummy tile ties gate and drain to its own VDD strip, and the spare keeps its gate on VBP with its drain on VDD, so that it loads VBP like the others and carries no current. The array primitive `cirmap/primitives/array.py` repeats the tile with mirrored rows if asked, draws the dummy ring and places an ntap1 on every column's strip below and above the ring, and refuses a core whose farthest tile lies more than LU.a from a tap. `cirmap/primitives/ring.py` draws the p+ ring with its contacts and Metal1, and optionally an n-well ring outside it.
 
-Each thermometer unit and the binary 4 and 2 are made of point-symmetric pairs about the array's centre, so their centroids fall on it exactly and a linear gradient cancels in every unit. The 1-LSB unit shares the pair nearest the centre with the spare. The pairs are dealt to the thermometer units so that their quadratic moments (the sums of dx², dy² and dx dy) come out about equal, and the switching order is then chosen as in "Switching Sequence Optimization for Gradient Error Compensation in Thermometer-Decoded DAC Arrays" (Cong and Geiger), to keep the running error under quadratic gradients small. Of two candidate orders the placer keeps the one with the lower largest INL under unit quadratic gradients, 0.116 LSB when each gradient reaches 1 LSB at the farthest cell. `python3 -c 'from cirmap.blocks.dac import array; array.print_placement()'` prints the map and the order.
+Each thermometer unit and the binary 4 and 2 are made of point-symmetric pairs about the array's centre, so their centroids fall on it exactly and a linear gradient cancels in every unit. The 1-LSB unit shares the pair nearest the centre with the spare. The pairs are dealt to the thermometer units so that their quadratic moments (the sums of dx², dy² and dx dy) come out about equal, and the switching order is then chosen as in "Switching Sequence Optimization for Gradient Error Compensation in Thermometer-Decoded DAC Arrays" (Cong and Geiger), to keep the running error under quadratic gradients small. Of two candidate orders the placer keeps the one with the lower largest INL under unit quadratic gradients, 0.119 LSB when each gradient reaches 1 LSB at the farthest cell. The search that balances the moments runs on whole numbers and starts from nine fixed deals, so that KLayout's Python, which draws the array, and python3, which runs the post scripts, place alike. `python3 -c 'from cirmap.blocks.dac import array; array.print_placement()'` prints the map and the order.
 
-The gradient loop checks the placement against process gradients. `python3 -m cirmap.models.gradient POSITIONS.json` reads the LSB cell positions that the centroid check extracts from the GDS and shifts every cell's threshold by a linear gradient (at 0 to 180 degrees in steps of 15) and then by a bowl centred on the core. A cell's current moves by gm/Id times its shift, with gm/Id from the LSB cell's operating point at tt unless `--gm-id` is given. It prints the worst INL and DNL of the placed array in the placer's switching order beside those of the same sites filled row by row and switched in sequence. By default each gradient moves a cell's current by 1 % (10 / gm/Id mV), from the first site to the last for the linear one and at the farthest site for the bowl. The transfer curve, DNL and INL are those of the bench's post script, which takes them from `cirmap/models/transfer.py`. On the placer's own sites (`tests/cases/gradient/placed_positions.json`, generated from the placer, not from a GDS) at gm/Id 6.32 /V it reads:
+### The centroid proof
+
+`make check-centroid` proves the placement from the generated GDS, not from the placer. `cirmap/checks/centroid.py` extracts the transistors and nets of `build/gds/dac_array.gds` itself, with KLayout's layout-to-netlist on the kit's layers, and names the nets by their labels. It takes every sg13_hv_pmos whose gate is on VBP and whose other diffusion is on VDD as an LSB cell of the S net on its drain, or as a spare when both diffusions are on VDD. A transistor on an S net under any other gate (a cascode on VBC, say) is counted as left out. Each of the 31 thermometer units must have exactly 8 cells, and its centroid must lie within 0.1 um of the centroid of all 256 LSB cells, the spare included, because the spare fills the core beside the units. The offsets are compared in exact fractions of the 1 nm database unit. The check prints one line a unit (count, centroid, offset) and a last line of `centroid PASS`, and exits 1 with a `centroid FAIL` line on a unit that fails, a missing or unreadable GDS, a missing or shorted label, or a transistor on VBP that it cannot classify. It runs on every `make`, which writes the positions to `build/centroid/dac_array.json`, and again in `make check`.
+
+In the run named under Timing it printed every thermometer unit at (98.010, 11.875) um with 8 cells and an offset of 0.0000 um. By hand, core site (c, r) has its gate centre at ((c + 1) x 10.89 + 5.445, (r + 1) x 1.33 + 0.57) um, and every unit's sites average to column and row 7.5. The 1-LSB unit S33 reads 5.4855 um off, which is its site (7, 7) beside the spare at (8, 8), and it is not judged.
+
+The fault `tests/cases/unit_off_centre.patch` makes the placer trade the first thermometer unit's cell nearest the spare with the spare. `signoff/dac.toml` plants it, rebuilds `dac_array` and expects `make check-centroid` to print `centroid FAIL S0: off centre by more than 0.1 um`. S0 then reads 1.164 um off and no other unit fails.
+
+The gradient loop, `cirmap/models/gradient.py`, runs next on those positions. It shifts every cell's threshold by a linear gradient at 0 to 180 degrees in steps of 15, and then by a bowl centred on the core. A cell's current moves by gm/Id times its shift, with gm/Id from the LSB cell's operating point at tt (6.317 /V). Each gradient moves a cell's current by 1 % (1.583 mV), from the first site to the last for the linear one and at the farthest site for the bowl. The loop builds the transfer curve in the placer's switching order with the bench post script's own DNL and INL (`cirmap/models/transfer.py`), and does the same for the same sites filled row by row and switched in sequence. In the run named under Timing it printed:
 
 | gradient | common centroid INL | DNL | row by row INL | DNL |
 | --- | --- | --- | --- | --- |
 | worst linear | 0.0003 LSB | 0.0003 LSB | 0.339 LSB (90 degrees) | 0.075 LSB |
-| bowl | 0.026 LSB | 0.030 LSB | 0.011 LSB | 0.016 LSB |
+| bowl | 0.027 LSB | 0.030 LSB | 0.011 LSB | 0.016 LSB |
 
-The placed array's linear error comes from the 1-LSB unit alone, which shares the centre pair with the spare. Under the bowl the placed array reads worse than the row-by-row one, because the binary units sit at the centre where the bowl is flat. Their 7 cells carry about 0.4 % more than 7 average thermometer cells, and that shows at the carries. With the binary units set to the thermometer mean the bowl's INL falls to 0.002 LSB.
+The row-by-row figure at 90 degrees is worked out by hand beside `tests/test_gradient.py`: with a = 0.01 / 15 per row the running sum peaks at code 128 at 512 a, and the worst INL is a (512 - 128 x 7.5 / 255) / (1 + 7.5 a / 255) = 0.3388 LSB. The placed array's linear error comes from the 1-LSB unit alone. Under the bowl the placed array reads worse than the row-by-row one, because the binary units sit at the centre where the bowl is flat. Their 7 cells carry about 0.4 % more than 7 average thermometer cells, and that shows at the carries. Both figures are small beside one unit's mismatch (0.37 % sigma).
 
 The channel router in `cirmap/route/channel.py` is a left-edge router with the vertical constraint graph and doglegs at pin columns. `cirmap/route/draw.py` turns its tracks into Metal2 trunks and Metal1 branches at 0.47 um and 0.5 um pitch. In the array the drain tracks enter the channel from the top and the exits leave at the bottom in columns of their own, so the channel has no vertical constraint and takes exactly its density of 34 tracks. VDD shields run on Metal2 under the lowest trunk and outside the VBP spine, and on Metal1 under the channel and beside the array, all over the n-well, so that S and VBP face VDD and not the ring.
 
@@ -193,6 +201,7 @@ The array's own steps were timed one by one on two cores at commit cc3372d:
 | `cirmap/blocks/dac/` | the DAC's cells, one module a cell kind: `unit.py`, `switch.py`, `core.py`, `tile.py` and `array.py` |
 | `cirmap/blocks/rings.py` | the guard-ringed PMOS on which the ring primitive is signed off |
 | `cirmap/checks/labels.py` | port labels on metal in a GDS cell |
+| `cirmap/checks/centroid.py` | the centroid check of the current-source array, from its GDS |
 | `cirmap/sim.py` | our own ngspice runs for studies and hand-calculation tests |
 | `cirmap/sizing/` | hand calculations kept as code: `pelgrom` (LSB cell sizing, linearity sigma and yield) and `montecarlo` (the prediction against signoff's samples) |
 | `cirmap/models/` | behavioural models: `transfer` (the transfer curve, DNL and INL from unit currents) and `gradient` (the gradient loop over the array's cell positions) |
