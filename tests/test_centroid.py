@@ -239,3 +239,15 @@ def test_unit_with_no_cell_fails():
 def test_no_lsb_cell_at_all_fails():
     with pytest.raises(CentroidError, match="no transistor has its gate on VBP"):
         judged([])
+
+
+def test_two_top_cells_need_a_name(tmp_path, capsys):
+    import klayout.db as db
+
+    layout = db.Layout()
+    for name in ("nokit_one", "nokit_two"):
+        layout.create_cell(name)
+    path = tmp_path / "two.gds"
+    layout.write(str(path))
+    assert centroid.main([str(path)]) == 1
+    assert "has 2 top cells; name one with --cell" in capsys.readouterr().out

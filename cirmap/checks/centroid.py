@@ -9,6 +9,7 @@ from fractions import Fraction
 from pathlib import Path
 
 from cirmap import tech
+from cirmap.checks import labels
 
 LIMIT_UM = 0.1
 CELLS_PER_UNIT = 8
@@ -61,25 +62,16 @@ class Result:
 
 
 def _read(gds, cell_name):
-    import klayout.db as db
-
-    path = Path(gds)
-    if not path.is_file():
-        raise CentroidError(f"no GDS at {path}")
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise CentroidError(f"cannot read {path}: {error}") from None
-    if cell_name is None:
-        tops = list(layout.each_top_cell())
-        if len(tops) != 1:
-            raise CentroidError(f"{path} has {len(tops)} top cells; name one with --cell")
-        return layout, layout.cell(tops[0])
-    cell = layout.cell(cell_name)
-    if cell is None:
-        raise CentroidError(f"{path} has no cell {cell_name}")
-    return layout, cell
+        if cell_name is not None:
+            return labels.read_cell(gds, cell_name)
+        layout, _ = labels.read_cell(gds, None)
+    except labels.LabelError as error:
+        raise CentroidError(str(error)) from None
+    tops = list(layout.each_top_cell())
+    if len(tops) != 1:
+        raise CentroidError(f"{gds} has {len(tops)} top cells; name one with --cell")
+    return layout, layout.cell(tops[0])
 
 
 def extract(gds, cell_name=None):

@@ -12,6 +12,7 @@ class LabelError(Exception):
 
 
 def read_cell(gds, name):
+    """The layout of a GDS file and its cell of that name, or None for no name."""
     import klayout.db as db
 
     path = Path(gds)
@@ -22,6 +23,8 @@ def read_cell(gds, name):
         layout.read(str(path))
     except RuntimeError as error:
         raise LabelError(f"cannot read {path}: {error}") from None
+    if name is None:
+        return layout, None
     cell = layout.cell(name)
     if cell is None:
         raise LabelError(f"{path} has no cell {name}")
