@@ -121,7 +121,7 @@ The `array` bench holds every S net at vdd - 0.7 V, about the cascode source vol
 | capacitance from all S nets to VSS | at most 8 fF | 3.50 fF | | |
 | capacitance from VBP to VSS | at most 2 fF | 0 fF | | |
 
-The capacitance bounds each take a quarter of the 32 fF that 0.1 % ripple at 1 MHz allows, a femtofarad on VBP counting about 3.5 times. By hand, each exit (Metal2, 0.2 um wide) crosses 0.27 um of bare substrate and the 0.30 um ring band. With the coefficients of the kit's Magic extraction (Metal2 to substrate 18.2 aF/um² and 34.8 aF/um of edge, Metal2 over Metal1 67.2 aF/um², 49.5 aF/um of Metal2 edge and 31.1 aF/um of Metal1 edge) that is 66 aF an exit, or 2.2 fF for the 34, against 3.50 fF extracted. The hand sum counts only the crossing itself, and the remaining third was not traced. The VBP spine's crossing gives about 0.08 fF by hand, and Magic gives it none. The crossings at ss, -40 C, 3.0 V and ff, 125 C, 3.0 V were run once outside CI with `signoff sim signoff/dac.toml array --corner ss --at temp=-40` and `--corner ff --at temp=125 --at vdd=3.0`: the spread read 0.0026 % and 0.0019 %, unit 0's sigma 0.405 % and 0.308 %, and every sample met the linearity flag.
+The capacitance bounds each take a quarter of the 32 fF that 0.1 % ripple at 1 MHz allows, a femtofarad on VBP counting about 3.5 times. By hand, each exit (Metal2, 0.2 um wide) crosses 0.27 um of bare substrate and the 0.30 um ring band. With the coefficients of the kit's Magic extraction (Metal2 to substrate 18.2 aF/um² and 34.8 aF/um of edge, Metal2 over Metal1 67.2 aF/um², 49.5 aF/um of Metal2 edge and 31.1 aF/um of Metal1 edge) that is 66 aF an exit, or 2.2 fF for the 34, against 3.50 fF extracted. The hand sum counts only the crossing itself, and the remaining third was not traced. The VBP spine's crossing gives about 0.08 fF by hand, and Magic gives it none. The crossings at ss, -40 C, 3.0 V and ff, 125 C, 3.0 V were run once outside CI on the array of commit 0d80a0d with `signoff sim signoff/dac.toml array --corner ss --at temp=-40 --at vdd=3.0` and `--corner ff --at temp=125 --at vdd=3.0`: the spread read 0.0027 % and 0.0020 %, unit 0's sigma 0.418 % and 0.325 %, and every sample met the linearity flag.
 
 The array and ring primitives are also signed off alone on small instances in `signoff/dac.toml`: `lsb_array_c2r2` (a core of 2 x 2 tiles with every drain pinned, 435 um²) and `ringed_pmos_p` and `ringed_pmos_pn` (one PMOS inside the p+ ring, without and with the n-well ring).
 
