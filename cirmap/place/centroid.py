@@ -170,11 +170,12 @@ def _spread(members, vectors):
 def _exchange(members, vectors):
     sums = [[sum(vectors[p][k] for p in group) for k in range(3)] for group in members]
     size = len(members[0])
-    choices = [c for n in (1, 2) for c in itertools.combinations(range(size), n)]
+    choices = {n: list(itertools.combinations(range(size), n)) for n in (1, 2)}
 
     def options(group):
-        return [(choice, [sum(vectors[group[i]][k] for i in choice) for k in range(3)])
-                for choice in choices]
+        return {n: [(choice, tuple(sum(vectors[group[i]][k] for i in choice) for k in range(3)))
+                    for choice in chosen]
+                for n, chosen in choices.items()}
 
     table = [options(group) for group in members]
     improved = True
@@ -182,23 +183,22 @@ def _exchange(members, vectors):
         improved = False
         for a, b in itertools.combinations(range(len(members)), 2):
             best, move = 0, None
-            difference = [sums[a][k] - sums[b][k] for k in range(3)]
-            for first, out in table[a]:
-                for second, into in table[b]:
-                    if len(second) != len(first):
-                        continue
-                    # change of |A + s|^2 + |B - s|^2, A and B being the two groups' sums
-                    shift = [into[k] - out[k] for k in range(3)]
-                    change = sum(2 * s * (difference[k] + s) for k, s in enumerate(shift))
-                    if change < best:
-                        best, move = change, (first, second, shift)
+            d0, d1, d2 = (sums[a][k] - sums[b][k] for k in range(3))
+            for n in choices:
+                for first, (o0, o1, o2) in table[a][n]:
+                    for second, (i0, i1, i2) in table[b][n]:
+                        # change of |A + s|^2 + |B - s|^2, A and B being the two groups' sums
+                        s0, s1, s2 = i0 - o0, i1 - o1, i2 - o2
+                        change = 2 * (s0 * (d0 + s0) + s1 * (d1 + s1) + s2 * (d2 + s2))
+                        if change < best:
+                            best, move = change, (first, second, (s0, s1, s2))
             if move:
                 first, second, shift = move
                 for i, j in zip(first, second):
                     members[a][i], members[b][j] = members[b][j], members[a][i]
-                for k, s in enumerate(shift):
-                    sums[a][k] += s
-                    sums[b][k] -= s
+                for k, step in enumerate(shift):
+                    sums[a][k] += step
+                    sums[b][k] -= step
                 table[a], table[b] = options(members[a]), options(members[b])
                 improved = True
     return members
