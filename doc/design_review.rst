@@ -533,7 +533,7 @@ and what now holds it.
        channel and beside the array, and Metal2 outside the spine, all over
        the array's n-well. Only the exits and the spine cross the ring.
      - The ``array_s_vss`` and ``array_vbp_vss`` rows (at most 8 fF and
-       2 fF) on the extracted array. They read 3.50 fF and 0 fF in the
+       2 fF) on the extracted array. They read 3.48 fF and 0 fF in the
        signoff step of the run named under Timing in the README.
    * - a4
      - medium

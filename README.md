@@ -115,13 +115,13 @@ The `array` bench holds every S net at vdd - 0.7 V, about the cascode source vol
 | row | bound | tt | ss | ff |
 | --- | --- | --- | --- | --- |
 | area (goal) | at most 10,000 um² | 9,042 um² | | |
-| thermometer units' spread about their mean, no mismatch | at most 0.1 % | 0.0023 % | 0.0019 % | 0.0027 % |
-| unit 0 over the thermometer mean, sigma of 40 samples (stretch) | within 25 % of 0.443 % | 0.358 % | | |
+| thermometer units' spread about their mean, no mismatch | at most 0.1 % | 0.0024 % | 0.0019 % | 0.0028 % |
+| unit 0 over the thermometer mean, sigma of 40 samples (stretch) | within 25 % of 0.443 % | 0.374 % | | |
 | share of 40 samples with \|DNL\| <= 0.5 and \|INL\| <= 1 LSB | at least 0.9 | 1.00 | | |
-| capacitance from all S nets to VSS | at most 8 fF | 3.50 fF | | |
+| capacitance from all S nets to VSS | at most 8 fF | 3.48 fF | | |
 | capacitance from VBP to VSS | at most 2 fF | 0 fF | | |
 
-The capacitance bounds each take a quarter of the 32 fF that 0.1 % ripple at 1 MHz allows, a femtofarad on VBP counting about 3.5 times. By hand, each exit (Metal2, 0.2 um wide) crosses 0.27 um of bare substrate and the 0.30 um ring band. With the coefficients of the kit's Magic extraction (Metal2 to substrate 18.2 aF/um² and 34.8 aF/um of edge, Metal2 over Metal1 67.2 aF/um², 49.5 aF/um of Metal2 edge and 31.1 aF/um of Metal1 edge) that is 66 aF an exit, or 2.2 fF for the 34, against 3.50 fF extracted. The hand sum counts only the crossing itself, and the remaining third was not traced. The VBP spine's crossing gives about 0.08 fF by hand, and Magic gives it none. The crossings at ss, -40 C, 3.0 V and ff, 125 C, 3.0 V were run once outside CI on the array of commit 0d80a0d with `signoff sim signoff/dac.toml array --corner ss --at temp=-40 --at vdd=3.0` and `--corner ff --at temp=125 --at vdd=3.0`: the spread read 0.0027 % and 0.0020 %, unit 0's sigma 0.418 % and 0.325 %, and every sample met the linearity flag.
+The capacitance bounds each take a quarter of the 32 fF that 0.1 % ripple at 1 MHz allows, a femtofarad on VBP counting about 3.5 times. By hand, each exit (Metal2, 0.2 um wide) crosses 0.27 um of bare substrate and the 0.30 um ring band. With the coefficients of the kit's Magic extraction (Metal2 to substrate 18.2 aF/um² and 34.8 aF/um of edge, Metal2 over Metal1 67.2 aF/um², 49.5 aF/um of Metal2 edge and 31.1 aF/um of Metal1 edge) that is 66 aF an exit, or 2.2 fF for the 34, against 3.48 fF extracted. The hand sum counts only the crossing itself, and the remaining third was not traced. The VBP spine's crossing gives about 0.08 fF by hand, and Magic gives it none. The crossings at ss, -40 C, 3.0 V and ff, 125 C, 3.0 V were run once outside CI on the array of commit 0d80a0d with `signoff sim signoff/dac.toml array --corner ss --at temp=-40 --at vdd=3.0` and `--corner ff --at temp=125 --at vdd=3.0`: the spread read 0.0027 % and 0.0020 %, unit 0's sigma 0.418 % and 0.325 %, and every sample met the linearity flag.
 
 The array and ring primitives are also signed off alone on small instances in `signoff/dac.toml`: `lsb_array_c2r2` (a core of 2 x 2 tiles with every drain pinned, 435 um²) and `ringed_pmos_p` and `ringed_pmos_pn` (one PMOS inside the p+ ring, without and with the n-well ring).
 
@@ -153,7 +153,7 @@ The `unit_mismatch` stretch row runs the `unit` bench on 40 fixed-seed mismatch 
 | `unit_narrow_mismatch` | 0.3/10 um | tt | 2.278 % | 1.704 % | -25.2 %, listed miss |
 | `unit_narrow_mismatch` | 0.3/10 um | ss | 2.004 % | 1.538 % | -23.3 % |
 | `unit_narrow_mismatch` | 0.3/10 um | ff | 2.574 % | 1.978 % | -23.1 % |
-| `array_unit_mismatch` | 0.6/10 um | tt | 0.443 % | 0.358 % | -19.2 % |
+| `array_unit_mismatch` | 0.6/10 um | tt | 0.443 % | 0.374 % | -15.7 % |
 
 ## Cells
 
@@ -161,18 +161,19 @@ Every cell kind is registered once in `cirmap/cells.py` with its description, it
 
 ## Timing
 
-Each figure is a whole `bash .ci/run` on a clean clone of commit 41ccf95 with the shared folder beside it, and every figure in this README that names no other run comes from its signoff and Monte Carlo steps.
+Each figure is a whole `bash .ci/run` on a clean clone of commit db6fa6f with the shared folder beside it, and every figure in this README that names no other run comes from its centroid, signoff and Monte Carlo steps.
 
 | step | 8 cores | 2 cores (`taskset -c 0,1`) |
 | --- | --- | --- |
 | install | 2 s | 2 s |
-| build | 29 s | 30 s |
-| unit tests | 95 s | 107 s |
-| signoff dac | 35 s | 122 s |
-| Monte Carlo check | 1 s | 2 s |
-| whole run | 164 s | 265 s |
+| build, with the centroid check | 36 s | 37 s |
+| centroid check and gradient loop | 4 s | 5 s |
+| unit tests | 138 s | 154 s |
+| signoff dac | 53 s | 169 s |
+| Monte Carlo check | 3 s | 3 s |
+| whole run | 242 s | 376 s |
 
-The signoff step on two cores is mostly the 240 mismatch runs of the two Monte Carlo rows and the 43 runs of the array bench.
+The unit tests grew from about 95 s, partly from the new tests (about 20 s) and partly because every KLayout and Python process that loads the DAC's blocks now spends about 0.7 s in the placer's nine-start balance search. The slowest test is still the layout test's build of every published cell (38 s). The signoff step on two cores is mostly the 240 mismatch runs of the two Monte Carlo rows and the 43 runs of the array bench.
 
 The array's own steps were timed one by one on two cores at commit cc3372d:
 
