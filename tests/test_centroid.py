@@ -251,3 +251,11 @@ def test_two_top_cells_need_a_name(tmp_path, capsys):
     layout.write(str(path))
     assert centroid.main([str(path)]) == 1
     assert "has 2 top cells; name one with --cell" in capsys.readouterr().out
+
+
+def test_limit_on_a_finer_database_unit_and_off_its_grid():
+    units, spares = centroid.classify(cells((200, 0)), NAMES, thermometer=2)
+    assert centroid.judge(units, spares, 0.0005, thermometer=2).passed
+    assert not centroid.judge(units, spares, 0.0005, thermometer=2, limit_um=0.0995).passed
+    with pytest.raises(CentroidError, match="no whole number"):
+        centroid.judge(units, spares, 0.0003, thermometer=2)

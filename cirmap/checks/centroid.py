@@ -214,8 +214,8 @@ def judge(units, spares, dbu, thermometer=THERMOMETER_UNITS, limit_um=LIMIT_UM,
 
     The offsets are compared in exact fractions of a database unit, so a unit on the limit
     passes and one a grid step past it fails."""
-    limit = Fraction(round(limit_um * 1000)) / Fraction(round(dbu * 1000))
-    if limit != round(limit_um / dbu):
+    limit = round(limit_um / dbu)
+    if limit < 1 or abs(limit * dbu - limit_um) > 1e-9:
         raise CentroidError(f"the limit {limit_um} um is no whole number of {dbu} um database units")
     # the spares fill the core beside the units, so the core's centre counts them too
     active = [point for unit in units for point in unit.cells]
