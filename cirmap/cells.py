@@ -4,7 +4,9 @@ import importlib
 import sys
 from dataclasses import dataclass
 
-BLOCKS = ("cirmap.blocks.dac", "cirmap.blocks.rings")
+# modules that register cell kinds, each loaded once when the registry is first asked
+BLOCKS = ("cirmap.blocks.dac.unit", "cirmap.blocks.dac.switch", "cirmap.blocks.dac.core",
+          "cirmap.blocks.dac.array", "cirmap.blocks.rings")
 
 
 class CellError(Exception):

@@ -6,7 +6,8 @@ from conftest import ROOT
 
 # a module may import from its own layer and the layers before it, never from one after it
 LAYERS = [
-    ("cirmap.tech", "cirmap.geometry", "cirmap.circuit", "cirmap.sim"),
+    ("cirmap.tech", "cirmap.geometry", "cirmap.circuit", "cirmap.sim",
+     "cirmap.blocks.dac.segmentation"),
     ("cirmap.shapes",),
     ("cirmap.devices",),
     ("cirmap.primitives", "cirmap.checks", "cirmap.route", "cirmap.place"),
@@ -31,13 +32,27 @@ def files(module):
     return sorted(path.rglob("*.py")) if path.is_dir() else [path.with_suffix(".py")]
 
 
+def layer_of(name):
+    """The layer of the longest module name in LAYERS that holds name, or None."""
+    found = [(len(module), level) for level, layer in enumerate(LAYERS) for module in layer
+             if name == module or name.startswith(module + ".")]
+    return max(found)[1] if found else None
+
+
 @pytest.mark.parametrize("level", range(len(LAYERS) - 1))
 def test_no_module_imports_from_a_layer_after_its_own(level):
-    later = [m for layer in LAYERS[level + 1:] for m in layer]
     for module in LAYERS[level]:
         for path in files(module):
-            wrong = [n for n in imported(path) for m in later if n == m or n.startswith(m + ".")]
+            if layer_of(".".join(path.relative_to(ROOT).with_suffix("").parts)) != level:
+                continue
+            wrong = [n for n in imported(path) if (layer_of(n) or 0) > level]
             assert wrong == [], f"{path.relative_to(ROOT)} imports {wrong}"
+
+
+def test_segmentation_sits_in_the_first_layer():
+    assert layer_of("cirmap.blocks.dac.segmentation") == 0
+    assert layer_of("cirmap.blocks.dac.segmentation.UNITS") == 0
+    assert layer_of("cirmap.blocks.dac.array") == LAYERS.index(("cirmap.blocks", "cirmap.cells"))
 
 
 def test_imports_inside_functions_are_seen(tmp_path):
