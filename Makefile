@@ -1,5 +1,9 @@
 PDK_ROOT ?= /opt/pdk
-export PDK_ROOT
+PDK ?= ihp-sg13g2
+ifneq ($(PDK),ihp-sg13g2)
+$(error PDK is $(PDK), but CIRMAP is drawn for ihp-sg13g2 alone; run with PDK=ihp-sg13g2)
+endif
+export PDK_ROOT PDK
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON ?= python3
 
@@ -18,6 +22,9 @@ timed = start=$$(date +%s); $(2); status=$$?; \
 	echo "time $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
 .PHONY: all check check-centroid test signoff clean
+
+# a failed recipe leaves no half-written target behind
+.DELETE_ON_ERROR:
 
 all: $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/netlist/%.spice) $(SCHEMATICS:%=build/netlist/%.spice) \
 	build/centroid/dac_array.json

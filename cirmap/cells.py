@@ -23,12 +23,33 @@ class Kind:
     defaults: dict
 
 
-@dataclass(frozen=True)
 class Cell:
-    name: str
-    kind: Kind
-    arguments: dict
-    circuit: object
+    """A cell of a kind for one set of arguments, described the first time its circuit is asked for."""
+
+    __slots__ = ("name", "kind", "arguments", "_circuit")
+
+    def __init__(self, name, kind, arguments):
+        self.name = name
+        self.kind = kind
+        self.arguments = arguments
+        self._circuit = None
+
+    def __repr__(self):
+        return f"Cell({self.name}, {self.kind.name})"
+
+    @property
+    def circuit(self):
+        if self._circuit is None:
+            circuit = self.kind.describe(self.name, **self.arguments)
+            if circuit.name != self.name:
+                raise CellError(f"cell kind {self.kind.name} named its circuit {circuit.name}, "
+                                f"not {self.name}")
+            self._circuit = circuit
+        return self._circuit
+
+    @property
+    def described(self):
+        return self._circuit is not None
 
     @property
     def description(self):
@@ -69,10 +90,12 @@ def register(name, description, describe, draw, naming, **defaults):
 
 
 def cell(kind, **arguments):
-    """The cell of a kind for these arguments, generated on first use.
+    """The cell of a kind for these arguments. Its circuit is described when first asked for.
 
     The same arguments give back the same cell, so every caller shares one subcircuit.
     """
+    if kind not in _kinds:
+        load()
     if kind not in _kinds:
         raise CellError(f"no cell kind {kind}; known: {', '.join(sorted(_kinds)) or 'none'}")
     entry = _kinds[kind]
@@ -87,10 +110,7 @@ def cell(kind, **arguments):
             raise CellError(
                 f"cell {name} is already {known.kind.name} {known.arguments}, not {kind} {full}")
         return known
-    circuit = entry.describe(name, **full)
-    if circuit.name != name:
-        raise CellError(f"cell kind {kind} named its circuit {circuit.name}, not {name}")
-    _cells[name] = Cell(name, entry, full, circuit)
+    _cells[name] = Cell(name, entry, full)
     return _cells[name]
 
 
@@ -108,8 +128,14 @@ def load():
 
 
 def published():
+    """Published cells in the order of BLOCKS, whichever module a caller imported first."""
     load()
-    return list(_published)
+
+    def block(made):
+        module = made.kind.describe.__module__
+        return BLOCKS.index(module) if module in BLOCKS else len(BLOCKS)
+
+    return sorted(_published, key=lambda made: (block(made), _published.index(made)))
 
 
 def named(name):

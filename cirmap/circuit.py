@@ -1,6 +1,8 @@
 """Circuit description shared by the netlist writer and the layout drawers."""
 
 import re
+from dataclasses import dataclass
+from types import MappingProxyType
 
 _NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_\[\]<>.]*$")
 
@@ -88,11 +90,39 @@ def _wrapped(line, width=100):
     return lines + [current]
 
 
-class Circuit:
-    """A cell: ports in a stated order, each with its direction, named nets and instances."""
+@dataclass(frozen=True)
+class Sites:
+    """Layout intent of an array: its core of columns by rows, and the net on each site's drain."""
 
-    def __init__(self, name, ports):
+    columns: int
+    rows: int
+    nets: object
+
+    def __post_init__(self):
+        for count in (self.columns, self.rows):
+            if not isinstance(count, int) or isinstance(count, bool) or count < 1:
+                raise CircuitError(f"an array core of {self.columns} x {self.rows} sites")
+        nets = dict(self.nets)
+        expected = {(c, r) for c in range(self.columns) for r in range(self.rows)}
+        if set(nets) != expected:
+            raise CircuitError(f"site nets cover {len(set(nets) & expected)} of the "
+                               f"{len(expected)} core sites and {len(set(nets) - expected)} others")
+        object.__setattr__(self, "nets", MappingProxyType(nets))
+
+
+class Circuit:
+    """A cell: ports in a stated order, each with its direction, named nets and instances.
+
+    Layout intent that the netlist cannot carry, such as an array's sites, is a declared field.
+    """
+
+    __slots__ = ("name", "ports", "directions", "nets", "instances", "sites")
+
+    def __init__(self, name, ports, sites=None):
         self.name = _check_name("circuit", name)
+        if sites is not None and not isinstance(sites, Sites):
+            raise CircuitError(f"{name}: sites must be a Sites, not {type(sites).__name__}")
+        self.sites = sites
         declared = [_port(p) for p in ports]
         self.ports = [p.name for p in declared]
         if len(set(self.ports)) != len(self.ports):

@@ -59,7 +59,7 @@ def run(deck, folder, files=None, timeout=1200):
     for name, text in (files or {}).items():
         (folder / name).write_text(text)
     (folder / "run.sp").write_text(deck)
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    env = dict(os.environ, PDK=tech.KIT, OMP_NUM_THREADS="1")
     try:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
                                 text=True, env=env, timeout=timeout)

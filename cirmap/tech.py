@@ -18,6 +18,10 @@ class TechError(Exception):
 
 
 def kit_root():
+    named = os.environ.get("PDK")
+    if named not in (None, "", KIT):
+        raise TechError(f"PDK is {named}, but CIRMAP is drawn for {KIT} alone; "
+                        f"run with PDK={KIT} or with PDK unset")
     root = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT
     if not root.is_dir():
         raise TechError(f"the {KIT} kit is not at {root}; set PDK_ROOT")

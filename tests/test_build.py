@@ -1,6 +1,6 @@
 import subprocess
 
-from conftest import ROOT, klayout, patched_copy
+from conftest import ROOT, build_cell, klayout, patched_copy
 
 BUILD = ROOT / "flows/build.py"
 
@@ -25,6 +25,36 @@ def test_drawer_error_prints_its_traceback(tmp_path):
     assert "Traceback" in run.stderr and "KeyError: 'tie'" in run.stderr
     assert "cirmap/blocks/dac/unit.py" in run.stderr
     assert "drawing 'dac_unit' failed" in run.stderr
+
+
+def test_drawer_error_leaves_the_earlier_files_alone(tmp_path):
+    out = tmp_path / "out"
+    for folder, text in (("gds", "old layout"), ("netlist", "old netlist")):
+        (out / folder).mkdir(parents=True)
+    (out / "gds/dac_unit.gds").write_text("old layout")
+    (out / "netlist/dac_unit.spice").write_text("old netlist")
+    copy = patched_copy("unit_drawer_raises.patch", tmp_path / "copy")
+    run = klayout(copy / "flows/build.py", cell="dac_unit", out=out)
+    assert run.returncode == 1
+    assert (out / "gds/dac_unit.gds").read_text() == "old layout"
+    assert (out / "netlist/dac_unit.spice").read_text() == "old netlist"
+    assert sorted(p.name for p in out.rglob("*")) == ["dac_unit.gds", "dac_unit.spice", "gds",
+                                                      "netlist"]
+
+
+def test_drawer_error_writes_no_netlist(tmp_path):
+    copy = patched_copy("unit_drawer_raises.patch", tmp_path / "copy")
+    run = klayout(copy / "flows/build.py", cell="dac_unit", out=tmp_path / "out")
+    assert run.returncode == 1
+    assert list((tmp_path / "out").rglob("*.*")) == []
+
+
+def test_two_builds_are_the_same_bytes(tmp_path):
+    for name in ("dac_unit8", "lsb_array_c2r2"):
+        first = build_cell(name, tmp_path / "first")
+        second = build_cell(name, tmp_path / "second")
+        for a, b in zip(first, second):
+            assert a.read_bytes() == b.read_bytes(), a.name
 
 
 def test_known_cell_builds(tmp_path):
@@ -55,3 +85,12 @@ def test_schematic_only_cell_writes_its_netlist_alone(tmp_path):
     assert run.returncode == 0, run.stderr
     assert (tmp_path / "netlist/dac_core.spice").is_file()
     assert not (tmp_path / "gds").exists()
+
+
+def test_makefile_removes_a_half_written_target(tmp_path):
+    half = tmp_path / "half.txt"
+    run = subprocess.run(["make", "-f", "Makefile", "-f", "tests/cases/partial_target.mk",
+                          f"HALF={half}", str(half)], cwd=ROOT, capture_output=True, text=True,
+                         timeout=60)
+    assert run.returncode != 0
+    assert not half.exists()

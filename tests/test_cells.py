@@ -87,3 +87,49 @@ def test_every_published_port_has_a_direction():
         assert set(made.circuit.directions) == set(made.circuit.ports)
     assert unit().circuit.directions["D"] == "output"
     assert unit().circuit.directions["VDD"] == "supply"
+
+
+def test_cells_are_described_when_first_asked_for():
+    code = ("from cirmap import cells\n"
+            "from cirmap.blocks.dac import array\n"
+            "made = cells.published()\n"
+            "print(sum(c.described for c in made), array.placement.cache_info().currsize)\n"
+            "circuit = cells.named('dac_array').circuit\n"
+            "print(circuit is cells.named('dac_array').circuit, array.placement.cache_info().currsize)\n")
+    run = subprocess.run([sys.executable, "-c", code], cwd=ROOT, capture_output=True, text=True,
+                         timeout=60)
+    assert run.returncode == 0, run.stderr
+    assert run.stdout.split("\n")[:2] == ["0 0", "True 1"]
+
+
+def test_a_misnamed_circuit_fails_when_described(monkeypatch):
+    monkeypatch.setattr(cells, "_kinds", dict(cells._kinds))
+    monkeypatch.setattr(cells, "_cells", dict(cells._cells))
+    kind = cells._kinds["dac_unit"]
+    cells.register("misnamed", "misnamed", lambda name: kind.describe("dac_unit", **kind.defaults),
+                   None, lambda: "misnamed_cell")
+    made = cells.cell("misnamed")
+    with pytest.raises(cells.CellError, match="named its circuit dac_unit, not misnamed_cell"):
+        made.circuit
+
+
+@pytest.mark.parametrize("cells_asked", [2.5, 0, -1, True, "8", None])
+def test_unit_refuses_a_count_that_is_no_whole_number(cells_asked):
+    with pytest.raises(ValueError, match=f"whole number of LSB cells, at least 1, not {cells_asked!r}"):
+        unit(cells_asked)
+
+
+@pytest.mark.parametrize("size", [0.6, (0.6,), (0.6, "10"), (0.6, 10.0, 1.0)])
+def test_unit_refuses_a_size_that_is_no_w_and_l(size):
+    with pytest.raises(ValueError, match="size must be a W and an L in um"):
+        unit(8, lsb=size)
+
+
+@pytest.mark.parametrize("first", ["cirmap.blocks.rings", "cirmap.blocks.dac.array", "cirmap.cells"])
+def test_published_order_is_the_same_whichever_module_comes_first(first):
+    code = (f"import {first}\nfrom cirmap import cells\n"
+            "print(' '.join(c.name for c in cells.published()))\n")
+    run = subprocess.run([sys.executable, "-c", code], cwd=ROOT, capture_output=True, text=True,
+                         timeout=60)
+    assert run.returncode == 0, run.stderr
+    assert run.stdout.split() == [c.name for c in cells.published()]

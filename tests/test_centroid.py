@@ -107,6 +107,18 @@ def test_garbled_gds_fails(tmp_path, capsys):
     assert "cannot read" in capsys.readouterr().out
 
 
+@pytest.mark.parametrize("gds", ["none.gds", "garbled.gds", "bare.gds"])
+def test_failed_check_removes_earlier_positions(array_gds, tmp_path, capsys, gds):
+    out = tmp_path / "positions.json"
+    assert centroid.main([str(array_gds), "--cell", "dac_array", "--json", str(out)]) == 0
+    assert out.is_file()
+    (tmp_path / "garbled.gds").write_text("not a stream file\n")
+    without_texts(array_gds, tmp_path / "bare.gds")
+    assert centroid.main([str(tmp_path / gds), "--cell", "dac_array", "--json", str(out)]) == 1
+    assert not out.exists()
+    assert "centroid FAIL" in capsys.readouterr().out
+
+
 def test_unknown_cell_fails(array_gds, capsys):
     assert centroid.main([str(array_gds), "--cell", "nokit_array"]) == 1
     assert "has no cell nokit_array" in capsys.readouterr().out

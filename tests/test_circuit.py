@@ -147,3 +147,36 @@ def test_signal_port_held_only_by_a_tie_fails():
     circuit.add("G1", GuardRing("substrate"), tie="B")
     with pytest.raises(CircuitError, match=r"ports \['B'\] reach no device"):
         circuit.spice()
+
+
+# layout intent
+
+def test_layout_intent_is_declared():
+    circuit = inverter()
+    assert circuit.sites is None
+    with pytest.raises(AttributeError):
+        circuit.core = (2, 2)
+    with pytest.raises(AttributeError):
+        circuit.site_nets = {}
+
+
+def test_sites_hold_every_core_site_once():
+    from cirmap.circuit import Sites
+
+    nets = {(c, r): f"D{c}_{r}" for c in range(3) for r in range(2)}
+    sites = Sites(3, 2, nets)
+    assert (sites.columns, sites.rows) == (3, 2) and sites.nets[(2, 1)] == "D2_1"
+    nets[(0, 0)] = "changed"
+    assert sites.nets[(0, 0)] == "D0_0"
+    with pytest.raises(TypeError):
+        sites.nets[(0, 0)] = "VDD"
+    short = dict(sites.nets)
+    del short[(1, 1)]
+    with pytest.raises(CircuitError, match="cover 5 of the 6 core sites and 0 others"):
+        Sites(3, 2, short)
+    with pytest.raises(CircuitError, match="cover 6 of the 6 core sites and 1 others"):
+        Sites(3, 2, {**sites.nets, (3, 0): "VDD"})
+    with pytest.raises(CircuitError, match="core of 0 x 2"):
+        Sites(0, 2, {})
+    with pytest.raises(CircuitError, match="sites must be a Sites"):
+        Circuit("array", ports("A"), sites=nets)

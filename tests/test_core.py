@@ -3,7 +3,8 @@ from collections import Counter
 
 import pytest
 
-from cirmap.blocks.dac.core import REFERENCE_UNITS, UNIT_CELLS, core
+from cirmap.blocks.dac.core import REFERENCE_UNITS, core
+from cirmap.blocks.dac.segmentation import UNIT_CELLS
 from cirmap.circuit import Circuit
 
 

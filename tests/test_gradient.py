@@ -10,7 +10,7 @@ from cirmap.blocks.dac import array
 from cirmap.models import gradient, transfer
 from cirmap.models.gradient import Figures, GradientError
 from cirmap.sizing import pelgrom
-from conftest import ROOT
+from conftest import ROOT, patched_copy
 
 CASES = ROOT / "tests/cases/gradient"
 PLACED = CASES / "placed_positions.json"
@@ -335,3 +335,25 @@ def test_bench_uses_the_shared_transfer_curve():
     for name in ("UNITS", "THERMOMETER_UNITS", "CODES", "BINARY_UNITS", "check_order",
                  "transfer", "dnl", "inl", "LinearityError"):
         assert getattr(linearity, name) is getattr(transfer, name)
+
+
+
+# result records
+
+def record_faults(root):
+    run = subprocess.run([sys.executable, str(ROOT / "tests/cases/frozen_records.py"), str(root)],
+                         capture_output=True, text=True, timeout=60)
+    assert run.returncode == 0, run.stderr
+    lines = run.stdout.splitlines()
+    assert lines and lines[-1] == "records 3", lines
+    return lines[:-1]
+
+
+def test_result_records_are_frozen_and_hashable():
+    assert record_faults(ROOT) == []
+
+
+def test_a_mutable_record_is_seen(tmp_path):
+    copy = patched_copy("mutable_gradient_figures.patch", tmp_path / "copy")
+    assert record_faults(copy) == ["Figures: inl can be changed", "Figures: not hashable",
+                                   "Sweep: not hashable"]

@@ -5,7 +5,7 @@ import types
 
 import pytest
 
-from cirmap.blocks.dac.core import UNIT_CELLS
+from cirmap.blocks.dac.segmentation import UNIT_CELLS
 from conftest import ROOT
 
 LOG = ROOT / "tests/cases/linearity/array_bench.txt"
@@ -251,3 +251,40 @@ def test_figures_refuses_bad_arguments():
         linearity.figures(units({31: 0}), ORDER)
     with pytest.raises(linearity.LinearityError):
         linearity.figures(units()[:-1], ORDER)
+
+
+def cut_points():
+    """Every length of the fixture log that ends inside its last value line or the closing line."""
+    text = log_text()
+    start = text.index("  iunit33 = ")
+    end = text.index(linearity.END_LINE) + len(linearity.END_LINE)
+    return text, range(start, end)
+
+
+def test_log_cut_inside_its_last_lines_fails():
+    text, points = cut_points()
+    assert "iunit33 = 8.0" in [text[:point].strip().splitlines()[-1].strip() for point in points]
+    for point in points:
+        with pytest.raises(linearity.LinearityError, match="cut short"):
+            linearity.read_units(text[:point])
+    assert len(linearity.read_units(text[:points.stop])) == 34
+
+
+def test_cut_log_fails_on_the_command_line(monkeypatch, capsys, tmp_path):
+    text = log_text()
+    (tmp_path / "run.log").write_text(text[:text.index("iunit33 = 8.0") + len("iunit33 = 8.0")])
+    status, output = run_main(monkeypatch, capsys, tmp_path, "--order", ",".join(map(str, ORDER)))
+    assert status == 1 and "cut short" in output.err and output.out == ""
+
+
+def test_unit_line_after_the_closing_line_fails(tmp_path):
+    folder = edited_log(tmp_path, linearity.END_LINE + "\n",
+                        linearity.END_LINE + "\niunit5 = 6.5e-07\n")
+    with pytest.raises(linearity.LinearityError, match="comes after the bench's closing line"):
+        linearity.read_units((folder / "run.log").read_text())
+
+
+def test_deck_echoes_the_closing_line():
+    deck = (ROOT / "benches/dac/array.sp").read_text()
+    control = deck[deck.index(".control"):deck.index(".endc")].splitlines()
+    assert control[-1] == f"echo {linearity.END_LINE}"

@@ -1,3 +1,6 @@
+import subprocess
+import sys
+
 import pytest
 
 from cirmap import tech
@@ -112,3 +115,24 @@ def test_off_centre_gate_contact_keeps_its_head_on_the_gate(facts):
     fact = facts["off centre contact"]
     assert fact["poly"] == fact["gate"]
     assert "off the gate" in fact["refused"]
+
+
+# ring contacts inside their Activ band
+
+def ring_contacts(root):
+    run = subprocess.run([sys.executable, str(ROOT / "tests/cases/ring_contacts.py"), str(root)],
+                         capture_output=True, text=True, timeout=120)
+    assert run.returncode == 0, run.stderr
+    lines = run.stdout.splitlines()
+    assert lines and lines[-1].startswith("contacts ") and int(lines[-1].split()[1]) > 0, lines
+    return lines[:-1]
+
+
+def test_every_ring_contact_lies_inside_its_band():
+    assert ring_contacts(ROOT) == []
+
+
+def test_a_contact_outside_the_band_is_seen(tmp_path):
+    copy = patched_copy("ring_contact_outside_band.patch", tmp_path / "copy")
+    outside = ring_contacts(copy)
+    assert outside and all("outside its band" in line for line in outside)

@@ -73,3 +73,27 @@ def test_one_package_a_block():
     assert (ROOT / "cirmap/blocks/dac/unit.py").is_file()
     assert not (ROOT / "cirmap/blocks/dac.py").exists()
     assert sorted(p.name for p in (ROOT / "benches").iterdir()) == ["dac", "dds"]
+
+
+def test_segmentation_is_written_once():
+    from cirmap.blocks.dac import segmentation
+    from cirmap.checks import centroid
+    from cirmap.models import transfer
+    from cirmap.sizing import pelgrom
+
+    assert transfer.UNITS == segmentation.UNITS == 34
+    assert transfer.BINARY_UNITS is segmentation.BINARY_UNITS
+    assert centroid.THERMOMETER_UNITS == transfer.THERMOMETER_UNITS == 31
+    assert centroid.CELLS_PER_UNIT == pelgrom.THERMOMETER_CELLS == 8
+    assert pelgrom.UNITS is segmentation.UNIT_CELLS
+    # no other module assigns the counts as bare numbers
+    counted = ("UNITS", "THERMOMETER_UNITS", "CELLS_PER_UNIT", "UNIT_CELLS", "BINARY_UNITS",
+               "BINARY_CELLS")
+    for path in sorted((ROOT / "cirmap").rglob("*.py")) + sorted((ROOT / "benches").rglob("*.py")):
+        if path.name == "segmentation.py":
+            continue
+        for node in ast.walk(ast.parse(path.read_text())):
+            if isinstance(node, ast.Assign) and isinstance(node.value, (ast.Constant, ast.Tuple,
+                                                                        ast.BinOp)):
+                names = [t.id for t in node.targets if isinstance(t, ast.Name)]
+                assert not set(names) & set(counted), f"{path.relative_to(ROOT)} sets {names}"

@@ -1,7 +1,10 @@
+import subprocess
+
 import pytest
 
-from cirmap import tech
+from cirmap import sim, tech
 from cirmap.tech import TechError
+from conftest import ROOT
 
 
 @pytest.fixture(autouse=True)
@@ -91,3 +94,30 @@ def test_device_lengths_read_with_their_prefix():
     assert tech.device_length("pmosHV_minW") == pytest.approx(0.30)
     assert tech.device_length("rhigh_maxL") == pytest.approx(1000.0)
     assert tech.device_length("ntap1_maxLW") == pytest.approx(10000.0)
+
+
+# the kit named in PDK
+
+def test_another_kit_in_pdk_is_refused(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK", "nokit")
+    with pytest.raises(tech.TechError, match="PDK is nokit, but CIRMAP is drawn for ihp-sg13g2"):
+        tech.kit_root()
+    with pytest.raises(tech.TechError, match="PDK is nokit"):
+        sim.run("* refused\n.end\n", tmp_path)
+    assert not (tmp_path / "run.sp").exists()
+
+
+@pytest.mark.parametrize("named", [None, "", "ihp-sg13g2"])
+def test_this_kit_or_none_in_pdk_is_taken(monkeypatch, named):
+    if named is None:
+        monkeypatch.delenv("PDK", raising=False)
+    else:
+        monkeypatch.setenv("PDK", named)
+    assert tech.kit_root().name == "ihp-sg13g2"
+
+
+def test_makefile_refuses_another_kit():
+    run = subprocess.run(["make", "-n", "all", "PDK=nokit"], cwd=ROOT, capture_output=True,
+                         text=True, timeout=60)
+    assert run.returncode != 0
+    assert "PDK is nokit, but CIRMAP is drawn for ihp-sg13g2 alone" in run.stderr

@@ -89,5 +89,6 @@ print iunit16 iunit17 iunit18 iunit19 iunit20 iunit21 iunit22 iunit23
 print iunit24 iunit25 iunit26 iunit27 iunit28 iunit29 iunit30 iunit31
 print iunit32 iunit33
 print unit_ratio
+echo array bench: unit currents printed
 .endc
 .end

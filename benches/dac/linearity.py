@@ -19,8 +19,21 @@ INL_LIMIT = 1.0
 
 UNIT_LINE = re.compile(r"^[ \t]*iunit(\d+)[ \t]*=(.*)$", re.M | re.I)
 
+# The deck echoes this line after its last figure. A log cut anywhere before it, even inside a
+# number that still parses (iunit33 = 7.8), lacks it.
+END_LINE = "array bench: unit currents printed"
+
 
 def read_units(text):
+    lines = text.splitlines()
+    if END_LINE not in (line.strip() for line in lines):
+        raise LinearityError(f"the log ends before the bench's closing line {END_LINE!r}; "
+                             "it was cut short or the deck did not finish")
+    end = next(number for number, line in enumerate(lines) if line.strip() == END_LINE)
+    late = [line.strip() for line in lines[end + 1:] if UNIT_LINE.match(line)]
+    if late:
+        raise LinearityError(f"{late[0]!r} comes after the bench's closing line")
+
     currents = [None] * UNITS
     for match in UNIT_LINE.finditer(text):
         index, word = int(match.group(1)), match.group(2).strip()

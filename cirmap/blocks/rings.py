@@ -24,7 +24,6 @@ def describe(name, nwell):
     circuit.add("G1", GuardRing("substrate"), tie="VSS")
     if nwell:
         circuit.add("G2", GuardRing("nwell"), tie="VDD")
-    circuit.nwell = nwell
     return circuit
 
 
@@ -47,7 +46,9 @@ def draw(layout, circuit, x=0.0, y=0.0):
     draw_box(cell, "NWell", well)
     draw_box(cell, "ThickGateOx", well)
 
-    substrate, nwell_ring = ring.draw(cell, well, nwell=circuit.nwell)
+    nwell = any(isinstance(i.master, GuardRing) and i.master.kind == "nwell"
+                for i in circuit.instances)
+    substrate, nwell_ring = ring.draw(cell, well, nwell=nwell)
     if nwell_ring is not None:
         # the n-well ring joins VDD on Metal2 across the p+ ring
         inner = drawn_tie.pins["tie"]

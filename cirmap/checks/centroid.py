@@ -9,11 +9,10 @@ from fractions import Fraction
 from pathlib import Path
 
 from cirmap import tech
+from cirmap.blocks.dac.segmentation import CELLS_PER_UNIT, THERMOMETER_UNITS
 from cirmap.checks import labels
 
 LIMIT_UM = 0.1
-CELLS_PER_UNIT = 8
-THERMOMETER_UNITS = 31
 BIAS = "VBP"
 SUPPLY = "VDD"
 UNIT_NET = re.compile(r"S(\d+)")
@@ -319,6 +318,11 @@ def main(argv=None):
     parser.add_argument("--json", help="write the extracted positions here when the check passes")
     arguments = parser.parse_args(argv)
 
+    # positions from an earlier GDS must not outlive a failed check of this one
+    path = Path(arguments.json) if arguments.json else None
+    if path is not None and path.is_file():
+        path.unlink()
+
     try:
         result = check(arguments.gds, arguments.cell, arguments.thermometer)
     except CentroidError as error:
@@ -328,9 +332,8 @@ def main(argv=None):
         print(line)
     if not result.passed:
         return 1
-    if arguments.json:
+    if path is not None:
         data = {"gds": arguments.gds, "cell": arguments.cell, **positions(result)}
-        path = Path(arguments.json)
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(json.dumps(data, indent=1) + "\n")
     return 0

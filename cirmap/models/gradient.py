@@ -57,12 +57,12 @@ class Sweep:
 
 # positions
 
-# The DAC package reads the kit as it loads, so it is imported only when needed. A missing kit
+# The array module reads the kit as it loads, so it is imported only when needed. A missing kit
 # then ends the command line with its message.
 def dac_units():
     """Cells of every unit and the number of spares, from the DAC generator."""
     from cirmap.blocks.dac import array
-    from cirmap.blocks.dac.core import UNIT_CELLS
+    from cirmap.blocks.dac.segmentation import UNIT_CELLS
 
     return UNIT_CELLS, array.CORE[0] * array.CORE[1] - sum(UNIT_CELLS)
 

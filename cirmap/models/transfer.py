@@ -2,12 +2,8 @@
 
 import operator
 
-UNITS = 34
-THERMOMETER_UNITS = 31
-CODES = 256
-
-# binary units by the code bit that switches them
-BINARY_UNITS = ((4, 31), (2, 32), (1, 33))
+from cirmap.blocks.dac.segmentation import (  # noqa: F401
+    BINARY_UNITS, CELLS_PER_UNIT, CODES, THERMOMETER_UNITS, UNITS)
 
 
 class LinearityError(Exception):
@@ -32,7 +28,7 @@ def transfer(currents, order):
 
     curve = []
     for code in range(CODES):
-        on = order[:code // 8] + [unit for bit, unit in BINARY_UNITS if code & bit]
+        on = order[:code // CELLS_PER_UNIT] + [unit for bit, unit in BINARY_UNITS if code & bit]
         curve.append(sum(currents[unit] for unit in on))
     return curve
 

@@ -10,7 +10,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from cirmap import sim, tech
-from cirmap.blocks.dac.core import UNIT_CELLS
+from cirmap.blocks.dac.segmentation import (
+    BINARY_CELLS, CELLS_PER_UNIT as THERMOMETER_CELLS, FULL_CODE, THERMOMETER_UNITS, UNIT_CELLS)
 from cirmap.blocks.dac.unit import LSB_CELL
 from cirmap.devices import DeviceError, Mos
 
@@ -20,12 +21,7 @@ KIND = "pmosHV"
 PREFIX = "sg13g2_hv_pmos"
 ILSB = 20e-6 / 255
 
-# segmentation in LSB cells, as the core generator has it
 UNITS = UNIT_CELLS
-THERMOMETER_CELLS = UNITS[0]
-THERMOMETER_UNITS = UNITS.count(THERMOMETER_CELLS)
-BINARY_CELLS = UNITS[THERMOMETER_UNITS:]
-FULL_CODE = sum(UNITS)
 DNL_LIMIT = 0.5
 INL_LIMIT = 1.0
 

@@ -5,9 +5,9 @@ from functools import lru_cache
 from cirmap import cells as registry
 from cirmap import tech
 from cirmap.blocks.dac import tile as lsb
-from cirmap.blocks.dac.core import UNIT_CELLS
+from cirmap.blocks.dac.segmentation import UNIT_CELLS
 from cirmap.blocks.dac.unit import LSB_CELL
-from cirmap.circuit import Circuit
+from cirmap.circuit import Circuit, Sites
 from cirmap.devices import GuardRing, Mos
 from cirmap.geometry import Box
 from cirmap.primitives import array as grid
@@ -50,7 +50,7 @@ def nets_of(columns, rows, unit_at):
 
 
 def _describe(name, ports, nets, columns, rows, guard_ring):
-    circuit = Circuit(name, ports)
+    circuit = Circuit(name, ports, sites=Sites(columns, rows, nets))
     cell = Mos("pmosHV", *LSB_CELL)
     for (column, row), net in sorted(nets.items(), key=lambda item: (item[0][1], item[0][0])):
         circuit.add(f"M{column}_{row}", cell, d=net, g="VBP", s="VDD", b="VDD")
@@ -62,8 +62,6 @@ def _describe(name, ports, nets, columns, rows, guard_ring):
                 circuit.add(f"MD{column}_{row}", cell, d="VDD", g="VDD", s="VDD", b="VDD")
     if guard_ring:
         circuit.add("G1", GuardRing("substrate"), tie="VSS")
-    circuit.core = (columns, rows)
-    circuit.site_nets = dict(nets)
     return circuit
 
 
@@ -145,11 +143,12 @@ def draw(layout, circuit, x=0.0, y=0.0):
 
     cell = layout.create_cell(circuit.name)
     geometry, tiles = _tiles(layout)
-    spares = {site for site, net in circuit.site_nets.items() if net == "VDD"}
-    array = grid.draw(cell, tiles["active"], tiles["dummy"], *circuit.core, x, y,
+    sites = circuit.sites
+    spares = {site for site, net in sites.nets.items() if net == "VDD"}
+    array = grid.draw(cell, tiles["active"], tiles["dummy"], sites.columns, sites.rows, x, y,
                       tile_at=lambda c, r: tiles["spare"] if (c, r) in spares else None)
     top_y = array.bounds.y1
-    tracks = _drain_tracks(cell, array, geometry, tiles["active"], circuit.site_nets, top_y)
+    tracks = _drain_tracks(cell, array, geometry, tiles["active"], sites.nets, top_y)
 
     # channel: the tracks come in from the top, the S nets leave at the bottom
     units = [net for net in circuit.ports if net.startswith("S")]
@@ -279,11 +278,11 @@ def describe_small(name, columns, rows):
 def draw_small(layout, circuit, x=0.0, y=0.0):
     """Every core drain on its own track, pinned below the bottom taps."""
     cell = layout.create_cell(circuit.name)
-    columns, rows = circuit.core
+    sites = circuit.sites
     geometry, tiles = _tiles(layout)
-    array = grid.draw(cell, tiles["active"], tiles["dummy"], columns, rows, x, y)
+    array = grid.draw(cell, tiles["active"], tiles["dummy"], sites.columns, sites.rows, x, y)
     bottom = tech.snap(min(t.activ.y1 for t in array.taps) - 1.0)
-    tracks = _drain_tracks(cell, array, geometry, tiles["active"], circuit.site_nets, bottom)
+    tracks = _drain_tracks(cell, array, geometry, tiles["active"], sites.nets, bottom)
     spine = _vbp_spine(cell, array, geometry, tiles["active"], bottom)
 
     width = lsb.via_width()

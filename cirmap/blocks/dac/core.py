@@ -3,11 +3,10 @@
 from cirmap import cells as registry
 from cirmap.circuit import Circuit
 from cirmap.devices import Mos, Resistor
+from cirmap.blocks.dac.segmentation import UNIT_CELLS
 from cirmap.blocks.dac.switch import SWITCH, switch
 from cirmap.blocks.dac.unit import CASCODE, LSB_CELL, unit
 
-# 31 thermometer units of 8 LSB cells, then the binary units of the three LSBs
-UNIT_CELLS = (8,) * 31 + (4, 2, 1)
 REFERENCE_UNITS = 4
 
 # a wide, short cascode in the reference lifts VBC, so the array's LSB cells and cascodes

@@ -22,7 +22,18 @@ PORTS = (
 PORT_NAMES = tuple(name for name, _ in PORTS)
 
 
+def _check(cells, lsb, cascode):
+    if isinstance(cells, bool) or not isinstance(cells, int) or cells < 1:
+        raise ValueError(f"a unit source takes a whole number of LSB cells, at least 1, "
+                         f"not {cells!r}")
+    for part, size in (("LSB cell", lsb), ("cascode", cascode)):
+        if (not isinstance(size, tuple) or len(size) != 2
+                or not all(isinstance(v, (int, float)) and not isinstance(v, bool) for v in size)):
+            raise ValueError(f"the {part} size must be a W and an L in um, not {size!r}")
+
+
 def unit_name(cells=1, lsb=LSB_CELL, cascode=CASCODE):
+    _check(cells, lsb, cascode)
     name = "dac_unit" if cells == 1 else f"dac_unit{cells}"
     if (tuple(lsb), tuple(cascode)) != (LSB_CELL, CASCODE):
         name += f"_{registry.size_word(lsb)}_{registry.size_word(cascode)}"
@@ -30,8 +41,7 @@ def unit_name(cells=1, lsb=LSB_CELL, cascode=CASCODE):
 
 
 def describe(name, cells=1, lsb=LSB_CELL, cascode=CASCODE):
-    if cells < 1:
-        raise ValueError("a unit source needs at least one LSB cell")
+    _check(cells, lsb, cascode)
     circuit = Circuit(name, PORTS)
     source = Mos("pmosHV", *lsb)
     for index in range(cells):
@@ -121,7 +131,13 @@ registry.register(
 
 def unit(cells=1, lsb=LSB_CELL, cascode=CASCODE):
     """The unit source of `cells` LSB cells on one cascode."""
-    return registry.cell("dac_unit", cells=cells, lsb=tuple(lsb), cascode=tuple(cascode))
+    sizes = []
+    for size in (lsb, cascode):
+        try:
+            sizes.append(tuple(size))
+        except TypeError:
+            sizes.append(size)
+    return registry.cell("dac_unit", cells=cells, lsb=sizes[0], cascode=sizes[1])
 
 
 # the single-cell unit and the thermometer unit
