@@ -1,9 +1,16 @@
 import random
+import sys
+from collections import Counter
 from dataclasses import replace
+from functools import cache
+from pathlib import Path
 
 import pytest
 
-from cirmap.route.channel import Branch, ChannelError, Trunk, density, route
+from cirmap.route.channel import Branch, ChannelError, Jog, Trunk, density, route
+
+sys.path.insert(0, str(Path(__file__).parent / "cases"))
+import random_channels  # noqa: E402
 
 # no column holds pins of two different nets, so nothing is constrained
 FREE_TOP = ["A", "B", None, "A", "C", None, "B", None]
@@ -42,6 +49,93 @@ def test_cycle_without_a_pin_to_dogleg_at_fails():
     with pytest.raises(ChannelError, match="nets A, B form a cycle that no dogleg"):
         route(["A", "B"], ["B", "A"])
 
+    # a free column outside the two nets does not help
+    with pytest.raises(ChannelError, match="nets A, B form a cycle that no dogleg at a pin "
+                                           "column or jog in a free column can break"):
+        route(["A", "B", None], ["B", "A", None])
+
+
+def test_cycle_is_broken_in_a_free_column():
+    # A must be above B in column 0 and below it in column 2. Each net has pins in columns 0 and
+    # 2 only, so no pin column lies between, and A, the first net of the cycle, jogs in the free
+    # column 1. Its left piece (0-1) holds B down, B holds its right piece (1-2) down, so the
+    # three pieces take one track each: A 0-1 on 0, B 0-2 on 1, A 1-2 on 2, with the jog from
+    # track 0 to track 2. The density is 2, but no order of these three saves a track.
+    top, bottom = ["A", None, "B"], ["B", None, "A"]
+    channel = route(top, bottom)
+    assert density(top, bottom) == 2
+    assert channel.tracks == 3
+    assert channel.trunks == [Trunk("A", 0, 0, 1), Trunk("B", 1, 0, 2), Trunk("A", 2, 1, 2)]
+    assert channel.jogs == [Jog("A", 1, 0, 2)]
+    assert [(b.net, b.column, b.side, b.track) for b in channel.branches] == [
+        ("B", 0, "bottom", 1), ("A", 0, "top", 0), ("A", 2, "bottom", 2), ("B", 2, "top", 1)]
+
+
+def test_two_cycles_take_a_free_column_each():
+    # A and B form one cycle over columns 0 to 3 and C and D another over columns 1 to 4, and
+    # column 2 is the only free column between them. Once A jogs there, C and D cannot.
+    with pytest.raises(ChannelError, match="nets C, D form a cycle that no dogleg"):
+        route(["A", "C", None, "B", "D"], ["B", "D", None, "A", "C"])
+
+    # With columns 2 and 3 free, A jogs in 2 (the middle of 0 and 4) and C in 3. Column 2 is
+    # then crossed by both pieces of A, by B between them, and by C and D, so it needs 5 tracks
+    # against a density of 4.
+    top, bottom = ["A", "C", None, None, "B", "D"], ["B", "D", None, None, "A", "C"]
+    channel = route(top, bottom)
+    assert density(top, bottom) == 4
+    assert channel.tracks == 5
+    assert [(jog.net, jog.column) for jog in channel.jogs] == [("A", 2), ("C", 3)]
+
+
+def test_free_column_shortens_a_chain():
+    # A (0-1) is above B (0-3) in column 0 and B above C (3-4) in column 3, a chain of three
+    # over a density of 2. B jogs in the free column 2, so that its right piece (2-3) shares
+    # track 0 with A and its left piece (0-2) shares track 1 with C.
+    top, bottom = ["A", None, None, "B", "C"], ["B", "A", None, "C", None]
+    channel = route(top, bottom)
+    assert density(top, bottom) == 2
+    assert channel.trunks == [Trunk("A", 0, 0, 1), Trunk("B", 0, 2, 3), Trunk("B", 1, 0, 2),
+                              Trunk("C", 1, 3, 4)]
+    assert channel.jogs == [Jog("B", 2, 0, 1)]
+
+    # without the free column the chain sets the track count
+    assert route(["A", None, "B", "C"], ["B", "A", "C", None]).tracks == 3
+
+
+def test_tracks_fill_from_the_side_that_needs_fewer():
+    # A (columns 1-4) must be above C (3-4), and B (0-2) is free. From the top, B takes track 0
+    # first, A does not fit beside it, and C must wait for A: 3 tracks. From the bottom, B and
+    # C share the lowest track and A goes above them: 2 tracks, the density. Turned upside
+    # down, the channel needs the top-down fill instead.
+    top, bottom = ["B", None, "B", "A", "A"], [None, "A", "B", "C", "C"]
+    channel = route(top, bottom)
+    assert density(top, bottom) == 2
+    assert channel.trunks == [Trunk("A", 0, 1, 4), Trunk("B", 1, 0, 2), Trunk("C", 1, 3, 4)]
+
+    flipped = route(bottom, top)
+    assert flipped.trunks == [Trunk("B", 0, 0, 2), Trunk("C", 0, 3, 4), Trunk("A", 1, 1, 4)]
+    assert channel.jogs == flipped.jogs == []
+
+
+def test_longest_chain_goes_first():
+    # Pieces: A 3-5, B 0-2 and 2-6, C 0-1, E 1-3 and 3-5, D a feed in column 4. A is above E,
+    # E (1-3) and B (0-2) are above C, so A starts a chain of three. The plain top-down fill
+    # puts B (0-6) on track 0, then A, E and C on a track each: 4 tracks. Taking A first puts
+    # A and B (0-2) on track 0, E (1-5) on track 1, and C and B (2-6) on track 2, so the
+    # channel takes its density of 3 with one jog of B in column 2.
+    top = ["B", "E", "B", "A", "D", "A", None]
+    bottom = ["C", "C", None, "E", "D", "E", "B"]
+    channel = route(top, bottom)
+    assert density(top, bottom) == 3
+    assert channel.tracks == 3
+    assert channel.trunks == [Trunk("B", 0, 0, 2), Trunk("A", 0, 3, 5), Trunk("E", 1, 1, 5),
+                              Trunk("C", 2, 0, 1), Trunk("B", 2, 2, 6)]
+    assert channel.jogs == [Jog("B", 2, 0, 2)]
+
+    # whole nets only: every filling order needs 4 tracks
+    whole = route(top, bottom, doglegs=False)
+    assert (whole.tracks, whole.jogs) == (4, [])
+
 
 def test_track_limit():
     with pytest.raises(ChannelError, match="needs 3 tracks but only 2"):
@@ -55,6 +149,7 @@ def test_hand_worked_channel():
     # vertical constraint graph holds four nets and no track can take two of them.
     # Each track can only take the net whose predecessors sit on earlier tracks, so the
     # left-edge fills one track a net, A to D from the top: 4 tracks, one above the density.
+    # No net has a third pin column and no column is free, so no jog can shorten the chain.
     top = ["A", "B", "C", None, None]
     bottom = ["B", "C", "D", "A", "D"]
     channel = route(top, bottom)
@@ -64,11 +159,22 @@ def test_hand_worked_channel():
         ("A", 0), ("B", 1), ("C", 2), ("D", 3)]
 
 
-def test_single_pin_and_facing_pins():
-    channel = route(["A", "B", "C"], ["A", None, None])
+def test_facing_pins():
+    channel = route(["A", None, "C"], ["A", None, "C"])
     assert channel.tracks == 0
-    assert [(feed.net, feed.column) for feed in channel.feeds] == [("A", 0)]
+    assert [(feed.net, feed.column) for feed in channel.feeds] == [("A", 0), ("C", 2)]
     assert channel.trunks == channel.branches == []
+
+
+def test_single_pin_is_refused():
+    with pytest.raises(ChannelError, match="a net needs two pins, but B has only one"):
+        route(["A", "B", "C"], ["A", None, "C"])
+    with pytest.raises(ChannelError, match="but B, D have only one"):
+        route(["A", "B", "C", "D"], ["A", None, "C", None])
+
+    channel = route(["A", "B", "B"], ["A", None, None])
+    with pytest.raises(ChannelError, match="but B has only one"):
+        replace(channel, top=("A", "B", None)).check()
 
 
 @pytest.mark.parametrize("top, bottom, message", [
@@ -95,10 +201,54 @@ def test_random_channel():
     nets = [f"n{i}" for i in range(14)] + [None] * 4
     top = [rng.choice(nets) for _ in range(40)]
     bottom = [rng.choice(nets) for _ in range(40)]
+    count = Counter(top + bottom)
+    top = [net if count[net] > 1 else None for net in top]
+    bottom = [net if count[net] > 1 else None for net in bottom]
     channel = route(top, bottom)
     channel.check()
     assert channel.tracks >= density(top, bottom)
     assert channel.jogs
+
+
+# seeded random channels, with a cycle that no pin or free column breaks in seeds 9 and 10
+MISSES = {
+    9: "miss:route:seed9 nets n2 and n28 both span columns 31 to 33 with no pin between and "
+       "hold each other down at either end, and column 32 holds pins on both sides",
+    10: "miss:route:seed10 nets n7, n9 and n27 form a cycle over columns 20 to 40 in which no "
+        "column is free",
+}
+
+
+@cache
+def random_route(seed):
+    top, bottom = random_channels.channel(seed)
+    try:
+        return density(top, bottom), route(top, bottom)
+    except ChannelError as error:
+        return density(top, bottom), error
+
+
+@pytest.mark.parametrize("seed", [
+    pytest.param(seed, marks=pytest.mark.xfail(strict=True, raises=ChannelError,
+                                               reason=MISSES[seed]))
+    if seed in MISSES else seed for seed in random_channels.SEEDS])
+def test_random_channels(seed):
+    least, channel = random_route(seed)
+    if isinstance(channel, ChannelError):
+        raise channel
+    channel.check()
+    assert least <= channel.tracks <= least + 1
+
+
+def test_random_channels_summary():
+    results = {seed: random_route(seed) for seed in random_channels.SEEDS}
+    routed = {seed: (least, channel.tracks) for seed, (least, channel) in results.items()
+              if not isinstance(channel, ChannelError)}
+    mean = sum(tracks / least for least, tracks in routed.values()) / len(routed)
+    print(f"\nrandom channels: {len(routed)} of {len(results)} route, "
+          f"mean tracks over density {mean:.4f}")
+    assert sorted(routed) == [seed for seed in random_channels.SEEDS if seed not in MISSES]
+    assert all(tracks <= least + 1 for least, tracks in routed.values())
 
 
 # check, on channels altered after routing

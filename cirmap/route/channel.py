@@ -2,9 +2,10 @@
 
 Nets are placed on horizontal tracks by the constrained left-edge method of "Wire Routing by
 Optimizing Channel Assignment within Large Apertures": a net whose top pin shares a column with
-another net's bottom pin must take a higher track. When these vertical constraints form a cycle, we
-split the nets on it at their pin columns into pieces joined by vertical jogs, as in "A Dogleg
-Channel Router". Track 0 is next to the top side.
+another net's bottom pin must take a higher track. As in "A Dogleg Channel Router", every net is
+split at its pin columns into pieces joined by vertical jogs, and a cycle of these constraints that
+no pin column breaks is broken by a jog in a free column, one with no pin on either side. We fill
+the tracks in several orders and keep the one with the fewest tracks. Track 0 is next to the top.
 """
 
 from collections import defaultdict, namedtuple
@@ -49,7 +50,7 @@ class Feed:
     column: int
 
 
-# a stretch of one net's trunk between two of its pin columns, one node of the constraint graph
+# a stretch of one net's trunk between two columns where it may jog, a node of the constraint graph
 Piece = namedtuple("Piece", "first last net")
 
 # a vertical wire from track upper to track lower, the sides counting as tracks -1 and tracks
@@ -95,49 +96,164 @@ def density(top, bottom):
     return max(crossing, default=0)
 
 
+def _single_pins(pins):
+    lonely = sorted(net for net, places in pins.items() if len(places) == 1)
+    if lonely:
+        raise ChannelError(f"a net needs two pins, but {', '.join(lonely)} "
+                           f"{'has' if len(lonely) == 1 else 'have'} only one")
+
+
 def _constraints(pieces, top, bottom):
-    """For every piece, the pieces that must sit on a higher track."""
-    above = {piece: set() for piece in pieces}
+    """For every piece, the pieces that must sit on a higher track and the columns that say so."""
+    by_net = defaultdict(list)
+    for piece in pieces:
+        by_net[piece.net].append(piece)
+    above = {piece: {} for piece in pieces}
     for column, (upper, lower) in enumerate(zip(top, bottom)):
         if upper is None or lower is None or upper == lower:
             continue
-        high = [p for p in pieces if p.net == upper and p.first <= column <= p.last]
-        low = [p for p in pieces if p.net == lower and p.first <= column <= p.last]
-        for piece in low:
-            above[piece].update(high)
+        high = [p for p in by_net[upper] if p.first <= column <= p.last]
+        for low in by_net[lower]:
+            if low.first <= column <= low.last:
+                for piece in high:
+                    above[low].setdefault(piece, []).append(column)
     return above
 
 
-def _cyclic(above):
-    """Pieces that lie on a cycle of the constraint graph."""
-    found = []
-    for start in above:
-        seen, stack = set(), list(above[start])
+def _invert(above):
+    below = {piece: {} for piece in above}
+    for piece, higher in above.items():
+        for other, columns in higher.items():
+            below[other][piece] = columns
+    return below
+
+
+def _cycle(above):
+    """The shortest cycle through the first piece in sorted order that lies on one, or None."""
+    # peel off the pieces with nothing left above them; the rest lie on or below a cycle
+    below = _invert(above)
+    count = {piece: len(higher) for piece, higher in above.items()}
+    settled = [piece for piece, left in count.items() if left == 0]
+    while settled:
+        piece = settled.pop()
+        for other in below[piece]:
+            count[other] -= 1
+            if count[other] == 0:
+                settled.append(other)
+    stuck = sorted(piece for piece, left in count.items() if left)
+
+    for start in stuck:
+        parent, frontier = {}, [start]
+        while frontier and start not in parent:
+            following = []
+            for piece in frontier:
+                for other in sorted(above[piece]):
+                    if other not in parent:
+                        parent[other] = piece
+                        following.append(other)
+            frontier = following
+        if start in parent:
+            cycle, piece = [], parent[start]
+            while piece != start:
+                cycle.append(piece)
+                piece = parent[piece]
+            return [start] + cycle[::-1]
+    return None
+
+
+def _apart(held_down, held_up, column):
+    """Whether column lies between the columns that hold a piece down and those that hold it up."""
+    return max(held_down) < column < min(held_up) or max(held_up) < column < min(held_down)
+
+
+def _cycle_error(cycle, reason):
+    names = ", ".join(sorted({piece.net for piece in cycle}))
+    return ChannelError(f"the vertical constraints of nets {names} form a cycle that {reason}")
+
+
+def _break_cycles(pieces, top, bottom):
+    """Split pieces at free columns until the constraint graph has no cycle."""
+    unused = [column for column, pair in enumerate(zip(top, bottom)) if pair == (None, None)]
+    pieces = sorted(pieces)
+    while True:
+        above = _constraints(pieces, top, bottom)
+        cycle = _cycle(above)
+        if cycle is None:
+            return pieces, above, unused
+
+        # a piece held down on one side of a free column and up on the other splits there
+        split = None
+        for index, piece in enumerate(cycle):
+            held_down = above[cycle[index - 1]][piece]
+            held_up = above[piece][cycle[(index + 1) % len(cycle)]]
+            middle = (min(held_down + held_up) + max(held_down + held_up)) / 2
+            between = [column for column in unused if _apart(held_down, held_up, column)]
+            if between:
+                split = piece, min(between, key=lambda column: (abs(column - middle), column))
+                break
+        if split is None:
+            raise _cycle_error(cycle, "no dogleg at a pin column or jog in a free column can break")
+        piece, column = split
+        unused.remove(column)
+        pieces.remove(piece)
+        pieces = sorted(pieces + [Piece(piece.first, column, piece.net),
+                                  Piece(column, piece.last, piece.net)])
+
+
+def _chains(graph):
+    """The number of pieces on the longest path that starts at each piece and follows graph."""
+    length = {}
+    for start in graph:
+        stack = [start]
         while stack:
-            piece = stack.pop()
-            if piece not in seen:
-                seen.add(piece)
-                stack.extend(above[piece])
-        if start in seen:
-            found.append(start)
-    return found
+            piece = stack[-1]
+            if piece in length:
+                stack.pop()
+                continue
+            waiting = [other for other in graph[piece] if other not in length]
+            if waiting:
+                stack.extend(waiting)
+            else:
+                length[piece] = 1 + max((length[other] for other in graph[piece]), default=0)
+                stack.pop()
+    return length
 
 
-def _left_edge(pieces, above):
-    track_of = {}
-    waiting = sorted(pieces)
-    track = 0
+# track filling orders: the sides filled in turn, and whether the longest chain goes first
+PLANS = [((TOP,), False), ((BOTTOM,), False), ((TOP, BOTTOM), False),
+         ((TOP,), True), ((BOTTOM,), True), ((TOP, BOTTOM), True)]
+
+
+def _assign(pieces, above, sides, longest):
+    """Tracks of the pieces, filled from the sides in turn; the top side fills downwards."""
+    below = _invert(above)
+    holding = {TOP: above, BOTTOM: below}
+    chain = {TOP: _chains(below), BOTTOM: _chains(above)}
+    filled = {TOP: [], BOTTOM: []}
+    placed = {TOP: set(), BOTTOM: set()}
+    waiting = set(pieces)
+    turn = 0
     while waiting:
-        # pieces placed on this track do not release the ones below them until the next track
-        ready = [p for p in waiting if all(q in track_of for q in above[p])]
-        end = net = None
+        side = sides[turn % len(sides)]
+        turn += 1
+
+        # pieces placed on this track do not release their neighbours until the next track
+        ready = [p for p in waiting if all(q in placed[side] for q in holding[side][p])]
+        if longest:
+            ready.sort(key=lambda p: (-chain[side][p], p))
+        else:
+            ready.sort()
+        track = []
         for piece in ready:
-            if end is None or piece.first > end or (piece.net == net and piece.first == end):
-                track_of[piece] = track
-                end, net = piece.last, piece.net
-        waiting = [p for p in waiting if p not in track_of]
-        track += 1
-    return track_of
+            if all(q.net == piece.net or q.last < piece.first or piece.last < q.first
+                   for q in track):
+                track.append(piece)
+        filled[side].append(track)
+        placed[side].update(track)
+        waiting.difference_update(track)
+
+    tracks = filled[TOP] + filled[BOTTOM][::-1]
+    return {piece: index for index, track in enumerate(tracks) for piece in track}
 
 
 @dataclass
@@ -181,6 +297,7 @@ class Channel:
     def check(self):
         """Re-verify the wires: no shorts on a track or in a column, every net in one piece."""
         top, bottom, pins = _pins(self.top, self.bottom)
+        _single_pins(pins)
         width = len(top)
         owner = {(side, column): net for net, places in pins.items() for column, side in places}
         wired = {net for net, places in pins.items() if len(places) > 1}
@@ -245,35 +362,8 @@ class Channel:
                 raise ChannelError(f"the wires of net {net} do not join all its pins in one piece")
 
 
-def route(top, bottom, tracks=None, doglegs=True):
-    """Route a channel, using at most tracks tracks (None for any number)."""
-    top, bottom, pins = _pins(top, bottom)
-    if tracks is not None and not _whole(tracks):
-        raise ChannelError(f"tracks must be a whole number of tracks, not {tracks!r}")
-
-    # constraint graph, split at pin columns where it has a cycle
-    columns = _columns(pins)
-    pieces = [Piece(found[0], found[-1], net) for net, found in columns.items()]
-    above = _constraints(pieces, top, bottom)
-    cycle = _cyclic(above)
-    if cycle and doglegs:
-        split = {piece.net for piece in cycle}
-        pieces = [p for p in pieces if p.net not in split]
-        for net in sorted(split):
-            pieces += [Piece(a, b, net) for a, b in zip(columns[net], columns[net][1:])]
-        above = _constraints(pieces, top, bottom)
-        cycle = _cyclic(above)
-    if cycle:
-        names = ", ".join(sorted({piece.net for piece in cycle}))
-        reason = "no dogleg at a pin column can break" if doglegs else "needs doglegs"
-        raise ChannelError(f"the vertical constraints of nets {names} form a cycle that {reason}")
-
-    track_of = _left_edge(pieces, above)
-    used = max(track_of.values(), default=-1) + 1
-    if tracks is not None and used > tracks:
-        raise ChannelError(f"the channel needs {used} tracks but only {tracks} are allowed "
-                           f"(density {density(top, bottom)})")
-
+def _wire(top, bottom, pins, track_of):
+    """The channel's wires for pieces on tracks."""
     # trunks, joining pieces of one net that meet on a track
     trunks = []
     for piece in sorted(track_of, key=lambda p: (track_of[p], p.first)):
@@ -284,23 +374,97 @@ def route(top, bottom, tracks=None, doglegs=True):
         else:
             trunks.append(Trunk(piece.net, track, piece.first, piece.last))
 
-    # branches to the nearest piece, jogs between the pieces of a pin column
+    # branches to the nearest piece, jogs between the pieces of a column
+    pieces_of = defaultdict(list)
+    for piece in track_of:
+        pieces_of[piece.net].append(piece)
     branches, jogs, feeds = [], [], []
     for net, places in pins.items():
-        if net not in columns:
-            if len(places) == 2:
-                feeds.append(Feed(net, places[0][0]))
+        if net not in pieces_of:
+            feeds.append(Feed(net, places[0][0]))
             continue
-        for column in columns[net]:
-            here = sorted({track for piece, track in track_of.items()
-                           if piece.net == net and piece.first <= column <= piece.last})
+        ends = {column for column, _ in places}
+        ends.update(column for piece in pieces_of[net] for column in (piece.first, piece.last))
+        for column in sorted(ends):
+            here = sorted({track_of[p] for p in pieces_of[net] if p.first <= column <= p.last})
             for side in (side for at, side in places if at == column):
                 branches.append(Branch(net, column, side, here[0] if side == TOP else here[-1]))
             if len(here) > 1:
                 jogs.append(Jog(net, column, here[0], here[-1]))
 
-    channel = Channel(tuple(top), tuple(bottom), used, trunks,
-                      sorted(branches, key=lambda b: (b.column, b.side)),
-                      sorted(jogs, key=lambda j: j.column), sorted(feeds, key=lambda f: f.column))
-    channel.check()
-    return channel
+    return Channel(tuple(top), tuple(bottom), max(track_of.values(), default=-1) + 1, trunks,
+                   sorted(branches, key=lambda b: (b.column, b.side)),
+                   sorted(jogs, key=lambda j: (j.column, j.upper)),
+                   sorted(feeds, key=lambda f: f.column))
+
+
+def _better(channel, best):
+    return best is None or (channel.tracks, len(channel.jogs)) < (best.tracks, len(best.jogs))
+
+
+def _best(top, bottom, pins, choices):
+    best = None
+    for pieces, above, _ in choices:
+        for sides, longest in PLANS:
+            channel = _wire(top, bottom, pins, _assign(pieces, above, sides, longest))
+            if _better(channel, best):
+                best = channel
+    return best
+
+
+def _shorten(top, bottom, pins, pieces, above, unused, best):
+    """Split pieces at the free columns left over, one at a time, while each split saves a track."""
+    least = density(top, bottom)
+    unused = list(unused)
+    while best.tracks > least and unused:
+        below = _invert(above)
+        found = None
+        for piece in pieces:
+            held_down = [c for columns in below[piece].values() for c in columns]
+            held_up = [c for columns in above[piece].values() for c in columns]
+            if not held_down or not held_up:
+                continue
+            for column in (column for column in unused if _apart(held_down, held_up, column)):
+                trial = sorted([p for p in pieces if p != piece]
+                               + [Piece(piece.first, column, piece.net),
+                                  Piece(column, piece.last, piece.net)])
+                trial_above = _constraints(trial, top, bottom)
+                channel = _best(top, bottom, pins, [(trial, trial_above, [])])
+                if channel.tracks < best.tracks and (found is None or _better(channel, found[0])):
+                    found = channel, trial, trial_above, column
+        if found is None:
+            break
+        best, pieces, above, column = found
+        unused.remove(column)
+    return best
+
+
+def route(top, bottom, tracks=None, doglegs=True):
+    """Route a channel, using at most tracks tracks (None for any number)."""
+    top, bottom, pins = _pins(top, bottom)
+    if tracks is not None and not _whole(tracks):
+        raise ChannelError(f"tracks must be a whole number of tracks, not {tracks!r}")
+    _single_pins(pins)
+
+    # whole nets where they have no cycle, pieces between pin columns with doglegs
+    columns = _columns(pins)
+    whole = [Piece(found[0], found[-1], net) for net, found in columns.items()]
+    above = _constraints(whole, top, bottom)
+    cycle = _cycle(above)
+    choices = [] if cycle else [(whole, above, [])]
+    if doglegs:
+        split = [Piece(first, last, net)
+                 for net, found in columns.items() for first, last in zip(found, found[1:])]
+        choices.append(_break_cycles(split, top, bottom))
+    elif cycle:
+        raise _cycle_error(cycle, "needs doglegs")
+
+    # the fewest tracks, then the fewest jogs, of every filling order
+    best = _best(top, bottom, pins, choices)
+    if doglegs:
+        best = _shorten(top, bottom, pins, *choices[-1], best)
+    if tracks is not None and best.tracks > tracks:
+        raise ChannelError(f"the channel needs {best.tracks} tracks but only {tracks} are allowed "
+                           f"(density {density(top, bottom)})")
+    best.check()
+    return best
