@@ -6,7 +6,7 @@ from cirmap.route.channel import route
 from cirmap.route.draw import branch_pitch, draw_channel, track_pitch
 
 # a dogleg, two trunks ending and starting in neighbouring columns of one track, a feed
-TOP = ["A", None, "B", "C", "C", "F", "G"]
+TOP = ["A", None, "B", "C", "C", "F", None]
 BOTTOM = ["B", "A", "A", "D", None, "F", "D"]
 
 
