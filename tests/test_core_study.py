@@ -71,3 +71,49 @@ def test_resistor_bodies_move_to_vss_alone(study):
     edited = study.resistors_over_substrate(text)
     changed = [pair for pair in zip(text.splitlines(), edited.splitlines()) if pair[0] != pair[1]]
     assert len(changed) == 2 and all(" VSS rhigh " in new for _, new in changed)
+
+
+def made_up_unit(index=0):
+    """Unit figures in S, chosen unequal so that a swapped, doubled or missing stage shows."""
+    values = {"lsb": 1.5e-9, "source_shunt": 0.5e-9,
+              "cascode_gm": 3e-9, "cascode_gmb": 1e-9, "cascode_gds": 4e-9, "drain_shunt": 0.2e-9,
+              "switch_gm": 0.6e-9, "switch_gmb": 0.4e-9, "switch_gds": 8e-9, "output_shunt": 0.05e-9}
+    return {f"u{index}_{name}": value for name, value in values.items()}
+
+
+def test_hand_stack_by_hand(study):
+    # in nS: cascode 2 x 4 / (2 + 3 + 1 + 4) = 0.8, plus 0.2 on its drain gives 1.0,
+    # switch 1.0 x 8 / (1.0 + 0.6 + 0.4 + 8) = 0.8, plus 0.05 on OUTP gives 0.85
+    cascode, switch = study.Device(3e-9, 1e-9, 4e-9), study.Device(0.6e-9, 0.4e-9, 8e-9)
+    conductance = study.stack_conductance(2e-9, [(cascode, 0.2e-9), (switch, 0.05e-9)])
+    assert conductance == pytest.approx(0.85e-9, rel=1e-12)
+
+
+def test_hand_unit_reads_each_device_in_its_place(study):
+    # 0.85 nS as above, rshunt's 2 fS lies far inside the tolerance
+    assert study.unit_conductance(made_up_unit(), 0) == pytest.approx(0.85e-9, rel=1e-5)
+
+    # 34 such units in parallel
+    figures = {}
+    for index in range(34):
+        figures.update(made_up_unit(index))
+    assert study.hand_rout_mohm(figures) == pytest.approx(1 / (34 * 0.85e-9) / 1e6, rel=1e-5)
+
+
+def test_hand_unit_with_a_figure_missing_fails(study):
+    figures = made_up_unit()
+    del figures["u0_switch_gds"]
+    with pytest.raises(sim.SimError, match="u0_switch_gds"):
+        study.unit_conductance(figures, 0)
+    with pytest.raises(sim.SimError, match="no figure u1_"):
+        study.hand_rout_mohm(made_up_unit())
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_open_cascode_gate_meets_its_hand_figure(study, tmp_path, corner):
+    simulated, hand, figures = study.rout_case("open", corner, tmp_path)
+
+    # the open cascode is in triode, an intact one passes on about 0.2 %
+    assert study.swing_factor(figures, 0, "cascode") > 0.5
+    assert study.swing_factor(figures, 1, "cascode") < 0.05
+    assert hand == pytest.approx(simulated, rel=0.10)

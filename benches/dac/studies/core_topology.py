@@ -7,6 +7,7 @@ where part is ripple, rout, zout, iref, crossings or all.
 import re
 import sys
 import time
+from collections import namedtuple
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[3]
@@ -120,23 +121,71 @@ def ripple(folder):
 
 
 # output resistance intact and under the two cascode faults
-HAND_ROUT = "\n".join(
-    f"let gl{i} = {UNIT_CELLS[i]} * @n.xdut.xu{i}.xm1.nsg13_hv_pmos[gds]\n"
-    f"let gcas{i} = @n.xdut.xu{i}.xmc.nsg13_hv_pmos[gm] + @n.xdut.xu{i}.xmc.nsg13_hv_pmos[gmb]"
-    f" + @n.xdut.xu{i}.xmc.nsg13_hv_pmos[gds]\n"
-    f"let gd{i} = @n.xdut.xu{i}.xmc.nsg13_hv_pmos[gds]\n"
-    f"let gj{i} = abs(@n.xdut.xu{i}.xmc.nsg13_hv_pmos[gjd]) + abs(@n.xdut.xw{i}.xmp.nsg13_hv_pmos[gjd])"
-    f" + abs(@n.xdut.xw{i}.xmp.nsg13_hv_pmos[gjs]) + abs(@n.xdut.xw{i}.xmn.nsg13_hv_pmos[gjs])\n"
-    f"let gu{i} = 1 / (gcas{i} / (gd{i} * gl{i}) + 1 / gl{i}) + gj{i}"
-    for i in range(len(UNIT_CELLS)))
-HAND_ROUT += "\nlet rhand_dc_mohm = 1 / (" + " + ".join(f"gu{i}" for i in range(len(UNIT_CELLS))) + ") / 1e6"
-HAND_ROUT += "\nlet rlsb_mohm = 1 / (" + " + ".join(f"gl{i}" for i in range(len(UNIT_CELLS))) + ") / 1e6"
-HAND_ROUT += "\nlet gl_unit0 = gl0\nlet gu_unit0 = gu0\nprint rhand_dc_mohm rlsb_mohm gl_unit0 gu_unit0"
-
+Device = namedtuple("Device", "gm gmb gds")
 
 # Every node gets rshunt to VSS so that a floating gate has a figure. The plan's 1e12 puts
 # 1 pS on OUTP and on each of the 34 cascode drains, which reads 8.2 GOhm at tt as 6.2 GOhm.
 RSHUNT = "1e15"
+
+
+def stack_conductance(base, stages):
+    """Small-signal conductance into the top of a series stack of devices.
+
+    base is the conductance from the lowest node to AC ground. Each stage is a device with its
+    source on the node below and its gate and bulk on AC ground, then a shunt from its drain to
+    AC ground. A device passes on g gds / (g + gm + gmb + gds) of the conductance g below it.
+    """
+    conductance = base
+    for device, shunt in stages:
+        conductance = conductance * device.gds / (conductance + device.gm + device.gmb + device.gds) + shunt
+    return conductance
+
+
+def _operating_point(index):
+    cells = [f"@n.xdut.xu{index}.xm{cell}.nsg13_hv_pmos" for cell in range(1, UNIT_CELLS[index] + 1)]
+    cascode = f"@n.xdut.xu{index}.xmc.nsg13_hv_pmos"
+    on, off = f"@n.xdut.xw{index}.xmp.nsg13_hv_pmos", f"@n.xdut.xw{index}.xmn.nsg13_hv_pmos"
+    quantities = {
+        "lsb": " + ".join(f"{cell}[gds]" for cell in cells),
+        "source_shunt": " + ".join(f"abs({cell}[gjd])" for cell in cells) + f" + abs({cascode}[gjs])",
+        "cascode_gm": f"{cascode}[gm]",
+        "cascode_gmb": f"{cascode}[gmb]",
+        "cascode_gds": f"{cascode}[gds]",
+        "drain_shunt": f"abs({cascode}[gjd]) + abs({on}[gjs]) + abs({off}[gjs])",
+        "switch_gm": f"{on}[gm]",
+        "switch_gmb": f"{on}[gmb]",
+        "switch_gds": f"{on}[gds]",
+        "output_shunt": f"abs({on}[gjd])",
+    }
+    lines = [f"let u{index}_{name} = {value}" for name, value in quantities.items()]
+    return lines + ["print " + " ".join(f"u{index}_{name}" for name in quantities)]
+
+
+OPERATING_POINT = "\n".join(line for i in range(len(UNIT_CELLS)) for line in _operating_point(i))
+
+
+def unit_conductance(figures, index):
+    """One unit at OUTP: its LSB cells, cascode and ON switch in series, from the printed op point."""
+    def value(name):
+        return sim.figure(figures, f"u{index}_{name}")
+
+    cascode = Device(value("cascode_gm"), value("cascode_gmb"), value("cascode_gds"))
+    switch = Device(value("switch_gm"), value("switch_gmb"), value("switch_gds"))
+    # rshunt sits on every node as well, 1 fS against about 4 pS a unit
+    shunt = 1 / float(RSHUNT)
+    base = value("lsb") + value("source_shunt") + shunt
+    return stack_conductance(base, [(cascode, value("drain_shunt") + shunt),
+                                    (switch, value("output_shunt"))])
+
+
+def hand_rout_mohm(figures):
+    return 1 / sum(unit_conductance(figures, i) for i in range(len(UNIT_CELLS))) / 1e6
+
+
+def swing_factor(figures, index, device):
+    """gds / (gm + gmb + gds) of unit index's cascode or ON switch, for the table."""
+    gm, gmb, gds = (sim.figure(figures, f"u{index}_{device}_{name}") for name in ("gm", "gmb", "gds"))
+    return gds / (gm + gmb + gds)
 
 
 def open_cascode_gate(text):
@@ -152,26 +201,32 @@ def cut_cascode_bias(text):
     return text
 
 
+ROUT_CASES = {
+    "intact": ("intact", lambda text: text, "vbc"),
+    "open": ("unit 0 cascode gate open", open_cascode_gate, "xdut.vbc_open"),
+    "cut": ("VBC cut at the bank", cut_cascode_bias, "xdut.vbc_cut"),
+}
+
+
+def rout_case(case, corner, folder):
+    """Simulated and hand DC output resistance of one case, with the run's figures."""
+    _, edit, gate = ROUT_CASES[case]
+    extra = OPERATING_POINT + f"\nlet gate_v = v({gate})\nprint gate_v"
+    deck = replaced(bench(extra), "\nVdd VDD", f"\n.option rshunt={RSHUNT}\nVdd VDD")
+    figures = run(deck, edit(netlist()), folder, corner)
+    return sim.figure(figures, "rout_dc_mohm"), hand_rout_mohm(figures), figures
+
+
 def rout(folder):
-    deck = replaced(bench(HAND_ROUT), "\nVdd VDD", f"\n.option rshunt={RSHUNT}\nVdd VDD")
-    print("| case | corner | DC output resistance | hand |")
-    print("| --- | --- | --- | --- |")
-    intact = {c: run(deck, netlist(), Path(folder) / "rout" / "intact" / c, c) for c in CORNERS}
-    for corner, figures in intact.items():
-        print(f"| intact | {corner} | {sim.figure(figures, 'rout_dc_mohm'):.0f} MOhm "
-              f"| {sim.figure(figures, 'rhand_dc_mohm'):.0f} MOhm |")
-    for corner in CORNERS:
-        # unit 0 gives its LSB cells' gds at the faulted point in place of its cascoded conductance
-        opened = replaced(deck, "\nprint rhand_dc_mohm", "\nlet open_gate_v = v(xdut.vbc_open)\nprint open_gate_v\nprint rhand_dc_mohm")
-        figures = run(opened, open_cascode_gate(netlist()), Path(folder) / "rout" / "open" / corner, corner)
-        others = 1 / sim.figure(intact[corner], "rhand_dc_mohm") - sim.figure(intact[corner], "gu_unit0") * 1e6
-        hand = 1 / (others + sim.figure(figures, "gl_unit0") * 1e6)
-        print(f"| unit 0 cascode gate open | {corner} | {sim.figure(figures, 'rout_dc_mohm'):.0f} MOhm "
-              f"| {hand:.0f} MOhm | gate at {sim.figure(figures, 'open_gate_v'):.2f} V |")
-    for corner in CORNERS:
-        figures = run(deck, cut_cascode_bias(netlist()), Path(folder) / "rout" / "cut" / corner, corner)
-        print(f"| VBC cut at the bank | {corner} | {sim.figure(figures, 'rout_dc_mohm'):.0f} MOhm "
-              f"| {sim.figure(figures, 'rlsb_mohm'):.0f} MOhm |")
+    print("| case | corner | DC output resistance | hand | hand / simulated | unit 0 cascode factor "
+          "| unit 0 switch factor | unit 0 cascode gate |")
+    print("| --- | --- | --- | --- | --- | --- | --- | --- |")
+    for case, (label, _, _) in ROUT_CASES.items():
+        for corner in CORNERS:
+            simulated, hand, figures = rout_case(case, corner, Path(folder) / "rout" / case / corner)
+            print(f"| {label} | {corner} | {simulated:.0f} MOhm | {hand:.0f} MOhm | {hand / simulated:.3f} "
+                  f"| {swing_factor(figures, 0, 'cascode'):.3f} | {swing_factor(figures, 0, 'switch'):.3f} "
+                  f"| {sim.figure(figures, 'gate_v'):.2f} V |")
 
 
 # OUTP impedance at 500 kHz against the capacitance summed by hand
