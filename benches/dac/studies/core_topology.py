@@ -213,20 +213,23 @@ def rout_case(case, corner, folder):
     _, edit, gate = ROUT_CASES[case]
     extra = OPERATING_POINT + f"\nlet gate_v = v({gate})\nprint gate_v"
     deck = replaced(bench(extra), "\nVdd VDD", f"\n.option rshunt={RSHUNT}\nVdd VDD")
+    # the hand figure takes the switch well as AC ground, so the run reports how far it follows
+    swing = "\nlet vddq_swing = mag(v(xdut.vddq))\nprint rout_dc_mohm vddq_swing\n"
+    deck = replaced(deck, "\nprint rout_dc_mohm\n", swing)
     figures = run(deck, edit(netlist()), folder, corner)
     return sim.figure(figures, "rout_dc_mohm"), hand_rout_mohm(figures), figures
 
 
 def rout(folder):
     print("| case | corner | DC output resistance | hand | hand / simulated | unit 0 cascode factor "
-          "| unit 0 switch factor | unit 0 cascode gate |")
-    print("| --- | --- | --- | --- | --- | --- | --- | --- |")
+          "| unit 0 switch factor | unit 0 cascode gate | VDDQ swing |")
+    print("| --- | --- | --- | --- | --- | --- | --- | --- | --- |")
     for case, (label, _, _) in ROUT_CASES.items():
         for corner in CORNERS:
             simulated, hand, figures = rout_case(case, corner, Path(folder) / "rout" / case / corner)
             print(f"| {label} | {corner} | {simulated:.0f} MOhm | {hand:.0f} MOhm | {hand / simulated:.3f} "
                   f"| {swing_factor(figures, 0, 'cascode'):.3f} | {swing_factor(figures, 0, 'switch'):.3f} "
-                  f"| {sim.figure(figures, 'gate_v'):.2f} V |")
+                  f"| {sim.figure(figures, 'gate_v'):.2f} V | {sim.figure(figures, 'vddq_swing') * 100:.1f} % |")
 
 
 # OUTP impedance at 500 kHz against the capacitance summed by hand
