@@ -59,15 +59,26 @@ With the 1 MOhm series resistors the core takes 100 fF on IREF and stays within 
 
 ## Output resistance and the cascode faults
 
-`python3 benches/dac/studies/core_topology.py rout` reads the DC output resistance intact, with unit 0's cascode gate on a net of its own, and with VBC cut where it enters the array. Every node carries rshunt = 1e15 Ohm to VSS, so that a floating gate has a defined voltage (it settles at 0 V). The hand figures come from each run's own operating point. Intact, each unit gives (gm_c + gmb_c + gds_c) / (gds_c n gds_l) + 1 / (n gds_l) for its n LSB cells, in parallel with the junction conductance of its cascode drain and switches, and the 34 units are in parallel. With the gate open, unit 0 gives its 8 LSB cells' conductance at the faulted point in place of its cascoded one. With VBC cut, every cascode is in triode and the 255 LSB cells face OUTP.
+`python3 benches/dac/studies/core_topology.py rout` reads the DC output resistance intact, with unit 0's cascode gate on a net of its own, and with VBC cut where it enters the array. Every node carries rshunt = 1e15 Ohm to VSS, so that a floating gate has a defined voltage (it settles at 0 V).
+
+The hand figures come from each run's own operating point. Each unit is a series stack of its n LSB cells, its cascode and its ON switch, with every gate and body taken as AC ground. The LSB cells give n gds_l, and each device above them passes on g gds / (g + gm + gmb + gds) of the conductance g below it. The junctions are added as shunts on the node where they sit (the LSB drains and the cascode source on S, the cascode drain and both switch sources on D, the ON switch's drain on OUTP), and the 34 units are in parallel. The same sum serves all three cases, because a fault changes only the operating point of the units it reaches. When g is small against the device's own conductances, the factor is gds / (gm + gmb + gds). It is 0.002 to 0.004 for a saturated cascode, the inverse of the usual cascode gain, but a cascode whose gate has fallen to 0 V is in triode and passes on most of what lies below it. The ON switch is in deep triode in every unit and passes on 95 to 97 %.
+
+| gds / (gm + gmb + gds) | tt | ss | ff |
+| --- | --- | --- | --- |
+| ON switch | 0.947 | 0.945 | 0.965 |
+| cascode with its gate at 0 V | 0.825 | 0.845 | 0.813 |
+
+The figures are from `python3 benches/dac/studies/core_topology.py rout` at commit 011a1d0.
 
 | case | tt | ss | ff |
 | --- | --- | --- | --- |
-| intact | 8034 MOhm (hand 7631) | 3071 MOhm (hand 2892) | 9499 MOhm (hand 9223) |
-| unit 0's cascode gate open | 1337 MOhm (hand 1076) | 861 MOhm (hand 720) | 1616 MOhm (hand 1309) |
-| VBC cut at the bank | 50 MOhm (hand 39) | 37 MOhm (hand 30) | 61 MOhm (hand 48) |
+| intact | 8034 MOhm (hand 8036) | 3071 MOhm (hand 3026) | 9499 MOhm (hand 9531) |
+| unit 0's cascode gate open | 1337 MOhm (hand 1338) | 861 MOhm (hand 853) | 1616 MOhm (hand 1617) |
+| VBC cut at the bank | 50 MOhm (hand 50) | 37 MOhm (hand 37) | 61 MOhm (hand 61) |
 
-The intact figures agree with the hand sum within 7 %. One open cascode gate brings the core under the 2 GOhm row at every corner, with margin, so the fault of finding 2 can be caught by `spec:rout_dc`. The faulted figures read 20 to 28 % above their hand figures. We have not found what the hand figures leave out there, but both lie far from the 2 GOhm bound.
+Every hand figure is within 1.5 % of the simulation. An earlier form took a faulted unit's LSB cells straight to OUTP, leaving out both the triode cascode and the switch, and the simulation read 20 to 28 % above it. It also left the switch out of the intact units, whose hand figures were then 3 to 6 % low (7631, 2892 and 9223 MOhm). Most of the 1.5 % left at ss comes from the switch well. At 125 C the junctions carry 28 % of the intact conductance, much of it through the switches' junctions into VDDQ, and VDDQ follows OUTP by 6 % at 1 mHz while the hand figure takes it as AC ground. `tests/test_core_study.py` holds the gate-open hand figure within 10 % of the simulation at the three corners.
+
+One open cascode gate brings the core under the 2 GOhm row at every corner, with margin, so the fault of finding 2 can be caught by `spec:rout_dc`.
 
 The plan asks the benches for rshunt = 1e12 Ohm. That puts 1 pS on OUTP and on each of the 34 cascode drains, and the same study reads 6179 MOhm intact at tt against 8034 MOhm with 1e15. At the 2 GOhm bound those 35 pS are 7 % of the budget, so the `op` bench should use 1e15.
 
