@@ -14,7 +14,8 @@ ROOT = Path(__file__).resolve().parents[3]
 sys.path.insert(0, str(ROOT))
 
 from cirmap import sim  # noqa: E402
-from cirmap.blocks.dac.core import UNIT_CELLS, core  # noqa: E402
+from cirmap.blocks.dac.core import core  # noqa: E402
+from cirmap.blocks.dac.segmentation import UNIT_CELLS  # noqa: E402
 
 CORNERS = ("tt", "ss", "ff")
 BENCH = ROOT / "benches/dac/core.sp"
