@@ -29,12 +29,17 @@ timed = start=$$(date +%s); $(2); status=$$?; \
 all: $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/netlist/%.spice) $(SCHEMATICS:%=build/netlist/%.spice) \
 	build/centroid/dac_array.json
 
+# The kit's PCell library writes a file of a fixed name under TMPDIR as it loads, so every klayout
+# run gets a folder of its own, and make -j cannot race.
+klayout_build = tmp=$$(mktemp -d) && TMPDIR=$$tmp klayout -zz -r flows/build.py -rd cell=$(1) -rd out=build; \
+	status=$$?; rm -rf $$tmp; exit $$status
+
 build/gds/%.gds build/netlist/%.spice: $(SOURCES)
-	klayout -zz -r flows/build.py -rd cell=$* -rd out=build
+	$(call klayout_build,$*)
 
 # cells that have a schematic and no layout yet
 $(SCHEMATICS:%=build/netlist/%.spice): build/netlist/%.spice: $(SOURCES)
-	klayout -zz -r flows/build.py -rd cell=$* -rd out=build
+	$(call klayout_build,$*)
 
 # the centroid check runs on every build of the array, and its positions feed the gradient loop
 build/centroid/dac_array.json: build/gds/dac_array.gds

@@ -3,6 +3,7 @@ import os
 import shutil
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 import pytest
@@ -33,8 +34,10 @@ def klayout(script, timeout=300, **variables):
     command = ["klayout", "-zz", "-r", str(script)]
     for name, value in variables.items():
         command += ["-rd", f"{name}={value}"]
-    return subprocess.run(command, capture_output=True, text=True, env=klayout_env(),
-                          timeout=timeout)
+    # the kit's PCell library writes a file of a fixed name under TMPDIR, so each run has its own
+    with tempfile.TemporaryDirectory(prefix="klayout-") as folder:
+        return subprocess.run(command, capture_output=True, text=True,
+                              env=dict(klayout_env(), TMPDIR=folder), timeout=timeout)
 
 
 def klayout_facts(script, root, folder):
