@@ -618,3 +618,243 @@ first runs found the cases below.
        1-LSB unit off its pair with the spare.
      - The bowl line that ``make check-centroid`` prints in CI.
 
+
+
+Review of the array and the centroid proof
+==========================================
+
+Reviewers with no part in the work read the landed array, the core study
+and the centroid proof. They ran the core with the extracted array in it, a
+power-up transient of the core, the router on a channel from the
+literature that is held out from the project, an independent gradient
+model, a new user's path through the README and forty bad inputs. The
+findings below are numbered as in *Design review of the architecture*.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 27 27 32
+
+   * - finding
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - 17
+     - high
+     - The switch well's pseudo-resistor conducts only through a forward
+       drain junction, so after power-up VDDQ creeps up at leakage current.
+       With VDD and IREF ramped over 10 us and OUTP at 1.65 V, VDDQ read
+       1.66 V at 100 us and 1.83 V at 2 ms at ss, -40 C, 3.0 V, level with
+       the switch drains, against the 2.70 V operating point that
+       ``core_vddq`` judges.
+     - About 2.5 MOhm of rhigh in a VDD n-well from VDD to VDDQ and about
+       4 pF of MOS capacitance to VSS (tau near 10 us, corner near 16 kHz),
+       with VDDQ judged after a power-up transient.
+     - Not built yet. The drawn switch-well supply and its power-up row
+       come with the drawn mirror, and ``unbuilt:dac:mirror`` carries the
+       rule. ``dac:spec:core_vddq`` stays open for the layout.
+   * - 18
+     - medium
+     - The core bench on the schematic overstates the output impedance at
+       10 kHz about threefold. With the extracted ``dac_array`` in the core
+       it read 86, 67 and 87 MOhm at tt, ss and ff against 246, 220 and
+       234 MOhm, because each S net has 16 to 17 fF to VBP and 4 to 16 fF
+       to VDD.
+     - The core bench runs on the extracted array, and on the extracted
+       core once it is drawn.
+     - Not built yet. The drawn core's bench, held by ``unbuilt:dac:top``
+       and ``dac:spec:core_rout``. The README marks the 10 kHz figure as a
+       schematic figure and gives the review's figures beside it.
+   * - 19
+     - low
+     - ``core_cascode_margin`` reads unit 0 alone. At ss, -40 C, 3.0 V the
+       1-LSB unit has 0.276 V against 0.297 V for unit 0.
+     - The row becomes the least margin over all 34 units.
+     - Not built yet. The drawn core's bench, with a post-script test that
+       puts the least value first and last, held by ``unbuilt:dac:top``
+       and ``dac:spec:core_cascode_margin``.
+   * - 20
+     - medium
+     - The channel router split only the nets on a cycle of vertical
+       constraints. The held-out channel (density 19) routed in 39 tracks,
+       and 2 of the review's 20 random channels of 30 nets failed with no
+       pin column to break their cycle.
+     - Every net doglegs at each of its pin columns, a cycle that no pin
+       column breaks takes a jog in a free column (one net a column), and
+       the tracks are filled in six orders, of which the fewest tracks are
+       kept. A one-pin net is refused with its name.
+     - ``tests/test_channel.py``: a cycle that only a free column breaks,
+       worked by hand, and twenty random channels of our own generator
+       (``tests/cases/random_channels.py``). ROUTER_FIGURES
+       ``tests/test_array_channel.py`` holds the array's channel at its
+       density of 34 tracks with no jog. The held-out channel is run at
+       the next review.
+   * - 21
+     - medium
+     - Bad input passed in five places. The array post script took a log
+       whose last line was cut in half (full scale 7.8e6 uA, exit 0), a
+       failed centroid check left the previous positions file, the build
+       wrote the netlist before it drew, the router dropped a net of one
+       pin and its check passed, and the Makefile kept a partly written
+       target. Two builds of one commit differed in the GDS timestamps.
+     - The array deck echoes a closing line after its last figure and the
+       post script requires it. The centroid check removes its positions
+       file before it reads the GDS. The build writes its GDS and netlist
+       beside their targets and moves both in only when both are made. The
+       router and its check refuse a one-pin net. The Makefile has
+       ``.DELETE_ON_ERROR``. The GDS is written without timestamps.
+     - ``tests/test_linearity.py`` (the log cut at every character of its
+       last two lines), ``tests/test_centroid.py`` (a missing, a garbled
+       and an unlabelled GDS each remove an earlier positions file),
+       ``tests/test_build.py`` (a drawing error leaves the earlier files
+       alone and writes none in an empty folder, a half-written target is
+       removed, two builds of two cells are the same bytes) and
+       ``tests/test_channel.py`` (one-pin nets). Each of these fails on the
+       code before the repair.
+   * - 22
+     - note
+     - With VDD at 0 V and OUTP and OUTN held at 1.65 V, 0.555 mA flows from
+       the outputs into the switch well's junctions.
+     - The datasheet states the power sequence, and the current-generator
+       tile must not hold the outputs above VDD before VDD is up.
+     - Not built yet. Held by ``unbuilt:views:dac_datasheet`` and
+       ``unbuilt:cg:tile``.
+   * - 23
+     - low
+     - With one cascode gate open, the core's output resistance read 20 to
+       28 % above its hand figure.
+     - The hand figure takes each unit as the series stack of its LSB
+       cells, its cascode and its ON switch, each device passing on
+       g gds / (g + gm + gmb + gds) of the conductance g below it. The
+       triode cascode and the ON switch give 0.825 and 0.947 at tt. The
+       intact units carry the switch factor too, which moved their hand
+       figures up by 3 to 6 %.
+     - ``tests/test_core_study.py`` holds the gate-open case within 10 %
+       of the simulation at tt, ss and ff and works the stack formula by
+       hand on unequal conductances. ``python3
+       benches/dac/studies/core_topology.py rout`` reads 1337, 861 and
+       1616 MOhm against hand figures of 1338, 853 and 1617 MOhm with the
+       gate open, 50, 37 and 61 against 50, 37 and 61 with VBC cut, and
+       8034, 3071 and 9499 against 8036, 3026 and 9531 intact (the study
+       *DAC core: topology, bias and headroom*).
+
+The same review scored a random draw of 12 faults in the product code
+(seed 20261223). Nine were caught by the tests and one changed nothing. The
+two below were not caught by the tests, and each now has a test that
+applies the fault, kept as a patch in ``tests/cases``, to a copy of the
+code and must see it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - fault
+     - repair
+     - covered by
+   * - A ring contact outside its Activ band passed every test and was
+       caught only by signoff's DRC.
+     - No change to the ring. A test now holds every ring contact inside
+       its band with the Cnt.c enclosure.
+     - ``tests/test_primitives.py`` draws six rings (three wells, with and
+       without the n-well ring) through ``tests/cases/ring_contacts.py``.
+       Its patched case (``ring_contact_outside_band.patch``) must show
+       contacts outside the band.
+   * - The gradient model's result record made mutable passed everything.
+     - No change to the model. A test now requires its three records to be
+       frozen and hashable.
+     - ``tests/test_gradient.py`` through ``tests/cases/frozen_records.py``.
+       Its patched case (``mutable_gradient_figures.patch``) must show
+       ``Figures`` changeable and unhashable.
+
+
+Review of the plan for the drawn core
+=====================================
+
+One reviewer with no part in the plan read the stages after the array
+(mirror, switch-well supply, cascode and switch banks, level shifters,
+latches) with small runs on the kit's models.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 27 27 32
+
+   * - finding
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - 24
+     - medium
+     - The switches sit on VDDQ with 1.35 to 1.95 V of back bias, so their
+       threshold is about 1.1 V. With both gates at 0.8 V a unit's drain
+       must rise 0.31 to 0.47 V to pass its current, and in a transient of
+       one 8-cell unit at ss, -40 C, 3.0 V it rose 0.21 V against a cascode
+       margin of 0.297 V.
+     - SP and SN cross at or below 0.35 V at every corner, with a
+       break-after-make output stage that delays the rising edge.
+     - Not built yet. The level shifter's row with one unit (the drain's
+       peak rise at most 0.16 V at tt, ss, ff and ss at -40 C and 3.6 V),
+       held by ``unbuilt:dac:top``.
+   * - 25
+     - high
+     - ``rshunt = 1e12`` puts 1 pS on every node. The intact core uses
+       325.5 pS of the 500 pS that the 2 GOhm row allows at ss, and an
+       extraction that splits each D net into four pieces and the OUTP
+       trunk at its taps would add about 140 pS more and fail
+       ``rout_dc`` on a sound circuit.
+     - ``rshunt = 1e15`` in every bench, and each output-resistance row
+       prints its node count times the shunt conductance.
+     - Partly built. The core study runs at 1e15. The drawn core's bench,
+       run once at 1e16 as well, is held by ``unbuilt:dac:top`` and
+       ``dac:spec:rout_dc``.
+   * - 26
+     - medium
+     - rhigh spreads 2.44 times over its corners and temperature, so with
+       about 10 pF on VBP no value keeps an 8 to 18 us window. The locked
+       corners pair wcs with 125 C and bcs with -40 C and read 10 to 11 us,
+       hiding 6.3 us at bcs, 125 C and 15.7 us at wcs, -40 C. At the fast
+       end 100 fF on IREF acts like 150 fF, about 0.094 % of ripple.
+     - About 1.1 MOhm, with settling judged at ss, -40 C and the IREF
+       ripple at ff, 125 C, 3.0 V, as rows with the temperatures crossed.
+       If the fast end misses, rppd (spread 1.26) replaces rhigh on VBP.
+     - Not built yet. The drawn mirror's settling and ripple rows, held by
+       ``unbuilt:dac:mirror``.
+
+
+Review of the repairs
+=====================
+
+The repairs above found two more cases of their own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 27 27 32
+
+   * - case
+     - severity
+     - failing case
+     - change
+     - covered by
+   * - r1
+     - medium
+     - ``make -j2`` failed on a clean tree. As it loads, the kit's PCell
+       library writes a preprocessed module to a file of a fixed name under
+       TMPDIR and deletes it, so two klayout runs at once read each
+       other's half-written or deleted file and one stops with
+       ``FileNotFoundError``. Runs from two checkouts on one machine race
+       the same way.
+     - Every klayout build in the Makefile, and every klayout run of the
+       tests, gets a TMPDIR of its own.
+     - ``tests/test_build.py`` requires a TMPDIR of its own in every build
+       recipe. ``make -B -j4`` built every cell in 12 s, twice, with the
+       same bytes.
+   * - r2
+     - low
+     - Once cells were described on first use, the order of the published
+       cells followed whichever block module a process imported first, so
+       ``tests/test_cells.py`` saw the array before the core when another
+       test had imported the array.
+     - The registry lists its published cells in the order of its block
+       modules, whatever the import order.
+     - ``tests/test_cells.py`` lists the cells after importing the rings,
+       the array or the registry first.

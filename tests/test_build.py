@@ -94,3 +94,11 @@ def test_makefile_removes_a_half_written_target(tmp_path):
                          timeout=60)
     assert run.returncode != 0
     assert not half.exists()
+
+
+def test_every_klayout_build_has_its_own_tmpdir():
+    run = subprocess.run(["make", "-n", "-B", "all"], cwd=ROOT, capture_output=True, text=True,
+                         timeout=60)
+    assert run.returncode == 0, run.stderr
+    builds = [line for line in run.stdout.splitlines() if "flows/build.py" in line]
+    assert builds and all("TMPDIR=$tmp klayout" in line and "mktemp -d" in line for line in builds)

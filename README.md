@@ -7,11 +7,30 @@ CIRMAP is a Python layout-primitive library for the IHP SG13G2 process and the b
 Two commands do everything:
 
 ```
-make          # every layout, netlist and view, into build/, and the centroid check on the array
+make          # every layout and netlist into build/, then the centroid check, which writes the array's cell positions
 make check    # the centroid check and gradient loop, the unit tests, signoff on every configuration, then the Monte Carlo check
 ```
 
-`make check` is what `.ci/run` calls. CI installs pytest and GNU patch, runs `make check` with an empty HOME, prints the time of each step and the open items in `signoff/pending`, and fails on any signoff verdict other than PASS or OPEN and on a Monte Carlo figure more than 25 % from its Pelgrom prediction.
+`make` writes `build/gds/CELL.gds` and `build/netlist/CELL.spice` for every published cell (a schematic-only cell such as `dac_core` gets its netlist alone) and `build/centroid/dac_array.json`. No views (LEF, symbols, datasheets) are written yet. Two builds of one commit give the same bytes, because the GDS is written without timestamps, and `make -j` is safe. A recipe that fails leaves no half-written target, and a drawing that fails writes neither its GDS nor its netlist.
+
+The kit is found at `$PDK_ROOT/ihp-sg13g2` (`/opt/pdk` by default). `PDK` must be `ihp-sg13g2` or unset. The machine's shell sets `PDK=sky130A` for other work, and the Makefile and the Python code refuse it rather than quietly use another kit, so run `export PDK=ihp-sg13g2` first. The drawing flow `flows/build.py` runs under `klayout -zz -r` and needs `KLAYOUT_PATH` and `PDK_ROOT`, which the Makefile sets:
+
+```
+klayout -zz -r flows/build.py -rd cell=dac_array -rd out=build
+```
+
+`make check` is what `.ci/run` calls. Before it, `.ci/run` installs GNU make and GNU patch with `apt-get` where `dpkg` does not list them, and pytest 9.2.0 with `pip` (and the `klayout` Python module, should `import klayout.db` fail). It checks that klayout, ngspice, magic, netgen and signoff are on the PATH, then runs `make check` with an empty HOME and `PDK=ihp-sg13g2`. It prints the time of each step and the open items in `signoff/pending`, and it fails on any signoff verdict other than PASS or OPEN and on a Monte Carlo figure more than 25 % from its Pelgrom prediction.
+
+### Where the figures land
+
+| file | contents |
+| --- | --- |
+| `build/signoff-dac.txt` | signoff's printed report of the whole `dac` configuration and its time |
+| `build/signoff/dac/report.json` | the verdict, every check with its items, and one figure a row, from the row's worst corner |
+| `build/signoff/dac/spec/values.csv` | every figure of every row at every corner and sample |
+| `build/centroid/dac_array.json` | the LSB cells' positions from the array's GDS, for the gradient loop |
+
+One bench's figures, without the rest of signoff, come from `signoff sim`, for example `signoff sim signoff/dac.toml array` (every corner) or `signoff sim signoff/dac.toml array --corner tt --samples 0`. It leaves its runs under `build/signoff/dac.sim.array/`.
 
 ## Tools
 
@@ -25,7 +44,7 @@ make check    # the centroid check and gradient loop, the unit tests, signoff on
 | Python | 3.11, with pytest 9.2, and KLayout's own 3.13 under `klayout -zz -r` | tests and studies, and the drawing flows |
 | GNU patch | 2.8 | applies the deliberate test bugs to copies of the code |
 
-`signoff` is a tool the project needs and cannot do without. Only a last line of `SIGNOFF PASS` is signed off. Today the DAC reads `SIGNOFF OPEN`, because every row that is not built or not met yet stands in `signoff/pending` with its reason. The plan names no Python package that is not served here, so nothing was substituted.
+`signoff` is a tool the project needs and cannot do without. Only a last line of `SIGNOFF PASS` is signed off. Today the DAC reads `SIGNOFF OPEN`, because every row that is not built or not met yet stands in `signoff/pending` with its reason. Every package the project uses is served here under its own name.
 
 ## The cascoded unit source
 
@@ -69,10 +88,12 @@ Units 0 to 30 are the thermometer units and 31, 32 and 33 carry 4, 2 and 1 LSB. 
 | VDD current | at most 30 uA | 22.41 uA | 22.41 uA | 22.41 uA |
 | ripple, 100 mV at 1 MHz | at most 0.1 % | 0.045 % | 0.044 % | 0.047 % |
 | DC output resistance | at least 2000 MOhm | 8199 MOhm | 3072 MOhm | 9529 MOhm |
-| output impedance at 10 kHz | at least 10 MOhm | 246 MOhm | 220 MOhm | 234 MOhm |
+| output impedance at 10 kHz, schematic only (see below) | at least 10 MOhm | 246 MOhm | 220 MOhm | 234 MOhm |
 | cascode Vsd over Vdsat | at least 0.1 V | 0.668 V | 0.359 V | 1.017 V |
 | VDDQ | at least 2.15 V | 3.19 V | 2.53 V | 2.97 V |
 | output impedance at 500 kHz (stretch) | at least 2 MOhm | 7.38 MOhm | 6.82 MOhm | 7.14 MOhm |
+
+Every figure in this table is a schematic figure, and the drawn core will move some of them. The output impedance at 10 kHz moves most. A review ran the core bench with the extracted `dac_array` in place of the schematic array and read 86, 67 and 87 MOhm at tt, ss and ff, about a third of the schematic's, because each S net has 16 to 17 fF to VBP and 4 to 16 fF to VDD in the drawn array. That is still far above the 10 MOhm row. The drawn core's bench will judge the row on its extraction.
 
 ## The current-source array
 
@@ -184,7 +205,9 @@ The array's own steps were timed one by one on two cores at commit cc3372d:
 | `tests/test_array.py` | 5 s |
 | placer, router, post script and capacitance tests | 2 s |
 | `signoff sim signoff/dac.toml array` (extraction with resistance, 3 corners and 40 samples at tt) | 91 s |
-| `signoff sim signoff/dac.toml array_capacitance` | 5 s | The study *DAC core: topology, bias and headroom* gives the time of each bench.
+| `signoff sim signoff/dac.toml array_capacitance` | 5 s |
+
+The study *DAC core: topology, bias and headroom* gives the time of each of its benches.
 
 ## Repository
 
