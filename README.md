@@ -141,8 +141,20 @@ The `array` bench holds every S net at vdd - 0.7 V, about the cascode source vol
 | share of 40 samples with \|DNL\| <= 0.5 and \|INL\| <= 1 LSB | at least 0.9 | 1.00 | | |
 | capacitance from all S nets to VSS | at most 8 fF | 3.48 fF | | |
 | capacitance from VBP to VSS | at most 2 fF | 0 fF | | |
+| extracted capacitance from all S nets to VSS over the hand figure | 0.8 to 1.2 | 0.96 | | |
 
-The capacitance bounds each take a quarter of the 32 fF that 0.1 % ripple at 1 MHz allows, a femtofarad on VBP counting about 3.5 times. By hand, each exit (Metal2, 0.2 um wide) crosses 0.27 um of bare substrate and the 0.30 um ring band. With the coefficients of the kit's Magic extraction (Metal2 to substrate 18.2 aF/um² and 34.8 aF/um of edge, Metal2 over Metal1 67.2 aF/um², 49.5 aF/um of Metal2 edge and 31.1 aF/um of Metal1 edge) that is 66 aF an exit, or 2.2 fF for the 34, against 3.48 fF extracted. The hand sum counts only the crossing itself, and the remaining third was not traced. The VBP spine's crossing gives about 0.08 fF by hand, and Magic gives it none. The crossings at ss, -40 C, 3.0 V and ff, 125 C, 3.0 V were run once outside CI on the array of commit 0d80a0d with `signoff sim signoff/dac.toml array --corner ss --at temp=-40 --at vdd=3.0` and `--corner ff --at temp=125 --at vdd=3.0`: the spread read 0.0027 % and 0.0020 %, unit 0's sigma 0.418 % and 0.325 %, and every sample met the linearity flag.
+The capacitance bounds each take a quarter of the 32 fF that 0.1 % ripple at 1 MHz allows, a femtofarad on VBP counting about 3.5 times. The `array_capacitance` bench also works out the S nets' capacitance to VSS by hand from the GDS, with the coefficients of the kit's Magic extraction, and its own row holds the extracted sum within 20 % of that figure:
+
+| part of the 34 S nets | by hand |
+| --- | --- |
+| exits, where Metal2 0.2 um wide crosses 0.27 um of bare substrate and the 0.30 um ring band to the cell edge | 1.86 fF |
+| fringe left beyond Magic's 8 um halo, on 82 um of Metal2 and 265 um of Metal1 edge that no shape of the same metal faces | 1.78 fF |
+| sum | 3.64 fF |
+| extracted | 3.48 fF, 0.96 of the sum |
+
+Magic puts the share (2/pi) atan(0.02 c s) of an edge's fringe within a distance s of it, c being the area coefficient of the layer below, and leaves what falls beyond the halo on the substrate even over the well. That is 21 % of a free Metal2 edge's 34.8 aF/um and 11 % of a free Metal1 edge's 39.6 aF/um, and about half the extracted figure. Over the well that fringe would end on the well in silicon, so the extracted figure errs high. An exit side with no other crossing within the halo takes 25.6 aF, and one facing its pair 1.565 um away takes 13.8 aF. The remaining 4 % is about 0.7 aF a cell that Magic takes off an S net through the cell's own drain diffusion. The working is written beside the `array_s_vss_hand` row in `signoff/dac.toml`. The VBP spine's crossing gives about 0.08 fF by hand, and Magic gives it none; that was not traced.
+
+The crossings at ss, -40 C, 3.0 V and ff, 125 C, 3.0 V were run once outside CI on the array of commit 0d80a0d with `signoff sim signoff/dac.toml array --corner ss --at temp=-40 --at vdd=3.0` and `--corner ff --at temp=125 --at vdd=3.0`: the spread read 0.0027 % and 0.0020 %, unit 0's sigma 0.418 % and 0.325 %, and every sample met the linearity flag.
 
 The array and ring primitives are also signed off alone on small instances in `signoff/dac.toml`: `lsb_array_c2r2` (a core of 2 x 2 tiles with every drain pinned, 435 um²) and `ringed_pmos_p` and `ringed_pmos_pn` (one PMOS inside the p+ ring, without and with the n-well ring).
 
