@@ -190,7 +190,7 @@ The `unit_mismatch` stretch row runs the `unit` bench on 40 fixed-seed mismatch 
 
 ## Cells
 
-Every cell kind is registered once in `cirmap/cells.py` with its description, its circuit generator, its drawer and the rule that names a cell from its arguments. The same arguments give back the same cell. `python3 -m cirmap.cells` prints the published cells that have a layout and `python3 -m cirmap.cells schematic` those that have only a schematic so far (`dac_core`). The Makefile, `flows/build.py` and the layout tests all read those lists. Every drawer takes an origin, and `tests/test_origin.py` draws each published cell at the origin and at three offsets and requires the two to be equal. Layer numbers are read by name from the kit's layer properties (`libs.tech/klayout/tech/sg13g2.lyp`) and rule values from its rule table.
+Every cell kind is registered once in `cirmap/cells.py` with its description, its circuit generator, its drawer and the rule that names a cell from its arguments. The same arguments give back the same cell, and its circuit is generated the first time it is asked for, so listing the cells or loading one block does not run the placer. Layout intent that a netlist cannot carry is a declared field of the circuit, such as the array's `Sites` (its core's columns and rows and the drain net of each site). The DAC's segmentation (31 thermometer units of 8 LSB cells, then binary units of 4, 2 and 1) is written once, in `cirmap/blocks/dac/segmentation.py`, which needs no kit, and the generators, the checks, the models and the benches import it. `python3 -m cirmap.cells` prints the published cells that have a layout and `python3 -m cirmap.cells schematic` those that have only a schematic so far (`dac_core`). The Makefile, `flows/build.py` and the layout tests all read those lists. Every drawer takes an origin, and `tests/test_origin.py` draws each published cell at the origin and at three offsets and requires the two to be equal. Layer numbers are read by name from the kit's layer properties (`libs.tech/klayout/tech/sg13g2.lyp`) and rule values from its rule table.
 
 ## Timing
 
@@ -234,7 +234,7 @@ The study *DAC core: topology, bias and headroom* gives the time of each of its 
 | `cirmap/place/centroid.py` | the common-centroid placer and the switching order |
 | `cirmap/route/` | the channel router (`channel.py`) and its drawer (`draw.py`) |
 | `cirmap/cells.py` | the cell registry |
-| `cirmap/blocks/dac/` | the DAC's cells, one module a cell kind: `unit.py`, `switch.py`, `core.py`, `tile.py` and `array.py` |
+| `cirmap/blocks/dac/` | the DAC's cells, one module a cell kind: `unit.py`, `switch.py`, `core.py`, `tile.py` and `array.py`, and its segmentation in `segmentation.py` |
 | `cirmap/blocks/rings.py` | the guard-ringed PMOS on which the ring primitive is signed off |
 | `cirmap/checks/labels.py` | port labels on metal in a GDS cell |
 | `cirmap/checks/centroid.py` | the centroid check of the current-source array, from its GDS |
