@@ -7,6 +7,7 @@ from pathlib import Path
 
 import pytest
 
+import cirmap.route.channel as router
 from cirmap.route.channel import Branch, ChannelError, Jog, Trunk, density, route
 
 sys.path.insert(0, str(Path(__file__).parent / "cases"))
@@ -46,12 +47,12 @@ def test_cycle_is_broken_by_a_dogleg():
 
 
 def test_cycle_without_a_pin_to_dogleg_at_fails():
-    with pytest.raises(ChannelError, match="nets A, B form a cycle that no dogleg"):
+    with pytest.raises(ChannelError, match="nets A, B form a cycle that no dogleg or jog"):
         route(["A", "B"], ["B", "A"])
 
     # a free column outside the two nets does not help
-    with pytest.raises(ChannelError, match="nets A, B form a cycle that no dogleg at a pin "
-                                           "column or jog in a free column can break"):
+    with pytest.raises(ChannelError, match="nets A, B form a cycle that no dogleg or jog can "
+                                           "break"):
         route(["A", "B", None], ["B", "A", None])
 
 
@@ -73,9 +74,15 @@ def test_cycle_is_broken_in_a_free_column():
 
 def test_two_cycles_take_a_free_column_each():
     # A and B form one cycle over columns 0 to 3 and C and D another over columns 1 to 4, and
-    # column 2 is the only free column between them. Once A jogs there, C and D cannot.
-    with pytest.raises(ChannelError, match="nets C, D form a cycle that no dogleg"):
-        route(["A", "C", None, "B", "D"], ["B", "D", None, "A", "C"])
+    # column 2 is the only free column between them. Once A jogs there, C jogs in column 3
+    # instead, below B's top pin and above A's bottom pin. That makes one chain of six pieces:
+    # A 0-2 over B (column 0), B over C 1-3 (column 3), C 1-3 over D (column 1), D over C 3-4
+    # (column 4) and C 3-4 over A 2-3 (column 3). The density is 4.
+    top, bottom = ["A", "C", None, "B", "D"], ["B", "D", None, "A", "C"]
+    channel = route(top, bottom)
+    assert density(top, bottom) == 4
+    assert channel.tracks == 6
+    assert channel.jogs == [Jog("A", 2, 0, 5), Jog("C", 3, 2, 4)]
 
     # With columns 2 and 3 free, A jogs in 2 (the middle of 0 and 4) and C in 3. Column 2 is
     # then crossed by both pieces of A, by B between them, and by C and D, so it needs 5 tracks
@@ -85,6 +92,103 @@ def test_two_cycles_take_a_free_column_each():
     assert density(top, bottom) == 4
     assert channel.tracks == 5
     assert [(jog.net, jog.column) for jog in channel.jogs] == [("A", 2), ("C", 3)]
+
+
+def test_cycle_is_broken_beside_a_bottom_pin():
+    # A is above B in column 0 and below it in column 2, and column 1 holds only the bottom pin
+    # of Y (1-3), so A jogs there and both its pieces must pass above Y. The constraints make one
+    # chain, A 0-1 over B 0-2 over A 1-2 over Y, so the tracks are A 0-1 on 0, B on 1, A 1-2 on 2
+    # and Y on 3, with A's jog in column 1 from track 0 to 2 and Y's branch rising to track 3.
+    # The density is 3 (columns 1 and 2), and no column is left for a jog that would shorten the
+    # chain. Without the jog beside Y no column can break the cycle.
+    top, bottom = ["A", None, "B", None], ["B", "Y", "A", "Y"]
+    channel = route(top, bottom)
+    assert density(top, bottom) == 3
+    assert channel.tracks == 4
+    assert channel.trunks == [Trunk("A", 0, 0, 1), Trunk("B", 1, 0, 2), Trunk("A", 2, 1, 2),
+                              Trunk("Y", 3, 1, 3)]
+    assert channel.jogs == [Jog("A", 1, 0, 2)]
+    assert Branch("Y", 1, "bottom", 3) in channel.branches
+
+
+def test_cycle_is_broken_between_pins_of_two_other_nets():
+    # As above, but column 1 holds the top pin of X (1-3) and the bottom pin of Y (1-4), so A's
+    # jog there must pass below X and above Y. The chain is X, A 0-1, B, A 1-2, Y on tracks 0
+    # to 4, with A's jog in column 1 from track 1 to 3, clear of X's branch down to track 0 and
+    # Y's branch up to track 4. Column 1 is crossed by all four nets, so the density is 4.
+    top, bottom = ["A", "X", "B", "X", None], ["B", "Y", "A", None, "Y"]
+    channel = route(top, bottom)
+    assert density(top, bottom) == 4
+    assert channel.tracks == 5
+    assert channel.trunks == [Trunk("X", 0, 1, 3), Trunk("A", 1, 0, 1), Trunk("B", 2, 0, 2),
+                              Trunk("A", 3, 1, 2), Trunk("Y", 4, 1, 4)]
+    assert channel.jogs == [Jog("A", 1, 1, 3)]
+    assert {Branch("X", 1, "top", 0), Branch("Y", 1, "bottom", 4)} <= set(channel.branches)
+
+    # with X on both sides of column 1 its wire fills the column
+    with pytest.raises(ChannelError, match="nets A, B form a cycle that no dogleg or jog"):
+        route(["A", "X", "B", "X"], ["B", "X", "A", None])
+
+
+def test_jog_keeps_below_a_top_pin():
+    # A jogs in column 1 beside the top pin of X (1-3), so X must be above both pieces of A:
+    # X on 0, A 0-1 on 1, B on 2, A 1-2 on 3, and the jog runs from track 1 to 3. Without that
+    # constraint the top-down fill would give A 0-1 track 0, B track 1, A 1-2 track 2 and X
+    # track 3, and X's branch from the top pin down to track 3 would cross A's jog.
+    top, bottom = ["A", "X", "B", "X"], ["B", None, "A", None]
+    channel = route(top, bottom)
+    channel.check()
+    assert channel.trunks == [Trunk("X", 0, 1, 3), Trunk("A", 1, 0, 1), Trunk("B", 2, 0, 2),
+                              Trunk("A", 3, 1, 2)]
+    assert channel.jogs == [Jog("A", 1, 1, 3)]
+    assert Branch("X", 1, "top", 0) in channel.branches
+
+    moved = {0: 3, 1: 0, 2: 1, 3: 2}
+    unconstrained = replace(
+        channel,
+        trunks=[replace(t, track=moved[t.track]) for t in channel.trunks],
+        branches=[replace(b, track=moved[b.track]) for b in channel.branches],
+        jogs=[replace(j, upper=moved[j.upper], lower=moved[j.lower]) for j in channel.jogs])
+    with pytest.raises(ChannelError, match="vertical wires of X and A overlap in column 1"):
+        unconstrained.check()
+
+
+def test_free_column_comes_before_one_beside_a_pin():
+    # A and B form a cycle over columns 0 to 4. Column 2, beside X's top pin, is the middle,
+    # but the free column 1 is taken, and X shares track 0 with A 0-1. The same holds mirrored.
+    top, bottom = ["A", None, "X", "X", "B"], ["B", None, None, None, "A"]
+    channel = route(top, bottom)
+    assert channel.tracks == density(top, bottom) == 3
+    assert channel.jogs == [Jog("A", 1, 0, 2)]
+
+    mirrored = route(top[::-1], bottom[::-1])
+    assert mirrored.tracks == 3
+    assert mirrored.jogs == [Jog("A", 3, 0, 2)]
+
+
+def test_split_that_strands_a_cycle_is_undone(monkeypatch):
+    # A and B form a cycle over columns 0 to 4 and C and D one over columns 1 to 3. A first
+    # jogs in column 2 beside X's top pin, the only column that C and D could use, so that split
+    # is undone, and so is B's there. A jog of A in column 1 would pass below C and above D,
+    # which closes a new cycle C, A 0-1, D while C and D still hold each other, so it is tried
+    # only after the splits that close none. Taken then, it leaves C to jog in column 2, which
+    # breaks the rest. The chain is X, C 1-2, A 0-1, B, A 1-4, D, C 2-3: seven tracks against a
+    # density of 5 (column 2).
+    top, bottom = ["A", "C", "X", "D", "B", "X"], ["B", "D", None, "C", "A", None]
+    channel = route(top, bottom)
+    assert density(top, bottom) == 5
+    assert channel.tracks == 7
+    assert [(t.net, t.track, t.first, t.last) for t in channel.trunks] == [
+        ("X", 0, 2, 5), ("C", 1, 1, 2), ("A", 2, 0, 1), ("B", 3, 0, 4), ("A", 4, 1, 4),
+        ("D", 5, 1, 3), ("C", 6, 2, 3)]
+    assert channel.jogs == [Jog("A", 1, 2, 4), Jog("C", 2, 1, 6)]
+
+    # the two undone splits are just within the search's bound
+    monkeypatch.setattr(router, "UNDO", 2)
+    assert route(top, bottom).jogs == channel.jogs
+    monkeypatch.setattr(router, "UNDO", 1)
+    with pytest.raises(ChannelError, match="nets C, D form a cycle that no dogleg or jog"):
+        route(top, bottom)
 
 
 def test_free_column_shortens_a_chain():
@@ -100,6 +204,19 @@ def test_free_column_shortens_a_chain():
 
     # without the free column the chain sets the track count
     assert route(["A", None, "B", "C"], ["B", "A", "C", None]).tracks == 3
+
+
+def test_jog_beside_a_pin_shortens_a_chain():
+    # C is above D in column 4, D above B in column 3 and B above A in column 1, a chain of four
+    # over a density of 3. B jogs in column 2 beside C's top pin, so both pieces of B stay below
+    # C: C on track 0, B 1-2 beside D on track 1, A beside B 2-3 on track 2.
+    top, bottom = ["A", "B", "C", "D", "C"], [None, "A", None, "B", "D"]
+    channel = route(top, bottom)
+    assert density(top, bottom) == 3
+    assert channel.trunks == [Trunk("C", 0, 2, 4), Trunk("B", 1, 1, 2), Trunk("D", 1, 3, 4),
+                              Trunk("A", 2, 0, 1), Trunk("B", 2, 2, 3)]
+    assert channel.jogs == [Jog("B", 2, 1, 2)]
+    assert route(top, bottom, doglegs=False).tracks == 4
 
 
 def test_tracks_fill_from_the_side_that_needs_fewer():
@@ -210,13 +327,8 @@ def test_random_channel():
     assert channel.jogs
 
 
-# seeded random channels, with a cycle that no pin or free column breaks in seeds 9 and 10
-MISSES = {
-    9: "miss:route:seed9 nets n2 and n28 both span columns 31 to 33 with no pin between and "
-       "hold each other down at either end, and column 32 holds pins on both sides",
-    10: "miss:route:seed10 nets n7, n9 and n27 form a cycle over columns 20 to 40 in which no "
-        "column is free",
-}
+# the seeded random channels that take one track over their density
+OVER_DENSITY = {9, 10, 14}
 
 
 @cache
@@ -228,16 +340,13 @@ def random_route(seed):
         return density(top, bottom), error
 
 
-@pytest.mark.parametrize("seed", [
-    pytest.param(seed, marks=pytest.mark.xfail(strict=True, raises=ChannelError,
-                                               reason=MISSES[seed]))
-    if seed in MISSES else seed for seed in random_channels.SEEDS])
+@pytest.mark.parametrize("seed", random_channels.SEEDS)
 def test_random_channels(seed):
     least, channel = random_route(seed)
     if isinstance(channel, ChannelError):
         raise channel
     channel.check()
-    assert least <= channel.tracks <= least + 1
+    assert least <= channel.tracks <= least + (seed in OVER_DENSITY)
 
 
 def test_random_channels_summary():
@@ -247,8 +356,7 @@ def test_random_channels_summary():
     mean = sum(tracks / least for least, tracks in routed.values()) / len(routed)
     print(f"\nrandom channels: {len(routed)} of {len(results)} route, "
           f"mean tracks over density {mean:.4f}")
-    assert sorted(routed) == [seed for seed in random_channels.SEEDS if seed not in MISSES]
-    assert all(tracks <= least + 1 for least, tracks in routed.values())
+    assert sorted(routed) == list(random_channels.SEEDS)
 
 
 # check, on channels altered after routing

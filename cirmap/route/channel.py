@@ -3,9 +3,11 @@
 Nets are placed on horizontal tracks by the constrained left-edge method of "Wire Routing by
 Optimizing Channel Assignment within Large Apertures": a net whose top pin shares a column with
 another net's bottom pin must take a higher track. As in "A Dogleg Channel Router", every net is
-split at its pin columns into pieces joined by vertical jogs, and a cycle of these constraints that
-no pin column breaks is broken by a jog in a free column, one with no pin on either side. We fill
-the tracks in several orders and keep the one with the fewest tracks. Track 0 is next to the top.
+split at its pin columns into pieces joined by vertical jogs. A cycle of these constraints that no
+pin column breaks is broken by a jog in a free column (no pin on either side) or else beside
+another net's pin, where the jog must stay clear of that pin's wire and so adds constraints of its
+own. We fill the tracks in several orders and keep the one with the fewest tracks. Track 0 is next
+to the top.
 """
 
 from collections import defaultdict, namedtuple
@@ -103,20 +105,32 @@ def _single_pins(pins):
                            f"{'has' if len(lonely) == 1 else 'have'} only one")
 
 
-def _constraints(pieces, top, bottom):
+def _constraints(pieces, top, bottom, jogs=None):
     """For every piece, the pieces that must sit on a higher track and the columns that say so."""
     by_net = defaultdict(list)
     for piece in pieces:
         by_net[piece.net].append(piece)
+
+    def crossing(net, column):
+        return [p for p in by_net[net] if p.first <= column <= p.last]
+
     above = {piece: {} for piece in pieces}
     for column, (upper, lower) in enumerate(zip(top, bottom)):
         if upper is None or lower is None or upper == lower:
             continue
-        high = [p for p in by_net[upper] if p.first <= column <= p.last]
-        for low in by_net[lower]:
-            if low.first <= column <= low.last:
-                for piece in high:
-                    above[low].setdefault(piece, []).append(column)
+        for low in crossing(lower, column):
+            for high in crossing(upper, column):
+                above[low].setdefault(high, []).append(column)
+
+    # a jog beside a pin must stay clear of that pin's wire in the column
+    for column, net in sorted((jogs or {}).items()):
+        jogging = crossing(net, column)
+        for low in jogging:
+            for high in crossing(top[column], column):
+                above[low].setdefault(high, []).append(column)
+        for low in crossing(bottom[column], column):
+            for high in jogging:
+                above[low].setdefault(high, []).append(column)
     return above
 
 
@@ -171,33 +185,98 @@ def _cycle_error(cycle, reason):
     return ChannelError(f"the vertical constraints of nets {names} form a cycle that {reason}")
 
 
-def _break_cycles(pieces, top, bottom):
-    """Split pieces at free columns until the constraint graph has no cycle."""
-    unused = [column for column, pair in enumerate(zip(top, bottom)) if pair == (None, None)]
-    pieces = sorted(pieces)
-    while True:
-        above = _constraints(pieces, top, bottom)
-        cycle = _cycle(above)
-        if cycle is None:
-            return pieces, above, unused
+def _jog_columns(top, bottom):
+    """Columns where a net without a pin there may jog: the free ones, then those beside pins."""
+    free, beside = [], []
+    for column, (upper, lower) in enumerate(zip(top, bottom)):
+        if upper is None and lower is None:
+            free.append(column)
+        elif upper != lower:
+            beside.append(column)
+    return free, beside
 
-        # a piece held down on one side of a free column and up on the other splits there
-        split = None
+
+def _split(pieces, piece, column):
+    return sorted([p for p in pieces if p != piece]
+                  + [Piece(piece.first, column, piece.net), Piece(column, piece.last, piece.net)])
+
+
+def _reaches(above, start, goal):
+    seen, stack = {start}, [start]
+    while stack:
+        for other in above[stack.pop()]:
+            if other == goal:
+                return True
+            if other not in seen:
+                seen.add(other)
+                stack.append(other)
+    return False
+
+
+def _closes_cycle(above, net, column):
+    """Whether a constraint that a jog of net in column adds lies on a cycle."""
+    return any(column in columns and net in (low.net, high.net) and _reaches(above, high, low)
+               for low, higher in above.items() for high, columns in higher.items())
+
+
+def _candidates(cycle, above, free, beside, jogs):
+    """Where the cycle may be split: the free columns first, each piece's nearest its middle."""
+    found = []
+    for columns in (free, beside):
         for index, piece in enumerate(cycle):
             held_down = above[cycle[index - 1]][piece]
             held_up = above[piece][cycle[(index + 1) % len(cycle)]]
             middle = (min(held_down + held_up) + max(held_down + held_up)) / 2
-            between = [column for column in unused if _apart(held_down, held_up, column)]
-            if between:
-                split = piece, min(between, key=lambda column: (abs(column - middle), column))
+            between = [column for column in columns
+                       if column not in jogs and _apart(held_down, held_up, column)]
+            between.sort(key=lambda column: (abs(column - middle), column))
+            found += [(piece, column) for column in between]
+    return found
+
+
+def _splits(pieces, jogs, candidates, top, bottom):
+    """The pieces and jogs after each candidate split, those that close a new cycle last."""
+    closing = []
+    for piece, column in candidates:
+        trial = _split(pieces, piece, column)
+        trial_jogs = {**jogs, column: piece.net}
+        if _closes_cycle(_constraints(trial, top, bottom, trial_jogs), piece.net, column):
+            closing.append((trial, trial_jogs))
+        else:
+            yield trial, trial_jogs
+    yield from closing
+
+
+# splits undone before a channel is given up, which bounds the search where nothing routes
+UNDO = 400
+
+
+def _break_cycles(pieces, top, bottom):
+    """Split pieces at jog columns until the constraint graph has no cycle."""
+    free, beside = _jog_columns(top, bottom)
+    pieces, jogs = sorted(pieces), {}
+    levels, stuck, left = [], [], UNDO
+    while True:
+        above = _constraints(pieces, top, bottom, jogs)
+        cycle = _cycle(above)
+        if cycle is None:
+            return pieces, above, jogs
+        candidates = _candidates(cycle, above, free, beside, jogs)
+        levels.append((cycle, _splits(pieces, jogs, candidates, top, bottom)))
+
+        # A split that leaves a cycle that no later split breaks is undone and the next one
+        # tried. A jog beside a pin adds constraints, and one that closes a new cycle goes last.
+        while True:
+            cycle, splits = levels[-1]
+            following = next(splits, None)
+            if following:
+                pieces, jogs = following
                 break
-        if split is None:
-            raise _cycle_error(cycle, "no dogleg at a pin column or jog in a free column can break")
-        piece, column = split
-        unused.remove(column)
-        pieces.remove(piece)
-        pieces = sorted(pieces + [Piece(piece.first, column, piece.net),
-                                  Piece(column, piece.last, piece.net)])
+            stuck.append(cycle)
+            levels.pop()
+            if not levels or not left:
+                raise _cycle_error(stuck[0], "no dogleg or jog can break")
+            left -= 1
 
 
 def _chains(graph):
@@ -224,13 +303,12 @@ PLANS = [((TOP,), False), ((BOTTOM,), False), ((TOP, BOTTOM), False),
          ((TOP,), True), ((BOTTOM,), True), ((TOP, BOTTOM), True)]
 
 
-def _assign(pieces, above, sides, longest):
+def _assign(pieces, above, below, chain, sides, longest):
     """Tracks of the pieces, filled from the sides in turn; the top side fills downwards."""
-    below = _invert(above)
     holding = {TOP: above, BOTTOM: below}
-    chain = {TOP: _chains(below), BOTTOM: _chains(above)}
+    releasing = {TOP: below, BOTTOM: above}
     filled = {TOP: [], BOTTOM: []}
-    placed = {TOP: set(), BOTTOM: set()}
+    unplaced = {side: {p: len(holding[side][p]) for p in pieces} for side in (TOP, BOTTOM)}
     waiting = set(pieces)
     turn = 0
     while waiting:
@@ -238,19 +316,24 @@ def _assign(pieces, above, sides, longest):
         turn += 1
 
         # pieces placed on this track do not release their neighbours until the next track
-        ready = [p for p in waiting if all(q in placed[side] for q in holding[side][p])]
+        ready = [p for p in waiting if unplaced[side][p] == 0]
         if longest:
             ready.sort(key=lambda p: (-chain[side][p], p))
         else:
             ready.sort()
-        track = []
+        # columns as bits; the nets on one track never share a column
+        track, taken, taken_by = [], 0, defaultdict(int)
         for piece in ready:
-            if all(q.net == piece.net or q.last < piece.first or piece.last < q.first
-                   for q in track):
+            span = (2 << piece.last) - (1 << piece.first)
+            if not span & taken & ~taken_by[piece.net]:
                 track.append(piece)
+                taken |= span
+                taken_by[piece.net] |= span
         filled[side].append(track)
-        placed[side].update(track)
         waiting.difference_update(track)
+        for piece in track:
+            for other in releasing[side][piece]:
+                unplaced[side][other] -= 1
 
     tracks = filled[TOP] + filled[BOTTOM][::-1]
     return {piece: index for index, track in enumerate(tracks) for piece in track}
@@ -402,40 +485,52 @@ def _better(channel, best):
     return best is None or (channel.tracks, len(channel.jogs)) < (best.tracks, len(best.jogs))
 
 
-def _best(top, bottom, pins, choices):
+def _best(top, bottom, pins, choices, most=None):
+    """The best channel of every filling order, None if all need more than most tracks."""
     best = None
     for pieces, above, _ in choices:
+        below = _invert(above)
+        chain = {TOP: _chains(below), BOTTOM: _chains(above)}
         for sides, longest in PLANS:
-            channel = _wire(top, bottom, pins, _assign(pieces, above, sides, longest))
+            track_of = _assign(pieces, above, below, chain, sides, longest)
+            tracks = max(track_of.values(), default=-1) + 1
+            if (best is not None and tracks > best.tracks) or (most is not None and tracks > most):
+                continue
+            channel = _wire(top, bottom, pins, track_of)
             if _better(channel, best):
                 best = channel
     return best
 
 
-def _shorten(top, bottom, pins, pieces, above, unused, best):
-    """Split pieces at the free columns left over, one at a time, while each split saves a track."""
+def _shorten(top, bottom, pins, pieces, above, jogs, best):
+    """Split pieces at the jog columns left over, one at a time, while each split saves a track."""
     least = density(top, bottom)
-    unused = list(unused)
-    while best.tracks > least and unused:
+    free, beside = _jog_columns(top, bottom)
+    jogs = dict(jogs)
+    while best.tracks > least:
         below = _invert(above)
         found = None
-        for piece in pieces:
-            held_down = [c for columns in below[piece].values() for c in columns]
-            held_up = [c for columns in above[piece].values() for c in columns]
-            if not held_down or not held_up:
-                continue
-            for column in (column for column in unused if _apart(held_down, held_up, column)):
-                trial = sorted([p for p in pieces if p != piece]
-                               + [Piece(piece.first, column, piece.net),
-                                  Piece(column, piece.last, piece.net)])
-                trial_above = _constraints(trial, top, bottom)
-                channel = _best(top, bottom, pins, [(trial, trial_above, [])])
-                if channel.tracks < best.tracks and (found is None or _better(channel, found[0])):
-                    found = channel, trial, trial_above, column
+        for group in (free, beside):
+            for piece in pieces:
+                held_down = [c for columns in below[piece].values() for c in columns]
+                held_up = [c for columns in above[piece].values() for c in columns]
+                if not held_down or not held_up:
+                    continue
+                for column in group:
+                    if column in jogs or not _apart(held_down, held_up, column):
+                        continue
+                    trial = _split(pieces, piece, column)
+                    trial_jogs = {**jogs, column: piece.net}
+                    trial_above = _constraints(trial, top, bottom, trial_jogs)
+                    if _closes_cycle(trial_above, piece.net, column):
+                        continue
+                    most = best.tracks - 1 if found is None else found[0].tracks
+                    channel = _best(top, bottom, pins, [(trial, trial_above, trial_jogs)], most)
+                    if channel and (found is None or _better(channel, found[0])):
+                        found = channel, trial, trial_above, trial_jogs
         if found is None:
             break
-        best, pieces, above, column = found
-        unused.remove(column)
+        best, pieces, above, jogs = found
     return best
 
 
@@ -451,7 +546,7 @@ def route(top, bottom, tracks=None, doglegs=True):
     whole = [Piece(found[0], found[-1], net) for net, found in columns.items()]
     above = _constraints(whole, top, bottom)
     cycle = _cycle(above)
-    choices = [] if cycle else [(whole, above, [])]
+    choices = [] if cycle else [(whole, above, {})]
     if doglegs:
         split = [Piece(first, last, net)
                  for net, found in columns.items() for first, last in zip(found, found[1:])]
