@@ -127,7 +127,7 @@ The gradient loop, `cirmap/models/gradient.py`, runs next on those positions. It
 
 The row-by-row figure at 90 degrees is worked out by hand beside `tests/test_gradient.py`: with a = 0.01 / 15 per row the running sum peaks at code 128 at 512 a, and the worst INL is a (512 - 128 x 7.5 / 255) / (1 + 7.5 a / 255) = 0.3388 LSB. The placed array's linear error comes from the 1-LSB unit alone. Under the bowl the placed array reads worse than the row-by-row one, because the binary units sit at the centre where the bowl is flat. Their 7 cells carry about 0.4 % more than 7 average thermometer cells, and that shows at the carries. Both figures are small beside one unit's mismatch (0.37 % sigma).
 
-The channel router in `cirmap/route/channel.py` is a left-edge router with the vertical constraint graph and doglegs at pin columns. `cirmap/route/draw.py` turns its tracks into Metal2 trunks and Metal1 branches at 0.47 um and 0.5 um pitch. In the array the drain tracks enter the channel from the top and the exits leave at the bottom in columns of their own, so the channel has no vertical constraint and takes exactly its density of 34 tracks. VDD shields run on Metal2 under the lowest trunk and outside the VBP spine, and on Metal1 under the channel and beside the array, all over the n-well, so that S and VBP face VDD and not the ring.
+The channel router in `cirmap/route/channel.py` is a constrained left-edge router on the vertical constraint graph. As in "A Dogleg Channel Router", every net doglegs at each of its pin columns. A cycle of constraints that no pin column breaks takes a jog in a free column, or else in a column beside another net's pin, where the jog stays clear of that pin's wire, one jogging net a column. The tracks are filled in six orders (from the top, from the bottom and alternating, each by left edge or longest chain first) and the fewest kept, and a leftover jog column may shorten a chain by a track. A net of one pin is refused with its name. Of twenty random channels from `tests/cases/random_channels.py` (30 nets, 60 columns, 2 to 4 pins a net, seeds 1 to 20) all 20 route, 17 at their density and 3 one track over it, a mean of tracks over density of 1.0061 (`python3 -m pytest -q -s tests/test_channel.py` at commit 44cbdfd). `Channel.check()` verifies every result for shorts and connectivity on its own. `cirmap/route/draw.py` turns its tracks into Metal2 trunks and Metal1 branches at 0.47 um and 0.5 um pitch. In the array the drain tracks enter the channel from the top and the exits leave at the bottom in columns of their own, so the channel has no vertical constraint and takes exactly its density of 34 tracks. VDD shields run on Metal2 under the lowest trunk and outside the VBP spine, and on Metal1 under the channel and beside the array, all over the n-well, so that S and VBP face VDD and not the ring.
 
 The area by hand is (18 x 10.89 + 3.3) um by (18 x 1.33 + 2.7 + 16.1 + 2.6) um, where 3.3 um is the shields, well and ring at the two sides, 2.7 um the top taps, bus and ring, 16.1 um the channel and 2.6 um the shields, exits and ring below it. That is 199.3 um by 45.3 um, or 9,030 um².
 
