@@ -688,8 +688,8 @@ findings below are numbered as in *Design review of the architecture*.
        worked by hand, and twenty random channels of our own generator
        (``tests/cases/random_channels.py``). All 20 route, 17 at their
        density and 3 one track over it, a mean of tracks over density of
-       1.0061, against 18 of 20 and 1.0078 for the same channels when only
-       free columns took jogs. A cycle that no free column breaks then
+       1.0061. In a one-off run of the router before the repair on the same
+       channels, 18 routed at a mean of 1.0527. A cycle that no free column breaks then
        takes a jog beside another net's pin, clear of its wire, which
        ``tests/test_channel.py`` works by hand beside a top pin, a bottom
        pin and between two.
