@@ -194,19 +194,19 @@ Every cell kind is registered once in `cirmap/cells.py` with its description, it
 
 ## Timing
 
-Each figure is a whole `bash .ci/run` on a clean clone of commit db6fa6f with the shared folder beside it, and every figure in this README that names no other run comes from its centroid, signoff and Monte Carlo steps.
+Each figure is a whole `bash .ci/run` on a clean clone of commit d753de3 with the shared folder beside it, and every figure in this README that names no other run comes from its centroid, signoff and Monte Carlo steps.
 
 | step | 8 cores | 2 cores (`taskset -c 0,1`) |
 | --- | --- | --- |
-| install | 2 s | 2 s |
-| build, with the centroid check | 36 s | 37 s |
-| centroid check and gradient loop | 4 s | 5 s |
-| unit tests | 138 s | 154 s |
-| signoff dac | 53 s | 169 s |
-| Monte Carlo check | 3 s | 3 s |
-| whole run | 242 s | 376 s |
+| install | 3 s | 2 s |
+| build, with the centroid check | 36 s | 39 s |
+| centroid check and gradient loop | 3 s | 4 s |
+| unit tests | 209 s | 268 s |
+| signoff dac | 79 s | 352 s |
+| Monte Carlo check | 2 s | 3 s |
+| whole run | 333 s | 670 s |
 
-The unit tests grew from about 95 s, partly from the new tests (about 20 s) and partly because every KLayout and Python process that loads the DAC's blocks now spends about 0.7 s in the placer's nine-start balance search. The slowest test is still the layout test's build of every published cell (38 s). The signoff step on two cores is mostly the 240 mismatch runs of the two Monte Carlo rows and the 43 runs of the array bench.
+A clean clone of 4e6b722, the commit before the repairs of the array's review, run the same way on two cores on the same day, took 647 s, with 278 s of unit tests (403 of them) and 293 s of signoff. Run alone with `taskset -c 0,1 python3 -m pytest -q tests`, the old suite took 206 s and the new one 236 s, so figures on this host move by a fifth or more between runs. The unit tests now number 495. Listing the cells no longer runs the placer, because a cell is described when first asked for, so `python3 -m cirmap.cells layout` takes 0.2 s against 1.4 s before and a klayout build of `dac_unit8` 3.3 s against 4.9 s (three runs each on two cores, on this commit and on 4e6b722). The new tests add more than that saves. The core study's gate-open case at three corners takes about 20 s, the two builds of two cells compared byte for byte 13 s, the router's channels 11 s and the array's channel 7 s. The slowest test is still the layout test's build of every published cell (34 s). The signoff step on two cores is mostly the 43 runs of the array bench, about 12 s each on the extracted array with wire resistance, and the 240 mismatch runs of the unit benches.
 
 The array's own steps were timed one by one on two cores at commit cc3372d:
 
