@@ -59,7 +59,7 @@ def test_core_holds_ripple_with_100ff_on_iref(study, tmp_path):
 
 
 def test_one_open_cascode_gate_brings_the_core_under_2_gohm(study, tmp_path):
-    deck = study.replaced(study.bench(), "\nVdd VDD", "\n.option rshunt=1e12\nVdd VDD")
+    deck = study.replaced(study.bench(), "\nVdd VDD", f"\n.option rshunt={study.RSHUNT}\nVdd VDD")
     intact = study.run(deck, study.netlist(), tmp_path / "intact", "tt")
     opened = study.run(deck, study.open_cascode_gate(study.netlist()), tmp_path / "open", "tt")
     assert sim.figure(intact, "rout_dc_mohm") >= 2000

@@ -11,6 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from cirmap import tech  # noqa: E402
 from cirmap.blocks.dac import segmentation  # noqa: E402
+from cirmap.checks import labels  # noqa: E402
 from cirmap.primitives import ring  # noqa: E402
 from cirmap.route.draw import trunk_width  # noqa: E402
 
@@ -168,11 +169,10 @@ def hand_figure(layout_path, nets, magic):
     path = Path(layout_path)
     if not path.is_file():
         raise CapacitanceError(f"there is no layout {path}")
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise CapacitanceError(f"cannot read the layout {path}: {error}") from None
+        layout, _ = labels.read_cell(path, None)
+    except labels.LabelError as error:
+        raise CapacitanceError(f"cannot read the layout: {error}") from None
     tops = layout.top_cells()
     if len(tops) != 1:
         raise CapacitanceError(f"{path} has {len(tops)} top cells, not one")

@@ -26,11 +26,11 @@ END_LINE = "array bench: unit currents printed"
 
 def read_units(text):
     lines = text.splitlines()
-    if END_LINE not in (line.strip() for line in lines):
+    ends = [number for number, line in enumerate(lines) if line.strip() == END_LINE]
+    if not ends:
         raise LinearityError(f"the log ends before the bench's closing line {END_LINE!r}; "
                              "it was cut short or the deck did not finish")
-    end = next(number for number, line in enumerate(lines) if line.strip() == END_LINE)
-    late = [line.strip() for line in lines[end + 1:] if UNIT_LINE.match(line)]
+    late = [line.strip() for line in lines[ends[0] + 1:] if UNIT_LINE.match(line)]
     if late:
         raise LinearityError(f"{late[0]!r} comes after the bench's closing line")
 

@@ -131,13 +131,13 @@ registry.register(
 
 def unit(cells=1, lsb=LSB_CELL, cascode=CASCODE):
     """The unit source of `cells` LSB cells on one cascode."""
-    sizes = []
-    for size in (lsb, cascode):
+    def sized(size):
         try:
-            sizes.append(tuple(size))
+            return tuple(size)
         except TypeError:
-            sizes.append(size)
-    return registry.cell("dac_unit", cells=cells, lsb=sizes[0], cascode=sizes[1])
+            return size
+
+    return registry.cell("dac_unit", cells=cells, lsb=sized(lsb), cascode=sized(cascode))
 
 
 # the single-cell unit and the thermometer unit
