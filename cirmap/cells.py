@@ -5,8 +5,9 @@ import sys
 from dataclasses import dataclass
 
 # modules that register cell kinds, each loaded once when the registry is first asked
-BLOCKS = ("cirmap.blocks.dac.unit", "cirmap.blocks.dac.switch", "cirmap.blocks.dac.core",
-          "cirmap.blocks.dac.array", "cirmap.blocks.rings")
+BLOCKS = ("cirmap.blocks.dac.unit", "cirmap.blocks.dac.switch", "cirmap.blocks.dac.mirror",
+          "cirmap.blocks.dac.well", "cirmap.blocks.dac.core", "cirmap.blocks.dac.array",
+          "cirmap.blocks.rings")
 
 
 class CellError(Exception):

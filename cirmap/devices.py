@@ -149,30 +149,47 @@ class Resistor:
     def spice_params(self):
         return {"w": f"{self.w:g}u", "l": f"{self.l:g}u", "b": self.bends}
 
+    def pcell_params(self):
+        # l is the length of one stripe; the PCell joins b + 1 stripes with b bends
+        return {"w": f"{self.w:g}u", "l": f"{self.l:g}u", "b": str(self.bends)}
 
-_LAYERS = ("Activ", "GatPoly", "Cont", "Metal1", "NWell", "nBuLay", "pSD", "ThickGateOx")
+    def footprint(self, layout):
+        """Shapes of the PCell with its body's lower left corner at the origin."""
+        return _footprint(layout, self.kind, self.pcell_params(), origin="PolyRes")[1]
+
+    def draw(self, cell, x, y):
+        """The resistor with its body's lower left corner at (x, y)."""
+        return DrawnResistor(self, *_place(cell, self.kind, self.pcell_params(), x, y,
+                                           origin="PolyRes"))
 
 
-def _footprint(layout, kind, params):
+_LAYERS = ("Activ", "GatPoly", "Cont", "Metal1", "NWell", "nBuLay", "pSD", "nSD", "ThickGateOx",
+           "PolyRes", "SalBlock", "EXTBlock")
+
+
+def _footprint(layout, kind, params, origin="Activ"):
     library = tech.pcell_library()
     master = layout.create_cell(kind, library.name(), params)
     if master is None:
         raise DeviceError(f"the kit has no PCell {kind}")
-    origin = Box.union(_shapes(master, "Activ"))
+    found = _shapes(master, origin)
+    if not found:
+        raise DeviceError(f"the {kind} PCell drew no {origin}")
+    origin = Box.union(found)
     shapes = {name: [b.moved(-origin.x1, -origin.y1) for b in _shapes(master, name)]
               for name in _LAYERS}
     return master, shapes, (origin.x1, origin.y1)
 
 
-def _place(cell, kind, params, x, y):
-    """Instance a PCell with its lower left Activ corner at (x, y).
+def _place(cell, kind, params, x, y, origin="Activ"):
+    """Instance a PCell with the lower left corner of its origin layer at (x, y).
 
     Returns the shapes in um, by layer name.
     """
     import klayout.db as db
 
     layout = cell.layout()
-    master, shapes, (x0, y0) = _footprint(layout, kind, params)
+    master, shapes, (x0, y0) = _footprint(layout, kind, params, origin)
     x, y = tech.snap(x), tech.snap(y)
     cell.insert(db.DCellInstArray(master.cell_index(), db.DTrans(x - x0, y - y0)))
     return {name: [b.moved(x, y) for b in boxes] for name, boxes in shapes.items()}, (x, y)
@@ -272,3 +289,24 @@ class DrawnTap:
     def __post_init__(self):
         self.activ = Box.union(self.shapes["Activ"])
         self.pins["tie"] = Box.union(self.shapes["Metal1"])
+
+
+@dataclass
+class DrawnResistor:
+    """A drawn poly resistor. Pins p and n are the Metal1 heads in the PCell's order."""
+
+    device: Resistor
+    shapes: dict
+    offset: tuple
+    pins: dict = field(default_factory=dict)
+
+    def __post_init__(self):
+        heads = self.shapes["Metal1"]
+        if len(heads) != 2 or not self.shapes["PolyRes"]:
+            raise DeviceError(f"{self.device.kind}: expected two Metal1 heads and a body")
+        # the first head sits at the body's lower left; the second ends the last stripe
+        self.pins["p"], self.pins["n"] = sorted(heads, key=lambda b: (b.x1, b.y1))
+        self.body = Box.union(self.shapes["PolyRes"])
+        self.outline = Box.union([b for layer in ("PolyRes", "pSD", "nSD", "SalBlock", "EXTBlock",
+                                                  "GatPoly", "Metal1")
+                                  for b in self.shapes[layer]])

@@ -29,7 +29,8 @@ def test_other_sizes_get_their_own_name():
 
 
 def test_unknown_kind_and_argument_fail():
-    with pytest.raises(cells.CellError, match="no cell kind nokit_unit; known: dac_array, dac_core, dac_switch, dac_unit, lsb_array"):
+    with pytest.raises(cells.CellError, match="no cell kind nokit_unit; known: dac_array, dac_core, dac_mirror, dac_switch, dac_unit, "
+                       "dac_well_supply, lsb_array"):
         cells.cell("nokit_unit")
     with pytest.raises(cells.CellError, match="takes no argument fingers"):
         cells.cell("dac_unit", fingers=2)
@@ -64,8 +65,9 @@ def test_module_prints_the_published_cells():
     units = ["dac_unit", "dac_unit8", "dac_unit_w0p3l10_w0p5l1", "dac_unit8_w0p6l10_w4l0p5"]
     later = ["lsb_array_c2r2", "dac_array", "ringed_pmos_p", "ringed_pmos_pn"]
     assert listed() == listed("layout") == (0, units + later, "")
-    assert listed("schematic") == (0, ["dac_core"], "")
-    assert [c.name for c in cells.published()] == units + ["dac_core"] + later
+    schematics = ["dac_mirror", "dac_well_supply", "dac_core"]
+    assert listed("schematic") == (0, schematics, "")
+    assert [c.name for c in cells.published()] == units + schematics + later
     status, _, error = listed("nokit")
     assert status == 1 and "say layout or schematic, not 'nokit'" in error
 

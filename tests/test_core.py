@@ -3,7 +3,9 @@ from collections import Counter
 
 import pytest
 
-from cirmap.blocks.dac.core import REFERENCE_UNITS, core
+from cirmap.blocks.dac.core import core
+from cirmap.blocks.dac.mirror import REFERENCE_CORE, REFERENCE_UNITS, mirror
+from cirmap.blocks.dac.well import well_supply
 from cirmap.blocks.dac.segmentation import UNIT_CELLS
 from cirmap.circuit import Circuit
 
@@ -36,7 +38,7 @@ def test_lsb_cells_cascodes_and_switches_are_counted(netlist):
     lsb = [d for d in devices if re.fullmatch(r"U\d+\.M\d+", d[0])]
     cascodes = [d for d in devices if re.fullmatch(r"U\d+\.MC", d[0])]
     switches = [d for d in devices if re.fullmatch(r"W\d+\.M[PN]", d[0])]
-    reference = [d for d in devices if re.fullmatch(r"R\d+\.M\d+", d[0])]
+    reference = [d for d in devices if re.fullmatch(r"REF\.M\d+_\d+", d[0])]
     assert len(lsb) == 255 and len(cascodes) == 34 and len(switches) == 68
     assert len(reference) == 8 * REFERENCE_UNITS
     assert all(d[2].master.w == 0.6 and d[2].master.l == 10.0 for d in lsb + reference)
@@ -45,7 +47,8 @@ def test_lsb_cells_cascodes_and_switches_are_counted(netlist):
 def test_no_ideal_element_in_the_cell(netlist):
     kit = {"sg13_hv_pmos", "sg13_hv_nmos", "rhigh"}
     own = {line.split()[1] for line in netlist.splitlines() if line.startswith(".subckt")}
-    assert own >= {"dac_unit8", "dac_unit4", "dac_unit2", "dac_unit", "dac_switch"}
+    assert own >= {"dac_unit8", "dac_unit4", "dac_unit2", "dac_unit", "dac_switch", "dac_mirror",
+                   "dac_well_supply"}
     for line in netlist.splitlines():
         if line.startswith((".", "*", "+")) or not line.strip():
             continue
@@ -66,23 +69,49 @@ def test_switch_pairs_sit_in_the_quiet_well():
 
 
 def test_bias_is_decoupled_to_vdd_and_resistors_sit_on_vdd():
-    top = core().circuit
+    reference = mirror().circuit
     for prefix, net, count in (("CP", "VBP", 12), ("CC", "VBC", 5)):
-        caps = [i for i in top.instances if i.name.startswith(prefix)]
+        caps = [i for i in reference.instances if i.name.startswith(prefix)]
         assert len(caps) == count
         assert all(i.net("g").name == net and i.net("s").name == "VDD" for i in caps)
+    assert reference.instance("RSP").net("p").name == "VBPR"
+    assert reference.instance("RSP").net("n").name == "VBP"
+    assert reference.instance("RSC").net("p").name == "IREF"
+    assert reference.instance("RSC").net("n").name == "VBC"
     for name in ("RSP", "RSC"):
-        assert top.instance(name).net("b").name == "VDD", name
+        assert reference.instance(name).net("b").name == "VDD", name
 
 
-def test_reference_is_stacked_diodes_on_its_own_cascode():
+def test_reference_is_stacked_diodes_on_its_own_cascodes():
+    reference = mirror().circuit
+    cells = [i for i in reference.instances if re.fullmatch(r"M\d+_\d+", i.name)]
+    assert len(cells) == 8 * REFERENCE_UNITS == REFERENCE_CORE[0] * REFERENCE_CORE[1]
+    assert all(i.net("d").name == i.net("g").name == "VBPR" for i in cells)
+    cascodes = [i for i in reference.instances if re.fullmatch(r"MC\d+", i.name)]
+    assert len(cascodes) == REFERENCE_UNITS
+    for cascode in cascodes:
+        assert (cascode.master.w, cascode.master.l) == (4.0, 0.5)
+        assert cascode.net("s").name == "VBPR"
+        assert cascode.net("d").name == cascode.net("g").name == "IREF"
+    dummies = [i for i in reference.instances if i.name.startswith("MD")]
+    assert len(dummies) == 2 * (REFERENCE_CORE[0] + REFERENCE_CORE[1]) + 4
+    assert all(net.name == "VDD" for i in dummies for net in i.connections.values())
     top = core().circuit
-    for index in range(REFERENCE_UNITS):
-        reference = top.instance(f"R{index}")
-        assert reference.master.name == "dac_unit8_w0p6l10_w4l0p5"
-        assert reference.net("S").name == reference.net("VBP").name == "VBPR"
-        assert reference.net("D").name == reference.net("VBC").name == "IREF"
-    assert top.instance("U0").master.name == "dac_unit8"
-    other = core(reference_cascode=(2.0, 0.5))
-    assert other.name == "dac_core_reference_cascode_2x0p5"
-    assert other.circuit.instance("R0").master.name == "dac_unit8_w0p6l10_w2l0p5"
+    assert top.instance("REF").master is reference
+    assert [top.instance("REF").net(p).name for p in reference.ports] == reference.ports
+    other = core(cascode=(2.0, 1.0))
+    assert other.name == "dac_core_cascode_2x1"
+    assert other.circuit.instance("U0").master.name == "dac_unit8_w0p6l10_w2l1"
+
+
+def test_quiet_well_is_fed_through_rhigh_and_held_to_vss():
+    supply = well_supply().circuit
+    resistor = supply.instance("RQ")
+    assert [resistor.net(t).name for t in ("p", "n", "b")] == ["VDD", "VDDQ", "VDD"]
+    caps = [i for i in supply.instances if i.name.startswith("CQ")]
+    assert len(caps) == 9 and all(i.master.kind == "nmosHV" for i in caps)
+    assert all(i.net("g").name == "VDDQ" and i.net("s").name == i.net("b").name == "VSS"
+               for i in caps)
+    top = core().circuit
+    assert top.instance("WELL").net("VDDQ").name == "VDDQ"
+    assert not [i for i in top.instances if i.name.startswith("MQ")]

@@ -1,6 +1,6 @@
 import pytest
 
-from cirmap.blocks.dac.core import REFERENCE_CASCODE
+from cirmap.blocks.dac.mirror import REFERENCE_CASCODE
 from cirmap.blocks.dac.unit import unit
 from conftest import ROOT, run_deck
 
