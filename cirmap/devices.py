@@ -157,10 +157,11 @@ class Resistor:
         """Shapes of the PCell with its body's lower left corner at the origin."""
         return _footprint(layout, self.kind, self.pcell_params(), origin="PolyRes")[1]
 
-    def draw(self, cell, x, y):
-        """The resistor with its body's lower left corner at (x, y)."""
+    def draw(self, cell, x, y, flipped=False):
+        """The resistor with its body's lower left corner at (x, y), its first head at the
+        bottom, or at the top when flipped."""
         return DrawnResistor(self, *_place(cell, self.kind, self.pcell_params(), x, y,
-                                           origin="PolyRes"))
+                                           origin="PolyRes", flipped=flipped))
 
 
 _LAYERS = ("Activ", "GatPoly", "Cont", "Metal1", "NWell", "nBuLay", "pSD", "nSD", "ThickGateOx",
@@ -181,8 +182,9 @@ def _footprint(layout, kind, params, origin="Activ"):
     return master, shapes, (origin.x1, origin.y1)
 
 
-def _place(cell, kind, params, x, y, origin="Activ"):
-    """Instance a PCell with the lower left corner of its origin layer at (x, y).
+def _place(cell, kind, params, x, y, origin="Activ", flipped=False):
+    """Instance a PCell with the lower left corner of its origin layer at (x, y), flipped
+    upside down if asked.
 
     Returns the shapes in um, by layer name.
     """
@@ -191,8 +193,15 @@ def _place(cell, kind, params, x, y, origin="Activ"):
     layout = cell.layout()
     master, shapes, (x0, y0) = _footprint(layout, kind, params, origin)
     x, y = tech.snap(x), tech.snap(y)
-    cell.insert(db.DCellInstArray(master.cell_index(), db.DTrans(x - x0, y - y0)))
-    return {name: [b.moved(x, y) for b in boxes] for name, boxes in shapes.items()}, (x, y)
+    if not flipped:
+        cell.insert(db.DCellInstArray(master.cell_index(), db.DTrans(x - x0, y - y0)))
+        return {name: [b.moved(x, y) for b in boxes] for name, boxes in shapes.items()}, (x, y)
+
+    height = Box.union(shapes[origin]).height
+    cell.insert(db.DCellInstArray(master.cell_index(),
+                                  db.DTrans(db.DTrans.M0, x - x0, y + y0 + height)))
+    return {name: [Box(b.x1, round(height - b.y2, 6), b.x2, round(height - b.y1, 6)).moved(x, y)
+                   for b in boxes] for name, boxes in shapes.items()}, (x, y)
 
 
 def _shapes(master, name):

@@ -65,7 +65,7 @@ def _describe(name, ports, nets, columns, rows, guard_ring):
     return circuit
 
 
-def _tiles(layout):
+def lsb_tiles(layout):
     geometry, tiles = lsb.draw_tiles(layout, *LSB_CELL)
     pitch = (geometry.box.width, geometry.box.height)
     if pitch != TILE_PITCH:
@@ -73,7 +73,7 @@ def _tiles(layout):
     return geometry, tiles
 
 
-def _drain_tracks(cell, array, geometry, tile, nets, bottom):
+def drain_tracks(cell, array, geometry, tile, nets, bottom):
     """Jog every core drain to a Metal1 track over its column's gates, down to y = bottom.
 
     Returns the tracks as (x, net) in column order.
@@ -113,7 +113,7 @@ def _drain_tracks(cell, array, geometry, tile, nets, bottom):
     return tracks
 
 
-def _vbp_spine(cell, array, geometry, tile, bottom):
+def vbp_spine(cell, array, geometry, tile, bottom):
     """VBP bands of every row joined on Metal2 left of the array, and run down to y = bottom."""
     bounds = array.bounds
     space = tech.rule("Mn_b")
@@ -142,13 +142,13 @@ def draw(layout, circuit, x=0.0, y=0.0):
     from cirmap.route.draw import branch_pitch, draw_channel, track_pitch, trunk_width
 
     cell = layout.create_cell(circuit.name)
-    geometry, tiles = _tiles(layout)
+    geometry, tiles = lsb_tiles(layout)
     sites = circuit.sites
     spares = {site for site, net in sites.nets.items() if net == "VDD"}
     array = grid.draw(cell, tiles["active"], tiles["dummy"], sites.columns, sites.rows, x, y,
                       tile_at=lambda c, r: tiles["spare"] if (c, r) in spares else None)
     top_y = array.bounds.y1
-    tracks = _drain_tracks(cell, array, geometry, tiles["active"], sites.nets, top_y)
+    tracks = drain_tracks(cell, array, geometry, tiles["active"], sites.nets, top_y)
 
     # channel: the tracks come in from the top, the S nets leave at the bottom
     units = [net for net in circuit.ports if net.startswith("S")]
@@ -206,7 +206,7 @@ def draw(layout, circuit, x=0.0, y=0.0):
     draw_box(cell, "ThickGateOx", well)
     substrate, _ = ring.draw(cell, well)
     edge = substrate.outer.y1
-    spine = _vbp_spine(cell, array, geometry, tiles["active"], edge)
+    spine = vbp_spine(cell, array, geometry, tiles["active"], edge)
 
     # S exits: Via1 at the branch end, Metal2 down across the ring
     for x_exit, net in zip(exits, units):
@@ -279,11 +279,11 @@ def draw_small(layout, circuit, x=0.0, y=0.0):
     """Every core drain on its own track, pinned below the bottom taps."""
     cell = layout.create_cell(circuit.name)
     sites = circuit.sites
-    geometry, tiles = _tiles(layout)
+    geometry, tiles = lsb_tiles(layout)
     array = grid.draw(cell, tiles["active"], tiles["dummy"], sites.columns, sites.rows, x, y)
     bottom = tech.snap(min(t.activ.y1 for t in array.taps) - 1.0)
-    tracks = _drain_tracks(cell, array, geometry, tiles["active"], sites.nets, bottom)
-    spine = _vbp_spine(cell, array, geometry, tiles["active"], bottom)
+    tracks = drain_tracks(cell, array, geometry, tiles["active"], sites.nets, bottom)
+    spine = vbp_spine(cell, array, geometry, tiles["active"], bottom)
 
     width = lsb.via_width()
     label(cell, "Metal1", "VDD", array.bus)
