@@ -70,8 +70,8 @@ def test_makefile_builds_the_registry_cells():
     assert run.returncode == 0, run.stderr
     built = [line.split("cell=")[1].split()[0] for line in run.stdout.splitlines() if "cell=" in line]
     assert built == ["dac_unit", "dac_unit8", "dac_unit_w0p3l10_w0p5l1", "dac_unit8_w0p6l10_w4l0p5",
-                     "lsb_array_c2r2", "dac_array", "ringed_pmos_p", "ringed_pmos_pn", "dac_mirror",
-                     "dac_well_supply", "dac_core"]
+                     "dac_well_supply", "lsb_array_c2r2", "dac_array", "ringed_pmos_p",
+                     "ringed_pmos_pn", "dac_mirror", "dac_core"]
 
 
 def test_makefile_stops_when_the_cell_list_fails():

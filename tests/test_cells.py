@@ -64,10 +64,10 @@ def listed(*views):
 def test_module_prints_the_published_cells():
     units = ["dac_unit", "dac_unit8", "dac_unit_w0p3l10_w0p5l1", "dac_unit8_w0p6l10_w4l0p5"]
     later = ["lsb_array_c2r2", "dac_array", "ringed_pmos_p", "ringed_pmos_pn"]
-    assert listed() == listed("layout") == (0, units + later, "")
-    schematics = ["dac_mirror", "dac_well_supply", "dac_core"]
-    assert listed("schematic") == (0, schematics, "")
-    assert [c.name for c in cells.published()] == units + schematics + later
+    assert listed() == listed("layout") == (0, units + ["dac_well_supply"] + later, "")
+    assert listed("schematic") == (0, ["dac_mirror", "dac_core"], "")
+    blocks = ["dac_mirror", "dac_well_supply", "dac_core"]
+    assert [c.name for c in cells.published()] == units + blocks + later
     status, _, error = listed("nokit")
     assert status == 1 and "say layout or schematic, not 'nokit'" in error
 
