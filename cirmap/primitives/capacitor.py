@@ -37,8 +37,9 @@ class Grid:
 
 def column_pitch(layout, device):
     """Pitch at which a device's drain contacts fall on the next device's source contacts."""
-    contacts = device.footprint(layout)["Cont"]
-    middle = device.l / 2
+    footprint = device.footprint(layout)
+    contacts = footprint["Cont"]
+    middle = Box.union(footprint["Activ"]).cx
     source = [c.x1 for c in contacts if c.x2 < middle]
     drain = [c.x1 for c in contacts if c.x1 > middle]
     if not source or not drain:
@@ -77,6 +78,9 @@ def grid(cell, device, count, columns, x, y, rail=RAIL, plate=RAIL):
         activ = Box.union(d.activ for d in devices)
         pads = [d.gate_contact(cell, "top" if gates_on_top else "bottom") for d in devices]
         strips = [d.pins[t] for d in devices for t in ("s", "d")]
+        if any(not activ.grown(0, 1e-6).contains(s) for s in strips):
+            raise ValueError(f"a {device.kind} of W = {device.w:g} um has source and drain strips "
+                             f"longer than its Activ, which would touch the rails")
         left, right = min(s.x1 for s in strips), max(s.x2 for s in strips)
 
         # gate rail, clear of the source and drain strips by M1.b
@@ -95,15 +99,13 @@ def grid(cell, device, count, columns, x, y, rail=RAIL, plate=RAIL):
             width = plate if last else plate_gap(devices[0], plate)
             plate_rail = Box(left, activ.y2, right, activ.y2 + width)
 
-        # a shared rail is drawn once, over both rows
+        # a rail between two rows serves both
         if number % 2 == 1:
-            below = drawn.gate_rails.pop()
-            gate = Box.union([below, gate])
+            gate = Box.union([drawn.gate_rails.pop(), gate])
         elif number > 0:
-            below = drawn.plate_rails.pop()
-            plate_rail = Box.union([below, plate_rail])
-        drawn.gate_rails.append(draw_box(cell, "Metal1", gate))
-        drawn.plate_rails.append(draw_box(cell, "Metal1", plate_rail))
+            plate_rail = Box.union([drawn.plate_rails.pop(), plate_rail])
+        drawn.gate_rails.append(gate.snapped())
+        drawn.plate_rails.append(plate_rail.snapped())
         drawn.devices += devices
         drawn.rows.append(devices)
 
@@ -111,6 +113,9 @@ def grid(cell, device, count, columns, x, y, rail=RAIL, plate=RAIL):
             row_y = tech.snap(activ.y2 + gate_gap(rail))
         else:
             row_y = tech.snap(activ.y2 + plate_gap(devices[0], plate))
+
+    for rail in drawn.gate_rails + drawn.plate_rails:
+        draw_box(cell, "Metal1", rail)
     return drawn
 
 

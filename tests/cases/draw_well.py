@@ -87,5 +87,17 @@ facts["pmos grid"] = {
                         for b in (p.bbox() for p in region(probe, "Cont").each())}),
 }
 
+# short channels and too narrow a device
+probe = layout.create_cell("short_grid")
+grid = capacitor.grid(probe, Mos("nmosHV", 2.0, 0.45), 4, 2, 0.0, 0.0)
+facts["short grid"] = {"activ_pieces": region(probe, "Activ").count(),
+                       "contacts": sorted({(um(b.width()), um(b.height())) for b in
+                                           (p.bbox() for p in region(probe, "Cont").each())})}
+try:
+    capacitor.grid(layout.create_cell("narrow_grid"), Mos("nmos", 0.15, 0.13), 2, 2, 0.0, 0.0)
+    facts["narrow refused"] = ""
+except ValueError as error:
+    facts["narrow refused"] = str(error)
+
 with open(out, "w") as handle:  # noqa: F821
     json.dump(facts, handle, indent=1)

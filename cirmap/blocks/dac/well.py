@@ -62,7 +62,7 @@ def draw(layout, circuit, x=0.0, y=0.0):
     strap(cell, "Metal1", Box(metal.x1, head.y1, metal.x2, metal.y2))
     strap(cell, "Metal1", Box(metal.x1, head.y1, head.x2, head.y2))
 
-    # capacitors right of the well, the substrate tie between rows 1 and 2
+    # capacitors right of the well
     probe = device.footprint(layout)
     endcap = Box.union(probe["Activ"]).y1 - Box.union(probe["GatPoly"]).y1
     implant = Box.union(Tap("ptap1", 1.0, 1.0).footprint(layout)["pSD"]).y1
@@ -75,13 +75,14 @@ def draw(layout, circuit, x=0.0, y=0.0):
     oxide = Box.union(b for d in grid.devices for b in d.shapes["ThickGateOx"]).snapped()
     draw_box(cell, "ThickGateOx", oxide)
 
-    lower, upper = grid.rows[1], grid.rows[2]
-    strip_y = tech.snap(lower[0].activ.y2 + tie_space)
+    # The middle row would reach about 22 um from the ring, over LU.b, so a substrate tie
+    # runs under the plate rail that the upper two rows share.
+    strip_y = tech.snap(grid.rows[1][0].activ.y2 + tie_space)
     strip_x = grid.activ.x1
     substrate_tie = Tap("ptap1", tech.snap(grid.activ.x2 - strip_x), strip_height)
     strip = substrate_tie.draw(cell, strip_x, strip_y)
 
-    # guard ring around well and capacitors, with room for the well tie's buried layer
+    # guard ring
     around = Box.union([well, oxide] + grid.plate_rails + grid.gate_rails).snapped()
     substrate, _ = ring.draw(cell, around)
 
@@ -92,8 +93,7 @@ def draw(layout, circuit, x=0.0, y=0.0):
     draw_box(cell, "Metal1", Box(shared.x2, shared.y1, substrate.inner.x2, shared.y2))
     draw_box(cell, "Activ", Box(strip.activ.x2, strip.activ.y1, substrate.inner.x2, strip.activ.y2))
     implant = Box.union(strip.shapes["pSD"])
-    draw_box(cell, "pSD", Box(implant.x2 - tech.rule("grid"), implant.y1, substrate.inner.x2,
-                              implant.y2))
+    draw_box(cell, "pSD", Box(implant.x1, implant.y1, substrate.inner.x2, implant.y2))
 
     # VDDQ: a column left of the capacitors joins both gate rails and the resistor's head
     column_x2 = tech.snap(grid.plate_rails[0].x1 - wide_space)
@@ -104,6 +104,7 @@ def draw(layout, circuit, x=0.0, y=0.0):
     for rail in grid.gate_rails:
         draw_box(cell, "Metal1", Box(column.x1, rail.y1, rail.x1, rail.y2))
 
+    # ports
     label(cell, "Metal1", "VDD", drawn_tie.pins["tie"])
     label(cell, "Metal1", "VSS", substrate.metal[1])
     label(cell, "Metal1", "VDDQ", column)
