@@ -21,7 +21,7 @@ SOURCES := $(shell find cirmap flows -name '*.py')
 timed = start=$$(date +%s); $(2); status=$$?; \
 	echo "time $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all check check-centroid test signoff clean
+.PHONY: all check check-centroid check-bodies test signoff clean
 
 # a failed recipe leaves no half-written target behind
 .DELETE_ON_ERROR:
@@ -55,10 +55,20 @@ check:
 	@$(call timed,centroid,$(MAKE) --no-print-directory check-centroid)
 	@$(call timed,tests,$(PYTHON) -m pytest -q tests)
 	@$(call timed,signoff,$(MAKE) --no-print-directory signoff)
+	@$(call timed,bodies,$(MAKE) --no-print-directory check-bodies)
 	@$(call timed,montecarlo,$(PYTHON) -m cirmap.sizing.montecarlo build/signoff/dac/report.json)
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# signoff's LVS leaves a resistor's body terminal unchecked, so the rhigh bodies of its extracted
+# netlists are read here
+BODIES := dac_mirror dac_well_supply
+check-bodies:
+	@for cell in $(BODIES); do \
+	  $(PYTHON) -m cirmap.checks.resistor_body build/signoff/dac/netlists/$$cell.spice --cell $$cell \
+	    --body VDD || exit 1; \
+	done
 
 # every configuration at once; only a last line of PASS or OPEN lets the step pass
 signoff: all

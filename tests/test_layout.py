@@ -18,11 +18,14 @@ def dac_unit(built):
     return built["dac_unit"]
 
 
-# ports that leave an array across its guard ring, so on Metal2; every other port is on Metal1
+# ports that leave an array or the mirror across its guard ring, so on Metal2; every other port
+# is on Metal1. The mirror's VDD is on both, the bus and the wires beside its bias pins
 METAL2 = {
     "dac_array": {"VBP"} | {f"S{unit}" for unit in range(34)},
     "lsb_array_c2r2": {"VBP"},
+    "dac_mirror": {"VBP", "VBC", "IREF"},
 }
+BOTH = {"dac_mirror": {"VDD"}}
 
 
 @pytest.mark.parametrize("name", PUBLISHED)
@@ -32,8 +35,10 @@ def test_every_port_labelled_on_its_metal(built, name):
     found = labelled_ports(gds, name)
     assert set(found) == set(ports)
     for port in ports:
-        metal = "Metal2" if port in METAL2.get(name, ()) else "Metal1"
-        assert found[port] == {metal}, port
+        metal = {"Metal2"} if port in METAL2.get(name, ()) else {"Metal1"}
+        if port in BOTH.get(name, ()):
+            metal = {"Metal1", "Metal2"}
+        assert found[port] == metal, port
     assert ports_off_metal(gds, name, ports) == []
 
 

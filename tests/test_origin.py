@@ -26,6 +26,9 @@ def test_every_contact_of_a_published_cell_is_the_kit_size(facts):
     size = tech.rule("Cnt_a")
     for name, result in facts.items():
         assert result["contacts"] == [[size, size]], name
+        # the resistor PCell heads hold contact bars, one contact wide
+        assert all(size in bar for bar in result["resistor_contacts"]), name
+    assert facts["dac_mirror"]["resistor_contacts"] and not facts["dac_unit"]["resistor_contacts"]
 
 
 def test_a_row_drawn_from_zero_is_seen(tmp_path):

@@ -46,18 +46,29 @@ def drawn(made, x, y):
     return made.draw(layouts[-1], x, y)
 
 
-def contact_sizes(cell):
+RESISTORS = ("rhigh", "rppd", "rsil")
+
+
+def contact_sizes(cell, resistors=False):
+    """Sizes of the contacts in the kit's resistor PCells, or of all the others."""
     layout = cell.layout()
-    region = db.Region(cell.begin_shapes_rec(layout.find_layer(*tech.layer("Cont"))))
-    return sorted({(round(p.bbox().width() * layout.dbu, 6), round(p.bbox().height() * layout.dbu, 6))
-                   for p in region.each()})
+    sizes = set()
+    iterator = cell.begin_shapes_rec(layout.find_layer(*tech.layer("Cont")))
+    while not iterator.at_end():
+        inside = iterator.cell().name.split("$")[0] in RESISTORS
+        if inside == resistors:
+            box = iterator.shape().bbox()
+            sizes.add((round(box.width() * layout.dbu, 6), round(box.height() * layout.dbu, 6)))
+        iterator.next()
+    return sorted(sizes)
 
 
 facts = {}
 for made in [c for c in cells.published() if c.drawn]:
     origin = drawn(made, 0.0, 0.0)
     reference_shapes, reference_texts = flat(origin, 0.0, 0.0)
-    facts[made.name] = {"contacts": contact_sizes(origin)}
+    facts[made.name] = {"contacts": contact_sizes(origin),
+                        "resistor_contacts": contact_sizes(origin, resistors=True)}
     for x, y in OFFSETS:
         # a drawer that refuses an offset is recorded, so that a planted bug can be told apart
         try:
