@@ -2,6 +2,7 @@
 * Each S net is held by its own source at vdd - vsd. vsd is the LSB cells' source-drain voltage
 * that the sizing study found under the stacked-diode bias (0.73, 0.68 and 0.73 V at tt, ss and ff
 * in benches/dac/unit8_op.sp). VBP comes from one diode-connected LSB cell fed by one LSB.
+.option rshunt=1e15
 .param ilsb = {20e-6/255}
 .param vsd = 0.7
 

@@ -1,10 +1,15 @@
 * dac_core: code 255 with OUTP and OUTN at vout, VDD ripple and OUTP impedance
+.option rshunt=1e15
 Vdd VDD 0 {vdd} ac 1
 Iref IREF 0 {iref}
 Voutp OUTP 0 {vout} ac 0
 Voutn OUTN 0 {vout}
 Cxbp VBP 0 5f
 Cxbc VBC 0 5f
+
+* AC followers for the ideal-bias run, 1 F once altered
+Cfollowp VDD VBP 1e-21
+Cfollowc VDD VBC 1e-21
 
 * every unit on OUTP: its OUTP switch gate at VSS, its OUTN switch gate at VDD
 Xdut VDD 0 IREF OUTP OUTN VBP VBC
@@ -32,6 +37,15 @@ let full_scale = i(voutp)
 ac lin 1 1meg 1meg
 let ripple_pct = mag(i(voutp)) * 0.1 / op1.full_scale * 100
 print ripple_pct
+
+* the same with VBP and VBC following VDD, which leaves the array, switches and well alone
+alter cfollowp = 1
+alter cfollowc = 1
+ac lin 1 1meg 1meg
+let ripple_ideal_bias_pct = mag(i(voutp)) * 0.1 / op1.full_scale * 100
+print ripple_ideal_bias_pct
+alter cfollowp = 1e-21
+alter cfollowc = 1e-21
 
 alter vdd acmag = 0
 alter voutp acmag = 1

@@ -1,4 +1,5 @@
 * dac_unit: one cascoded unit source mirrored from a reference copy fed by one LSB
+.option rshunt=1e15
 .param ilsb = {20e-6/255}
 
 Vdd VDD 0 {vdd}

@@ -1,4 +1,5 @@
 * dac_unit8: one thermometer unit mirrored from the DAC's reference of four units fed by IREF
+.option rshunt=1e15
 Vdd VDD 0 {vdd}
 Viref VBC IREF 0
 Iref IREF 0 {iref}

@@ -1,4 +1,5 @@
 * dac_unit_w0p3l10_w0p5l1: one 0.3 um LSB cell mirrored from a reference copy fed by one LSB
+.option rshunt=1e15
 .param ilsb = {20e-6/255}
 
 Vdd VDD 0 {vdd}

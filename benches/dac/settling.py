@@ -1,0 +1,329 @@
+"""Post script of the mirror and powerup benches: settling times and the VBP time constant."""
+
+import argparse
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+
+from cirmap import sim, tech  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[2]
+LIMITS = ROOT / "signoff/dac.limits.toml"
+
+# half an LSB of the 20 uA full scale, rounded down
+BAND = 39e-9
+
+# the tail of a step record that must lie inside the band, so that its last sample is final
+QUIET_TAIL = 0.2
+
+# share of the step over which the array current is fitted to one exponential
+FIT_WINDOW = (0.1, 0.01)
+
+FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$", re.M)
+SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+          "p": 1e-12, "f": 1e-15, "a": 1e-18}
+
+
+class SettlingError(Exception):
+    pass
+
+
+# waveforms
+def read_columns(path, count):
+    """Columns of an ngspice wrdata file of count vectors, as (times, [values, ...])."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise SettlingError(f"cannot read {path}: {error.strerror}") from None
+    times, columns = [], [[] for _ in range(count)]
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != 2 * count:
+            raise SettlingError(f"{path}:{number}: {len(words)} numbers, expected {2 * count}")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise SettlingError(f"{path}:{number}: {line.strip()!r} is not a row of numbers") from None
+        if not all(math.isfinite(value) for value in values):
+            raise SettlingError(f"{path}:{number}: a value is not finite")
+        if any(values[2 * index] != values[0] for index in range(count)):
+            raise SettlingError(f"{path}:{number}: the columns disagree on the time")
+        if times and values[0] <= times[-1]:
+            raise SettlingError(f"{path}:{number}: time {values[0]:g} does not increase")
+        times.append(values[0])
+        for index in range(count):
+            columns[index].append(values[2 * index + 1])
+    if len(times) < 10:
+        raise SettlingError(f"{path} holds {len(times)} time points, too few for a transient")
+    return times, columns
+
+
+def step_time(times, drive):
+    """First time the drive leaves its starting value by more than 1 %."""
+    start = drive[0]
+    for time, value in zip(times, drive):
+        if abs(value - start) > 0.01 * abs(start):
+            return time
+    raise SettlingError("the drive never steps")
+
+
+def settling_time(times, values, start, final, band=BAND):
+    """Time from start until values stay within band of final."""
+    last = None
+    for index in range(len(times)):
+        if times[index] >= start and abs(values[index] - final) > band:
+            last = index
+    if last is None:
+        raise SettlingError("the current never leaves the band after the start, so the drive "
+                            "did not reach it")
+    if last == len(times) - 1:
+        raise SettlingError(f"the current is still {abs(values[-1] - final) * 1e9:.1f} nA from "
+                            f"its final value at the end of the run")
+
+    # the crossing into the band, between the last sample outside and the next
+    before, after = abs(values[last] - final) - band, abs(values[last + 1] - final) - band
+    crossing = times[last] + (times[last + 1] - times[last]) * before / (before - after)
+    return crossing - start
+
+
+def final_value(times, values, start, band=BAND):
+    """The last sample, once the last part of the record stays well inside the band."""
+    tail = times[-1] - QUIET_TAIL * (times[-1] - start)
+    quiet = [value for time, value in zip(times, values) if time >= tail]
+    if max(quiet) - min(quiet) > band / 10:
+        raise SettlingError(f"the current still moves by {(max(quiet) - min(quiet)) * 1e9:.2f} nA "
+                            "over the end of the run, so the run is too short to give its final value")
+    return values[-1]
+
+
+def time_constant(times, values, start, final, window=FIT_WINDOW):
+    """Time constant of the exponential tail, fitted to ln|value - final| against time."""
+    initial = max(abs(value - final) for time, value in zip(times, values) if time >= start)
+    upper, lower = window[0] * initial, window[1] * initial
+    points = [(time, math.log(abs(value - final))) for time, value in zip(times, values)
+              if time > start and lower <= abs(value - final) <= upper]
+    if len(points) < 5:
+        raise SettlingError(f"{len(points)} samples lie between {window[0]:.0%} and "
+                            f"{window[1]:.0%} of the step, too few to fit")
+    mean_t = sum(t for t, _ in points) / len(points)
+    mean_y = sum(y for _, y in points) / len(points)
+    slope = (sum((t - mean_t) * (y - mean_y) for t, y in points)
+             / sum((t - mean_t) ** 2 for t, _ in points))
+    if slope >= 0:
+        raise SettlingError("the current moves away from its final value over the fit")
+    return -1 / slope
+
+
+# netlists
+def spice_number(word):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*", word.lower())
+    if not match:
+        raise SettlingError(f"{word!r} is not a SPICE number")
+    return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
+
+
+def nanometres(word):
+    return round(spice_number(word) * 1e9)
+
+
+def on_net(node, net):
+    return node == net or node.startswith(net + "__")
+
+
+def parameters(words):
+    return {key.lower(): value for key, value in
+            (word.split("=", 1) for word in words if "=" in word)}
+
+
+def instances(text):
+    """Element lines with continuations joined, as lists of words."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.startswith("*"):
+            lines.append(line)
+    return [line.split() for line in lines]
+
+
+def vbp_load(netlists, net="VBP"):
+    """Wiring capacitance, gate counts by size and the series resistor's other end on VBP."""
+    wiring, gates, resistors = 0.0, {}, []
+    for text in netlists:
+        for words in instances(text):
+            name = words[0].lower()
+            if name.startswith("c") and len(words) >= 4:
+                if on_net(words[1], net) != on_net(words[2], net):
+                    wiring += spice_number(words[3])
+            elif name.startswith("x"):
+                nodes = [word for word in words[1:] if "=" not in word]
+                model, values = nodes[-1], parameters(words)
+                if model == "sg13_hv_pmos" and on_net(nodes[1], net):
+                    size = (nanometres(values["w"]), nanometres(values["l"]))
+                    gates[size] = gates.get(size, 0) + int(spice_number(values.get("m", "1")))
+                elif model == "rhigh" and (on_net(nodes[0], net) or on_net(nodes[1], net)):
+                    other = nodes[1] if on_net(nodes[0], net) else nodes[0]
+                    resistors.append((other, values))
+    if len(resistors) != 1:
+        raise SettlingError(f"found {len(resistors)} rhigh resistors on {net}, expected 1")
+    return wiring, gates, resistors[0]
+
+
+def diode_count(netlists, node):
+    """Diode-connected reference cells on the resistor's far end."""
+    count = 0
+    for text in netlists:
+        for words in instances(text):
+            nodes = [word for word in words[1:] if "=" not in word]
+            if words[0].lower().startswith("x") and nodes[-1] == "sg13_hv_pmos" \
+                    and nodes[0] == node and nodes[1] == node:
+                count += int(spice_number(parameters(words).get("m", "1")))
+    if not count:
+        raise SettlingError(f"no diode-connected reference cell on {node}")
+    return count
+
+
+# the kit's rhigh model
+def kit_rhigh(res_corner):
+    """Sheet resistance at the corner and the geometry and temperature terms of rhigh."""
+    models = tech.kit_root() / "libs.tech/ngspice/models"
+    corners = (models / "cornerRES.lib").read_text()
+    section = re.search(rf"^\.LIB res_{res_corner}\s*$(.*?)^\.ENDL", corners, re.M | re.S | re.I)
+    if not section:
+        raise SettlingError(f"cornerRES.lib has no section res_{res_corner}")
+    sheet = re.search(r"rsh_rhigh\s*=\s*(\S+)", section.group(1))
+    text = (models / "resistors_mod.lib").read_text()
+    body = re.search(r"^\.subckt rhigh\b(.*?)^\.ends rhigh", text, re.M | re.S)
+    if not (sheet and body):
+        raise SettlingError("the kit's rhigh model has changed its form")
+    found = {}
+    for key, pattern in [("kappa", r"kappa=(\S+)"), ("ps", r"\+ps=(\S+)"),
+                         ("width_offset", r"weff=w([-+]\S+)"), ("xw", r"xw=(\S+)"),
+                         ("tc1", r"\+tc1=(\S+)"), ("tc2", r"\+tc2=(\S+)"),
+                         ("contact", r"rzspec=(\S+)"), ("tc1rc", r"tc1rc=(\S+)"),
+                         ("tc2rc", r"tc2rc=(\S+)")]:
+        match = re.search(pattern, body.group(1))
+        if not match:
+            raise SettlingError(f"the kit's rhigh model has no {key}")
+        found[key] = float(match.group(1))
+    found["sheet"] = float(sheet.group(1))
+    return found
+
+
+def rhigh_ohm(model, w, l, bends, temp, tnom=27.0):
+    """rhigh by hand: the body from the sheet resistance, and a contact at each end."""
+    weff = w + model["width_offset"]
+    leff = (bends + 1) * l + (2 / model["kappa"] * weff + model["ps"]) * bends
+    # xw is in um and narrows the body beyond weff
+    width = weff + model["xw"] * 1e-6
+    delta = temp - tnom
+    body = model["sheet"] * leff / width * (1 + model["tc1"] * delta + model["tc2"] * delta ** 2)
+    contact = model["contact"] / w * (1 + model["tc1rc"] * delta + model["tc2rc"] * delta ** 2)
+    return body + 2 * contact
+
+
+def res_corner(corner):
+    table = sim.corners(LIMITS)
+    if corner not in table:
+        raise SettlingError(f"no corner {corner} in {LIMITS.name}")
+    return table[corner].get("res", "typ")
+
+
+def printed(text, name):
+    values = dict(FIGURE.findall(text))
+    if name not in values:
+        raise SettlingError(f"the bench printed no {name}")
+    try:
+        return float(values[name])
+    except ValueError:
+        raise SettlingError(f"{name} = {values[name]} is not a number") from None
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SettlingError(f"{name} is not set")
+    return value
+
+
+# benches
+# W and L in nm
+LSB_CELL = (600, 10000)
+DECOUPLING = (10000, 10000)
+
+
+def hand_time_constant(folder, corner, temp):
+    """(R + 1 / (n gm)) x C on VBP, with its parts."""
+    log = (folder / "run.log").read_text()
+    netlists = [(folder / "cells.spice").read_text(), (folder / "run.sp").read_text()]
+    wiring, gates, (far_end, values) = vbp_load(netlists)
+    other = set(gates) - {LSB_CELL, DECOUPLING}
+    if other:
+        raise SettlingError(f"gates on VBP of a size the bench has no replica for: {sorted(other)}")
+    capacitance = (gates.get(LSB_CELL, 0) * printed(log, "lsb_gate_ff")
+                   + gates.get(DECOUPLING, 0) * printed(log, "decoupling_ff")) * 1e-15 + wiring
+    resistance = rhigh_ohm(kit_rhigh(res_corner(corner)), spice_number(values["w"]),
+                           spice_number(values["l"]), int(spice_number(values.get("b", "0"))), temp)
+    diodes = diode_count(netlists, far_end)
+    diode = 1 / (diodes * printed(log, "diode_gm_us") * 1e-6)
+    return {
+        "r_hand_mohm": resistance / 1e6,
+        "diode_kohm": diode / 1e3,
+        "c_vbp_pf": capacitance * 1e12,
+        "wiring_pf": wiring * 1e12,
+        "lsb_gates": gates.get(LSB_CELL, 0),
+        "decoupling_gates": gates.get(DECOUPLING, 0),
+        "tau_hand_us": (resistance + diode) * capacitance * 1e6,
+    }
+
+
+def mirror(folder, corner, temp):
+    times, (current, _, drive) = read_columns(folder / "mirror_step.txt", 3)
+    start = step_time(times, drive)
+    final = final_value(times, current, start)
+    result = {"settle_us": settling_time(times, current, start, final) * 1e6,
+              "tau_sim_us": time_constant(times, current, start, final) * 1e6}
+    result.update(hand_time_constant(folder, corner, temp))
+    result["tau_ratio"] = result["tau_hand_us"] / result["tau_sim_us"]
+    return result
+
+
+def powerup(folder):
+    times, (current,) = read_columns(folder / "powerup.txt", 1)
+    final = printed((folder / "run.log").read_text(), "outp_op_ua") * 1e-6
+    return {"powerup_us": settling_time(times, current, 0.0, final) * 1e6}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("bench", choices=["mirror", "powerup"])
+    parser.add_argument("--folder", help="run folder (default $SIGNOFF_DIR)")
+    parser.add_argument("--corner", help="corner name (default $SIGNOFF_CORNER)")
+    parser.add_argument("--temp", type=float, help="temperature in C (default $SIGNOFF_TEMP)")
+    arguments = parser.parse_args(argv)
+
+    try:
+        folder = Path(arguments.folder or environment("SIGNOFF_DIR"))
+        if arguments.bench == "mirror":
+            corner = arguments.corner or environment("SIGNOFF_CORNER")
+            temp = arguments.temp if arguments.temp is not None else float(environment("SIGNOFF_TEMP"))
+            result = mirror(folder, corner, temp)
+        else:
+            result = powerup(folder)
+    except (SettlingError, sim.SimError, tech.TechError, OSError, ValueError) as error:
+        print(f"settling: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

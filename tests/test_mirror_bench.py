@@ -1,0 +1,230 @@
+import importlib.util
+import math
+
+import pytest
+
+from cirmap import cells, sim
+from cirmap.blocks.dac import array, mirror  # noqa: F401
+from conftest import DAC_CORNERS, ROOT
+
+CASES = ROOT / "tests/cases/settling"
+
+
+@pytest.fixture(scope="module")
+def settling():
+    path = ROOT / "benches/dac/settling.py"
+    spec = importlib.util.spec_from_file_location("settling", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def step_record(tau, start=20e-6, stop=420e-6, before=20e-6, after=10e-6, rising=False,
+                spacing=1e-6):
+    """An array current stepping by 10 uA at start and settling with one time constant."""
+    times = [index * spacing for index in range(int(round(stop / spacing)) + 1)]
+    current = [before if t < start else after + (before - after) * math.exp(-(t - start) / tau)
+               for t in times]
+    drive = [2.5e-6 if t < start else 1.25e-6 for t in times]
+    if rising:
+        current = [before + after - value for value in current]
+    return times, current, drive
+
+
+def write_record(path, times, *columns):
+    lines = []
+    for index, time in enumerate(times):
+        lines.append(" ".join(f"{time:.9e} {column[index]:.9e}" for column in columns))
+    path.write_text("\n".join(lines) + "\n")
+
+
+# settling time
+def test_settling_time_of_one_exponential(settling):
+    # 10 uA settling to 39 nA takes tau x ln(10 uA / 39 nA) = 5.547 tau
+    times, current, _ = step_record(15e-6)
+    result = settling.settling_time(times, current, 20e-6, current[-1])
+    assert result == pytest.approx(15e-6 * math.log(10e-6 / 39e-9), rel=2e-3)
+
+
+def test_settling_just_past_the_bound_reads_past_it(settling):
+    tau = 100.5e-6 / math.log(10e-6 / 39e-9)
+    times, current, _ = step_record(tau, stop=600e-6)
+    assert 100e-6 < settling.settling_time(times, current, 20e-6, current[-1]) < 101e-6
+
+
+def test_rising_and_falling_steps_settle_alike(settling):
+    falling = step_record(15e-6)
+    rising = step_record(15e-6, rising=True)
+    assert rising[1][-1] > rising[1][0] and falling[1][-1] < falling[1][0]
+    assert settling.settling_time(rising[0], rising[1], 20e-6, rising[1][-1]) == pytest.approx(
+        settling.settling_time(falling[0], falling[1], 20e-6, falling[1][-1]), rel=1e-6)
+
+
+@pytest.mark.parametrize("order", ["large first", "small first"])
+def test_the_last_excursion_sets_the_time(settling, order):
+    # two excursions out of the band, 300 nA and 60 nA, in both orders: the later one counts
+    times = [index * 1e-6 for index in range(200)]
+    current = [10e-6] * 200
+    first, second = (300e-9, 60e-9) if order == "large first" else (60e-9, 300e-9)
+    current[30] += first
+    current[80] += second
+    result = settling.settling_time(times, current, 0.0, 10e-6)
+    assert 80e-6 < result < 81e-6
+
+
+def test_a_current_that_never_leaves_the_band_fails(settling):
+    times = [index * 1e-6 for index in range(100)]
+    with pytest.raises(settling.SettlingError, match="never leaves the band"):
+        settling.settling_time(times, [10e-6] * 100, 20e-6, 10e-6)
+
+
+def test_a_current_still_outside_at_the_end_fails(settling):
+    times, current, _ = step_record(15e-6, stop=60e-6)
+    with pytest.raises(settling.SettlingError, match="at the end of the run"):
+        settling.settling_time(times, current, 20e-6, 10e-6)
+
+
+def test_a_run_too_short_for_its_final_value_fails(settling):
+    times, current, _ = step_record(40e-6, stop=150e-6)
+    with pytest.raises(settling.SettlingError, match="too short"):
+        settling.final_value(times, current, 20e-6)
+
+
+# time constant
+@pytest.mark.parametrize("rising", [False, True])
+def test_fitted_time_constant(settling, rising):
+    times, current, _ = step_record(13e-6, rising=rising)
+    fitted = settling.time_constant(times, current, 20e-6, current[-1])
+    assert fitted == pytest.approx(13e-6, rel=5e-3)
+
+
+def test_fit_takes_the_step_from_its_largest_departure(settling):
+    # an exponential with a 1 uA spike at its start: the window scales with the spike, so the fit
+    # finds too few samples rather than a wrong slope
+    times, current, _ = step_record(13e-6)
+    spiked = list(current)
+    spiked[times.index(21e-6)] += 1e-3
+    with pytest.raises(settling.SettlingError, match="too few to fit"):
+        settling.time_constant(times, spiked, 20e-6, current[-1])
+
+
+def test_a_current_moving_away_fails_the_fit(settling):
+    times = [index * 1e-6 for index in range(100)]
+    current = [10e-6 + 1e-9 * math.exp(t / 20e-6) for t in times]
+    with pytest.raises(settling.SettlingError):
+        settling.time_constant(times, current, 0.0, 10e-6)
+
+
+# the step file
+def test_step_file_reads_back(settling, tmp_path):
+    times, current, drive = step_record(13e-6)
+    write_record(tmp_path / "step.txt", times, current, [2.0] * len(times), drive)
+    read_times, (read_current, _, read_drive) = settling.read_columns(tmp_path / "step.txt", 3)
+    assert read_times == pytest.approx(times) and read_current == pytest.approx(current)
+    assert settling.step_time(read_times, read_drive) == pytest.approx(20e-6, abs=1.01e-6)
+
+
+@pytest.mark.parametrize("name, message", [("garbled.txt", "not a row of numbers"),
+                                           ("short_row.txt", "expected 6"),
+                                           ("absent.txt", "cannot read")])
+def test_bad_step_files_fail(settling, name, message):
+    with pytest.raises(settling.SettlingError, match=message):
+        settling.read_columns(CASES / name, 3)
+
+
+def test_a_step_file_going_back_in_time_fails(settling, tmp_path):
+    times, current, drive = step_record(13e-6)
+    times[50] = times[10]
+    write_record(tmp_path / "step.txt", times, current, current, drive)
+    with pytest.raises(settling.SettlingError, match="does not increase"):
+        settling.read_columns(tmp_path / "step.txt", 3)
+
+
+def test_a_drive_that_never_steps_fails(settling):
+    with pytest.raises(settling.SettlingError, match="never steps"):
+        settling.step_time([0, 1e-6, 2e-6], [2.5e-6] * 3)
+
+
+# netlists
+def test_vbp_load_counts_gates_wiring_and_the_resistor(settling):
+    text = (CASES / "mirror_cells.spice").read_text()
+    wiring, gates, (far_end, values) = settling.vbp_load([text])
+    # 1 fF and 2 fF leave VBP, the 50 fF between its own pieces does not count
+    assert wiring == pytest.approx(3e-15)
+    assert gates == {(600, 10000): 3, (10000, 10000): 1}
+    assert far_end == "VBPR" and values["l"] == "37u" and values["b"] == "9"
+    assert settling.diode_count([text], far_end) == 2
+
+
+def test_two_resistors_on_vbp_fail(settling):
+    text = (CASES / "mirror_cells.spice").read_text().replace("XRSC IREF VBC", "XRSC IREF VBP")
+    with pytest.raises(settling.SettlingError, match="found 2 rhigh"):
+        settling.vbp_load([text])
+
+
+def test_no_reference_diode_fails(settling):
+    text = (CASES / "mirror_cells.spice").read_text()
+    with pytest.raises(settling.SettlingError, match="no diode-connected"):
+        settling.diode_count([text], "NOWHERE")
+
+
+def test_spice_numbers(settling):
+    assert settling.spice_number("5f") == pytest.approx(5e-15)
+    assert settling.spice_number("1.2meg") == pytest.approx(1.2e6)
+    assert settling.spice_number("4.22538e-15") == pytest.approx(4.22538e-15)
+    with pytest.raises(settling.SettlingError):
+        settling.spice_number("VBP")
+
+
+# the resistor by hand against the kit's model
+@pytest.mark.parametrize("corner, temp", [("ss", -40), ("ff", 125)])
+def test_rhigh_by_hand_matches_the_model(settling, tmp_path, corner, temp):
+    header = sim.corner_header(dict(DAC_CORNERS[corner], temp=temp))
+    figures = sim.run((CASES / "rhigh.sp").read_text(), tmp_path, {"corner.inc": header})
+    model = settling.kit_rhigh(settling.res_corner(corner))
+    hand = settling.rhigh_ohm(model, 0.5e-6, 37e-6, 9, temp)
+    assert hand == pytest.approx(sim.figure(figures, "rhigh_ohm"), rel=2e-3)
+
+
+def test_rhigh_spread_over_its_ends(settling):
+    slow = settling.rhigh_ohm(settling.kit_rhigh("wcs"), 0.5e-6, 37e-6, 9, -40)
+    fast = settling.rhigh_ohm(settling.kit_rhigh("bcs"), 0.5e-6, 37e-6, 9, 125)
+    assert slow / fast == pytest.approx(2.44, rel=0.01)
+
+
+def test_an_unknown_corner_fails(settling):
+    with pytest.raises(settling.SettlingError, match="no corner nokit"):
+        settling.res_corner("nokit")
+    with pytest.raises(settling.SettlingError, match="no section res_nokit"):
+        settling.kit_rhigh("nokit")
+
+
+# the bench on the schematic array, hand time constant against the fit
+def mirror_deck():
+    deck = (ROOT / "benches/dac/mirror.sp").read_text()
+    return deck.replace(".option rshunt", ".include corner.inc\n.include cells.spice\n.option rshunt", 1)
+
+
+def test_hand_time_constant_meets_the_fit_at_ss_cold(settling, tmp_path):
+    netlist = cells.named("dac_mirror").circuit.spice() + cells.named("dac_array").circuit.spice()
+    header = sim.corner_header(dict(DAC_CORNERS["ss"], temp=-40))
+    sim.run(mirror_deck(), tmp_path, {"corner.inc": header, "cells.spice": netlist})
+    (tmp_path / "run.log").write_text((tmp_path / "run.out").read_text())
+    result = settling.mirror(tmp_path, "ss", -40)
+    assert result["lsb_gates"] == 256 and result["decoupling_gates"] == 12
+    assert result["tau_hand_us"] == pytest.approx(result["tau_sim_us"], rel=0.03)
+    # 5.54 time constants from a 10 uA step to 39 nA
+    assert result["settle_us"] == pytest.approx(5.54 * result["tau_sim_us"], rel=0.05)
+
+
+def test_post_script_without_a_folder_fails(settling, monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert settling.main(["mirror"]) == 1
+    assert "SIGNOFF_DIR is not set" in capsys.readouterr().err
+
+
+def test_post_script_on_a_garbled_step_fails(settling, tmp_path, capsys):
+    (tmp_path / "mirror_step.txt").write_text((CASES / "garbled.txt").read_text())
+    assert settling.main(["mirror", "--folder", str(tmp_path), "--corner", "tt",
+                          "--temp", "27"]) == 1
+    assert "not a row of numbers" in capsys.readouterr().err
