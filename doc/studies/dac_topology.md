@@ -98,6 +98,86 @@ The hand figure reads 5 to 7 % high, which leaves 2 to 4 fF for the wells and th
 
 The switch well is fed only through the pseudo-resistor, so VDDQ settles where the pseudo-resistor's current meets the well's leakage. It reads 3.19 V at tt, 2.53 V at ss and 2.97 V at ff. The lowest is still 0.88 V above the switches' sources and drains, so no junction comes near forward bias. The level is not a design value, and the drawn switch bank must keep its well leakage small.
 
+## Drawn mirror and switch-well supply
+
+The mirror and the switch well's supply are now cells of their own, `dac_mirror` and `dac_well_supply`. The mirror keeps the stacked diodes with the 4 um by 0.5 um reference cascode and reaches the array through rhigh RSP (to VBP) and RSC (to VBC), each 0.5 um wide, 37 um long with 9 bends, in the n-well on VDD. VBP has 12 and VBC 5 pmosHV capacitors of 10 um by 10 um to VDD. The switch well is fed from VDD through rhigh RQ (0.5 um, 42 um, 19 bends) and held by 9 nmosHV capacitors of 10 um by 10 um to VSS. This replaces the pseudo-resistor of the section above, whose VDDQ figures no longer apply. Neither cell is drawn yet, so the figures below are from their schematics with the extracted `dac_array`.
+
+### The series resistor
+
+The kit's rhigh narrows the body by its xw of 0.04 um beyond weff = w - 0.04 um, so RSP is 1.218 MOhm at tt and RQ 2.76 MOhm, not the 1.11 and 2.52 MOhm that leff / weff alone gives. The sheet resistance is 1360, 1020 and 1700 Ohm per square at typ, bcs and wcs, with tc1 = -2300 ppm/K and tc2 = 2.1 ppm/K² from 27 C.
+
+| point | res corner | RSP |
+| --- | --- | --- |
+| tt, 27 C | typ | 1.218 MOhm |
+| ss, -40 C | wcs | 1.772 MOhm |
+| ss, 125 C | wcs | 1.210 MOhm |
+| ff, -40 C | bcs | 1.063 MOhm |
+| ff, 125 C | bcs | 0.726 MOhm |
+
+The slow end (wcs, -40 C) is 2.44 times the fast end (bcs, 125 C). The locked corners pair wcs with 125 C and bcs with -40 C, so the `mirror` rows run at both temperatures at every corner.
+
+### Time constant and settling
+
+The `mirror` bench (`benches/dac/mirror.sp`) biases the extracted array from the mirror, holds each S net 0.7 V below VDD and steps IREF from 2.5 to 1.25 uA. The post script `benches/dac/settling.py` reads the time until the array current stays within 39 nA of its final value, and fits one exponential to the current while it is between 10 % and 1 % of the step from the end. By hand the time constant is (R + 1 / (32 gm)) x C(VBP), with R from the kit's model as above, gm of one reference cell at 39 nA, and C(VBP) from 256 LSB gates and 12 decoupling gates (cgg of replica devices at the final bias) and 1.10 pF of VBP wiring in the extracted array. The reference diodes add 80 to 120 kOhm, which matters most at the fast end.
+
+| point | C(VBP) | tau by hand | tau simulated | settling |
+| --- | --- | --- | --- | --- |
+| tt, 27 C | 10.69 pF | 14.03 us | 13.98 us | 76.2 us |
+| tt, -40 C | 10.84 pF | 16.22 us | 16.16 us | 87.9 us |
+| tt, 125 C | 10.55 pF | 11.45 us | 11.44 us | 62.5 us |
+| ss, -40 C | 10.54 pF | 19.54 us | 19.45 us | 105.7 us |
+| ss, 125 C | 10.27 pF | 13.66 us | 13.63 us | 74.3 us |
+| ff, -40 C | 11.15 pF | 12.73 us | 12.68 us | 69.1 us |
+| ff, 125 C | 10.84 pF | 9.12 us | 9.14 us | 50.0 us |
+
+The settling is 5.4 to 5.5 time constants everywhere, close to ln(9.95 uA / 39 nA) = 5.54. It misses the 100 us bound at ss and -40 C by 5.7 us, and the `mirror_settling` row is pending with that figure. To meet it the time constant there must come down from 19.5 us to about 18 us. The capacitance is set by the ripple (see below), so the resistor is the part to change.
+
+We tried rppd of the same resistance at tt on VBP (0.5 um, 59.3 um, 39 bends, 1.219 MOhm). It spreads only 1.26 times, so it is 1.33 MOhm at the slow end and 1.12 MOhm at the fast end. In a one-off run of the bench with that line changed in the mirror's netlist, the array settled in 81.3 us at ss and -40 C (time constant 14.9 us), and the bias ripple at ff, 125 C and 3.0 V fell to 0.047 %. At tt the settling was 76.9 us. The cells are not changed, because that choice belongs to the mirror's owner, and rppd of that value is about 2400 um long against 376 um of rhigh.
+
+### Supply ripple through the bias
+
+The core bench now also reads `ripple_ideal_bias_pct`, the core's ripple with 1 F from VDD to VBP and to VBC at 1 MHz. That leaves only what the array, the switches and the well take. Over tt, ss and ff at -40 and 125 C, and ff at 125 C and 3.0 V, it is 0.031 to 0.036 % (0.0356 % at ss, 125 C), so the bias may add 0.1 - 0.0356 = 0.064 % when the two add in phase. The mirror bench reads the bias's part alone, as the array current with the mirror's VBP less that with VBP tied to VDD, with 100 fF from IREF to VSS and 5 fF from VBP to VSS.
+
+| point | bias ripple | core, ideal bias |
+| --- | --- | --- |
+| tt, 27 C | 0.053 % | 0.032 % |
+| tt, -40 C | 0.055 % | 0.032 % |
+| tt, 125 C | 0.053 % | 0.033 % |
+| ss, -40 C | 0.052 % | 0.035 % |
+| ss, 125 C | 0.048 % | 0.036 % |
+| ff, -40 C | 0.061 % | 0.031 % |
+| ff, 125 C | 0.059 % | 0.031 % |
+| ff, 125 C, 3.0 V | 0.059 % | 0.033 % |
+
+Every point meets 0.064 %, the fast end of the resistor included, so rppd is not needed for the ripple. The margin is small (0.061 % at ff, -40 C). At tt the bias's part splits into 0.025 % from the 100 fF on IREF and 0.029 % from the 5 fF crossing, each run with the other removed. By hand these are 5.7 nA and 5.9 nA, 0.058 % together, against 0.053 % simulated.
+
+### Power-up
+
+The `powerup` bench (`benches/dac/powerup.sp`) ramps VDD and IREF from 0 over 10 us at code 255 with OUTP and OUTN held at vout, and reads VDDQ at 100 us and the OUTP current at 200 us against its operating point at the final supply. The `core_vddq` row now takes VDDQ from this bench. RQ against about 4.5 pF gives a time constant of about 12 us at tt and 18 us at ss and -40 C.
+
+| point | VDDQ at 10 us | VDDQ at 100 us | OUTP at 200 us, from its operating point | OUTP within 39 nA after |
+| --- | --- | --- | --- | --- |
+| tt | 1.646 V | 3.2995 V | 0.9 nA | 95.5 us |
+| ss | 1.721 V | 2.9994 V | 2.7 nA | 93.7 us |
+| ff | 1.729 V | 3.5997 V | 4.3 nA | 87.6 us |
+| ss, -40 C | 1.346 V | 2.9946 V | 2.3 nA | 132.9 us |
+
+So the DAC is powered up 200 us after VDD and IREF start to rise, at every corner. The pseudo-resistor left VDDQ at 1.66 V at 100 us.
+
+With VDD at 0 V (the first point of the transient) and the outputs at 1.65 V, both switches of every unit conduct and the outputs drive 1.24, 0.91 and 1.56 mA at tt, ss and ff, and 1.22 mA at ss and -40 C (`unpowered_outputs_ma`, split evenly between OUTP and OUTN). All of it returns through VDD (`unpowered_vdd_ma`), through the cascodes' drain junctions in the n-well on VDD, with the unit drains at about 1.23 V at tt. VDDQ sits at 0.85 to 1.22 V. The datasheet's power sequence must keep the outputs from being held above VDD before VDD is up.
+
+### How the figures were made
+
+Every figure in this section comes from commit e1af1b5, with `PDK=ihp-sg13g2`:
+
+| figures | command |
+| --- | --- |
+| mirror | `signoff sim signoff/dac.toml mirror` |
+| power-up | `signoff sim signoff/dac.toml powerup` |
+| core with an ideal bias | `signoff sim signoff/dac.toml core --at temp=-40,125` and `signoff sim signoff/dac.toml core --corner ff --at temp=125 --at vdd=3.0` |
+| rppd on VBP, and the two ripple terms | ngspice in copies of the mirror bench's run folders from an earlier run of the same deck and cells, with the XRSP line of the mirror, Ciref or Cxbp edited |
+| resistor values | `benches/dac/settling.py` (r_hand_mohm), held within 0.2 % of the kit's model by `tests/test_mirror_bench.py` |
+
 ## Bench times
 
 Each time is one `signoff sim` of the bench at tt, ss and ff with `taskset -c 0,1`.
@@ -108,5 +188,7 @@ Each time is one `signoff sim` of the bench at tt, ss and ff with `taskset -c 0,
 | `unit` with the 40 mismatch samples of `unit_mismatch` | extracted `dac_unit` | 12.4 s |
 | `unit8` | extracted `dac_unit8` and its reference | 1.7 s |
 | `core` | schematic `dac_core` | 6.6 s |
+| `mirror`, at every point of its rows | schematic `dac_mirror`, extracted `dac_array` | 105 s |
+| `powerup`, with ss at -40 C | schematic `dac_core` | 15.3 s |
 
 The studies run many more points. In unpinned runs on this machine the ripple part of `core_topology.py` took 235 s, most of it in the arrangements with a cascode per LSB cell, the crossings part 90 s and the others under a minute each. `cascode_bias.py` took 88 s with `taskset -c 0,1`.
