@@ -158,7 +158,7 @@ def test_vbp_load_counts_gates_wiring_and_the_resistor(settling):
 
 def test_two_resistors_on_vbp_fail(settling):
     text = (CASES / "mirror_cells.spice").read_text().replace("XRSC IREF VBC", "XRSC IREF VBP")
-    with pytest.raises(settling.SettlingError, match="found 2 rhigh"):
+    with pytest.raises(settling.SettlingError, match="found 2 poly resistors"):
         settling.vbp_load([text])
 
 
@@ -176,27 +176,41 @@ def test_spice_numbers(settling):
         settling.spice_number("VBP")
 
 
-# the resistor by hand against the kit's model
+# the resistors by hand against the kit's models
+RESISTORS = {"rhigh": (37e-6, 9, "rhigh w=0.5u l=37u b=9"),
+             "rppd": (34.8e-6, 60, "rppd w=0.5u l=34.8u b=60")}
+
+
+@pytest.mark.parametrize("kind", sorted(RESISTORS))
 @pytest.mark.parametrize("corner, temp", [("ss", -40), ("ff", 125)])
-def test_rhigh_by_hand_matches_the_model(settling, tmp_path, corner, temp):
+def test_resistor_by_hand_matches_the_model(settling, tmp_path, kind, corner, temp):
+    length, bends, line = RESISTORS[kind]
     header = sim.corner_header(dict(DAC_CORNERS[corner], temp=temp))
-    figures = sim.run((CASES / "rhigh.sp").read_text(), tmp_path, {"corner.inc": header})
-    model = settling.kit_rhigh(settling.res_corner(corner))
-    hand = settling.rhigh_ohm(model, 0.5e-6, 37e-6, 9, temp)
+    deck = (CASES / "rhigh.sp").read_text().replace("rhigh w=0.5u l=37u b=9", line)
+    figures = sim.run(deck, tmp_path, {"corner.inc": header})
+    model = settling.kit_resistor(kind, settling.res_corner(corner))
+    hand = settling.resistor_ohm(model, 0.5e-6, length, bends, temp)
     assert hand == pytest.approx(sim.figure(figures, "rhigh_ohm"), rel=2e-3)
 
 
-def test_rhigh_spread_over_its_ends(settling):
-    slow = settling.rhigh_ohm(settling.kit_rhigh("wcs"), 0.5e-6, 37e-6, 9, -40)
-    fast = settling.rhigh_ohm(settling.kit_rhigh("bcs"), 0.5e-6, 37e-6, 9, 125)
-    assert slow / fast == pytest.approx(2.44, rel=0.01)
+@pytest.mark.parametrize("kind, spread", [("rhigh", 2.44), ("rppd", 1.26)])
+def test_spread_over_the_resistor_ends(settling, kind, spread):
+    length, bends, _ = RESISTORS[kind]
+    values = [settling.resistor_ohm(settling.kit_resistor(kind, corner), 0.5e-6, length, bends, temp)
+              for corner in ("wcs", "bcs") for temp in (-40, 125)]
+    assert max(values) / min(values) == pytest.approx(spread, rel=0.02)
+
+
+def test_an_unknown_resistor_fails(settling):
+    with pytest.raises(settling.SettlingError, match="no hand model of the poly resistor rsil"):
+        settling.kit_resistor("rsil", "typ")
 
 
 def test_an_unknown_corner_fails(settling):
     with pytest.raises(settling.SettlingError, match="no corner nokit"):
         settling.res_corner("nokit")
     with pytest.raises(settling.SettlingError, match="no section res_nokit"):
-        settling.kit_rhigh("nokit")
+        settling.kit_resistor("rhigh", "nokit")
 
 
 # the bench on the schematic array, hand time constant against the fit

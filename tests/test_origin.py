@@ -3,6 +3,9 @@ import pytest
 from cirmap import cells, tech
 from conftest import ROOT, klayout_facts, patched_copy
 
+# keys of a cell's facts that hold contact sizes, not a drawing offset
+CONTACT_KEYS = ("contacts", "resistor_contacts")
+
 
 @pytest.fixture(scope="module")
 def facts(tmp_path_factory):
@@ -16,7 +19,7 @@ def test_every_published_cell_is_compared(facts):
 def test_cells_drawn_at_an_offset_equal_the_cell_at_the_origin(facts):
     for name, offsets in facts.items():
         for offset, result in offsets.items():
-            if offset == "contacts":
+            if offset in CONTACT_KEYS:
                 continue
             assert result["layers"] >= 10, (name, offset)
             assert result["differ"] == [], (name, offset)
@@ -39,7 +42,8 @@ def test_a_row_drawn_from_zero_is_seen(tmp_path):
     for offset, result in facts["dac_unit8"].items():
         if offset == "12.5,-7.345":
             assert "off the gate" in result["error"]
-        elif offset != "contacts":
+        elif offset not in CONTACT_KEYS:
             assert "1/0" in result["differ"], offset
     # the single-cell unit has no second row, so the bug leaves it alone
-    assert all(r["differ"] == [] for o, r in facts["dac_unit"].items() if o != "contacts")
+    assert all(r["differ"] == [] for o, r in facts["dac_unit"].items()
+               if o not in CONTACT_KEYS)

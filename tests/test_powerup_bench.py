@@ -71,12 +71,12 @@ def test_powerup_without_a_waveform_fails(settling, tmp_path, capsys):
 
 
 def test_well_resistor_by_hand_matches_the_model(settling, tmp_path):
-    deck = (ROOT / "tests/cases/settling/rhigh.sp").read_text().replace("l=37u b=9", "l=42u b=19")
+    deck = (ROOT / "tests/cases/settling/rhigh.sp").read_text().replace("l=37u b=9", "l=37.95u b=19")
     header = sim.corner_header(dict(DAC_CORNERS["ss"], temp=-40))
     figures = sim.run(deck, tmp_path, {"corner.inc": header})
-    hand = settling.rhigh_ohm(settling.kit_rhigh("wcs"), 0.5e-6, 42e-6, 19, -40)
+    hand = settling.resistor_ohm(settling.kit_resistor("rhigh", "wcs"), 0.5e-6, 37.95e-6, 19, -40)
     assert hand == pytest.approx(sim.figure(figures, "rhigh_ohm"), rel=2e-3)
-    assert hand == pytest.approx(4.02e6, rel=0.01)
+    assert hand == pytest.approx(3.64e6, rel=0.01)
 
 
 def test_bench_on_the_schematic_core(settling, tmp_path):

@@ -17,7 +17,7 @@ def check(name, body="VDD"):
 # netlists that signoff extracted from the drawn cell, and from a copy without its n-well
 def test_body_on_the_well_passes(capsys):
     assert check("vdd.spice") == 0
-    assert "PASS dac_well_supply: 1 rhigh with the body on VDD" in capsys.readouterr().out
+    assert "PASS dac_well_supply: 1 poly resistors with the body on VDD" in capsys.readouterr().out
 
 
 def test_body_on_the_substrate_fails(capsys):
@@ -55,10 +55,10 @@ def test_empty_netlist_fails(capsys):
     assert "no whole .subckt dac_well_supply" in capsys.readouterr().out
 
 
-def test_cell_without_rhigh_fails(tmp_path):
+def test_cell_without_a_poly_resistor_fails(tmp_path):
     netlist = tmp_path / "bare.spice"
     netlist.write_text(f".subckt {CELL} VDD VSS VDDQ\nCw0 VDD VSS 1e-15\n.ends {CELL}\n")
-    with pytest.raises(BodyError, match="no rhigh in dac_well_supply"):
+    with pytest.raises(BodyError, match="no poly resistor in dac_well_supply"):
         resistors(netlist, CELL)
 
 
@@ -79,3 +79,13 @@ def test_module_exits_non_zero_on_a_bad_body():
                           str(CASES / "vss.spice"), "--cell", CELL, "--body", "VDD"],
                          cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert run.returncode == 1 and "body on VSS" in run.stdout
+
+
+def test_rppd_body_is_checked_as_well(tmp_path):
+    netlist = tmp_path / "mirror.spice"
+    netlist.write_text(".subckt dac_mirror VDD VSS IREF VBP VBC\n"
+                       "X1 IREF VBC VDD rhigh l=30.25u w=0.5u b=10\n"
+                       "X2 vbpr VBP VSS rppd l=34.8u w=0.5u b=60\n.ends\n")
+    assert main([str(netlist), "--cell", "dac_mirror", "--body", "VDD"]) == 1
+    netlist.write_text(netlist.read_text().replace("VBP VSS rppd", "VBP VDD rppd"))
+    assert main([str(netlist), "--cell", "dac_mirror", "--body", "VDD"]) == 0

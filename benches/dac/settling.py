@@ -167,11 +167,11 @@ def vbp_load(netlists, net="VBP"):
                 if model == "sg13_hv_pmos" and on_net(nodes[1], net):
                     size = (nanometres(values["w"]), nanometres(values["l"]))
                     gates[size] = gates.get(size, 0) + int(spice_number(values.get("m", "1")))
-                elif model == "rhigh" and (on_net(nodes[0], net) or on_net(nodes[1], net)):
+                elif model in RESISTORS and (on_net(nodes[0], net) or on_net(nodes[1], net)):
                     other = nodes[1] if on_net(nodes[0], net) else nodes[0]
-                    resistors.append((other, values))
+                    resistors.append((other, dict(values, kind=model)))
     if len(resistors) != 1:
-        raise SettlingError(f"found {len(resistors)} rhigh resistors on {net}, expected 1")
+        raise SettlingError(f"found {len(resistors)} poly resistors on {net}, expected 1")
     return wiring, gates, resistors[0]
 
 
@@ -189,38 +189,47 @@ def diode_count(netlists, node):
     return count
 
 
-# the kit's rhigh model
-def kit_rhigh(res_corner):
-    """Sheet resistance at the corner and the geometry and temperature terms of rhigh."""
+# the kit's poly resistor models
+RESISTORS = ("rhigh", "rppd")
+
+
+def kit_resistor(kind, res_corner):
+    """Sheet resistance at the corner and the geometry and temperature terms of a poly resistor."""
+    if kind not in RESISTORS:
+        raise SettlingError(f"no hand model of the poly resistor {kind}")
     models = tech.kit_root() / "libs.tech/ngspice/models"
     corners = (models / "cornerRES.lib").read_text()
     section = re.search(rf"^\.LIB res_{res_corner}\s*$(.*?)^\.ENDL", corners, re.M | re.S | re.I)
     if not section:
         raise SettlingError(f"cornerRES.lib has no section res_{res_corner}")
-    sheet = re.search(r"rsh_rhigh\s*=\s*(\S+)", section.group(1))
+    sheet = re.search(rf"rsh_{kind}\s*=\s*(\S+)", section.group(1))
     text = (models / "resistors_mod.lib").read_text()
-    body = re.search(r"^\.subckt rhigh\b(.*?)^\.ends rhigh", text, re.M | re.S)
+    body = re.search(rf"^\.subckt {kind}\b(.*?)^\.ends {kind}", text, re.M | re.S)
     if not (sheet and body):
-        raise SettlingError("the kit's rhigh model has changed its form")
+        raise SettlingError(f"the kit's {kind} model has changed its form")
     found = {}
-    for key, pattern in [("kappa", r"kappa=(\S+)"), ("ps", r"\+ps=(\S+)"),
+    for key, pattern in [("kappa", r"kappa=(\S+)"), ("ps", r"[\s+]ps=(\S+)"),
                          ("width_offset", r"weff=w([-+]\S+)"), ("xw", r"xw=(\S+)"),
                          ("tc1", r"\+tc1=(\S+)"), ("tc2", r"\+tc2=(\S+)"),
                          ("contact", r"rzspec=(\S+)"), ("tc1rc", r"tc1rc=(\S+)"),
                          ("tc2rc", r"tc2rc=(\S+)")]:
         match = re.search(pattern, body.group(1))
-        if not match:
-            raise SettlingError(f"the kit's rhigh model has no {key}")
-        found[key] = float(match.group(1))
+        if match:
+            found[key] = float(match.group(1))
+        elif key == "tc2rc":
+            # rppd's model leaves it out, and r3_cmc then takes 0
+            found[key] = 0.0
+        else:
+            raise SettlingError(f"the kit's {kind} model has no {key}")
     found["sheet"] = float(sheet.group(1))
     return found
 
 
-def rhigh_ohm(model, w, l, bends, temp, tnom=27.0):
-    """rhigh by hand: the body from the sheet resistance, and a contact at each end."""
+def resistor_ohm(model, w, l, bends, temp, tnom=27.0):
+    """A poly resistor by hand: the body from the sheet resistance, and a contact at each end."""
     weff = w + model["width_offset"]
     leff = (bends + 1) * l + (2 / model["kappa"] * weff + model["ps"]) * bends
-    # xw is in um and narrows the body beyond weff
+    # xw is in um and changes the body's width beyond weff
     width = weff + model["xw"] * 1e-6
     delta = temp - tnom
     body = model["sheet"] * leff / width * (1 + model["tc1"] * delta + model["tc2"] * delta ** 2)
@@ -268,7 +277,7 @@ def hand_time_constant(folder, corner, temp):
         raise SettlingError(f"gates on VBP of a size the bench has no replica for: {sorted(other)}")
     capacitance = (gates.get(LSB_CELL, 0) * printed(log, "lsb_gate_ff")
                    + gates.get(DECOUPLING, 0) * printed(log, "decoupling_ff")) * 1e-15 + wiring
-    resistance = rhigh_ohm(kit_rhigh(res_corner(corner)), spice_number(values["w"]),
+    resistance = resistor_ohm(kit_resistor(values["kind"], res_corner(corner)), spice_number(values["w"]),
                            spice_number(values["l"]), int(spice_number(values.get("b", "0"))), temp)
     diodes = diode_count(netlists, far_end)
     diode = 1 / (diodes * printed(log, "diode_gm_us") * 1e-6)

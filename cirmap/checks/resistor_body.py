@@ -1,11 +1,11 @@
-"""The body net of every rhigh in an extracted netlist, which signoff's LVS does not compare."""
+"""The body net of every poly resistor in an extracted netlist, which signoff's LVS does not compare."""
 
 import argparse
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-MODEL = "rhigh"
+MODELS = ("rhigh", "rppd", "rsil")
 
 # element letters that Magic's netlists hold, each with the fewest nets it takes
 ELEMENTS = {"X": 1, "M": 4, "R": 2, "C": 2, "D": 2, "Q": 3}
@@ -56,7 +56,7 @@ def _element(number, line):
 
 
 def resistors(path, cell):
-    """Every rhigh inside the subcircuit cell of the netlist at path."""
+    """Every poly resistor inside the subcircuit cell of the netlist at path."""
     path = Path(path)
     if not path.is_file():
         raise BodyError(f"no netlist at {path}")
@@ -81,7 +81,7 @@ def resistors(path, cell):
         if keyword.startswith("."):
             continue
         name, nets, model = _element(number, line)
-        if not inside or model != MODEL:
+        if not inside or model not in MODELS:
             continue
         if len(nets) != 3:
             raise BodyError(f"line {number}: {name} has {len(nets)} nets, not p, n and body")
@@ -89,7 +89,7 @@ def resistors(path, cell):
     if not closed:
         raise BodyError(f"{path} has no whole .subckt {cell}")
     if not found:
-        raise BodyError(f"{path} has no {MODEL} in {cell}")
+        raise BodyError(f"{path} has no poly resistor in {cell}")
     return found
 
 
@@ -101,7 +101,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("netlist")
     parser.add_argument("--cell", required=True)
-    parser.add_argument("--body", required=True, help="net that every rhigh body must be on")
+    parser.add_argument("--body", required=True, help="net that every resistor body must be on")
     arguments = parser.parse_args(argv)
 
     try:
@@ -115,7 +115,7 @@ def main(argv=None):
               f"{resistor.body}, not {arguments.body}")
     if wrong:
         return 1
-    print(f"resistor_body PASS {arguments.cell}: {len(found)} {MODEL} with the body on "
+    print(f"resistor_body PASS {arguments.cell}: {len(found)} poly resistors with the body on "
           f"{arguments.body}")
     return 0
 

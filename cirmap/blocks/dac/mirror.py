@@ -20,11 +20,18 @@ REFERENCE_CORE = (8, 4)
 # share the headroom about evenly
 REFERENCE_CASCODE = (4.0, 0.5)
 
-# rhigh of 0.5 um in 11 stripes, about 1.1 MOhm at tt; the heads sit at opposite ends
-SERIES_RESISTOR = (0.5, 33.5, 10)
+# about 1.1 MOhm each at tt by the kit's models, in an odd number of stripes so that the heads
+# sit at opposite ends. VBP takes rppd, which spreads 1.26 times over its corners and
+# temperature against rhigh's 2.44, because with rhigh the bias settled too slowly at wcs and
+# -40 C; VBC's slower settling sets no row, so it keeps the shorter rhigh.
+VBP_RESISTOR = ("rppd", 0.5, 34.8, 60)
+VBC_RESISTOR = ("rhigh", 0.5, 30.25, 10)
 DECOUPLING = (10.0, 10.0)
 VBP_CAPACITORS = 12
 VBC_CAPACITORS = 5
+# IREF follows VDD through these at 1 MHz, so that the 100 fF the pin may carry to VSS draws
+# its current from them rather than from the reference diodes
+IREF_CAPACITORS = 5
 
 PORTS = (("VDD", "supply"), ("VSS", "ground"), ("IREF", "input"), ("VBP", "output"),
          ("VBC", "output"))
@@ -51,9 +58,8 @@ def describe(name):
 
     # series resistors to the array's bias. Their bodies sit in the n-well on VDD, because
     # the poly's capacitance to the substrate would bring VDD ripple onto VBP.
-    resistor = Resistor("rhigh", SERIES_RESISTOR[0], SERIES_RESISTOR[1], SERIES_RESISTOR[2])
-    circuit.add("RSP", resistor, p="VBPR", n="VBP", b="VDD")
-    circuit.add("RSC", resistor, p="IREF", n="VBC", b="VDD")
+    circuit.add("RSP", Resistor(*VBP_RESISTOR), p="VBPR", n="VBP", b="VDD")
+    circuit.add("RSC", Resistor(*VBC_RESISTOR), p="IREF", n="VBC", b="VDD")
 
     # decoupling to VDD, so that the bias follows the supply
     capacitor = Mos("pmosHV", *DECOUPLING)
@@ -61,6 +67,8 @@ def describe(name):
         circuit.add(f"CP{index}", capacitor, d="VDD", g="VBP", s="VDD", b="VDD")
     for index in range(VBC_CAPACITORS):
         circuit.add(f"CC{index}", capacitor, d="VDD", g="VBC", s="VDD", b="VDD")
+    for index in range(IREF_CAPACITORS):
+        circuit.add(f"CI{index}", capacitor, d="VDD", g="IREF", s="VDD", b="VDD")
     circuit.add("G1", GuardRing("substrate"), tie="VSS")
     return circuit
 
@@ -124,43 +132,51 @@ def draw(layout, circuit, x=0.0, y=0.0):
                                         drawn[-1][0].pins["d"].x2, pads_low))
 
     # series resistors upside down, so that the first head meets its bias node above, each
-    # beside its decoupling, whose top it shares: VBC's on the left, VBP's on the right
-    resistor = circuit.instance("RSP").master
-    footprint = resistor.footprint(layout)
-    body = Box.union(footprint["PolyRes"])
-    outline = Box.union([b for name in ("PolyRes", "pSD", "nSD", "SalBlock", "EXTBlock", "GatPoly",
-                                        "Metal1") for b in footprint[name]])
+    # beside its decoupling, whose top it shares: IREF's capacitors on the far left, then VBC's
+    # resistor and decoupling, then VBP's
+    vbp_device, vbc_device = circuit.instance("RSP").master, circuit.instance("RSC").master
+    vbp_body, vbp_outline = _resistor_outline(layout, vbp_device)
+    vbc_body, vbc_outline = _resistor_outline(layout, vbc_device)
     device = circuit.instance("CP0").master
     plate, tie_space = _plate(layout, device)
     top = tech.snap(iref.y1 - 1.0)
-    rsc_x = tech.snap(bounds.x1 + 1.0 - outline.x1)
-    vbc_x = tech.snap(rsc_x + outline.x2 + GAP)
+    follow = _decoupling(cell, device, IREF_CAPACITORS, VBC_COLUMNS, tech.snap(bounds.x1 + 1.0),
+                         top, plate, tie_space)
+    wide = tech.rule("M1_e")
+    follow_column = Box(tech.snap(follow.plate_rails[0].x2 + wide), follow.gate_rails[0].y1,
+                        tech.snap(follow.plate_rails[0].x2 + wide + RAIL_WIDTH), iref.y2)
+    draw_box(cell, "Metal1", follow_column)
+    for gate in follow.gate_rails:
+        draw_box(cell, "Metal1", Box(gate.x2, gate.y1, follow_column.x2, gate.y2))
+    rsc_x = tech.snap(max(follow.outline.x2, follow_column.x2) + GAP - vbc_outline.x1)
+    vbc_x = tech.snap(rsc_x + vbc_outline.x2 + GAP)
     vbc = _decoupling(cell, device, VBC_CAPACITORS, VBC_COLUMNS, vbc_x, top, plate, tie_space)
-    rsp_x = tech.snap(vbc.outline.x2 + GAP - outline.x1)
-    vbp_x = tech.snap(rsp_x + outline.x2 + GAP)
+    rsp_x = tech.snap(vbc.outline.x2 + GAP - vbp_outline.x1)
+    vbp_x = tech.snap(rsp_x + vbp_outline.x2 + GAP)
     vbp = _decoupling(cell, device, VBP_CAPACITORS, VBP_COLUMNS, vbp_x, top, plate, tie_space)
-    resistor_bottom = tech.snap(min(vbc.outline.y2, vbp.outline.y2) - (outline.y2 - body.y1))
+    banks_top = min(vbc.outline.y2, vbp.outline.y2)
 
-    vbc_resistor = resistor.draw(cell, rsc_x, resistor_bottom, flipped=True)
+    vbc_resistor = vbc_device.draw(cell, rsc_x, tech.snap(banks_top - (vbc_outline.y2 - vbc_body.y1)),
+                                   flipped=True)
     head = vbc_resistor.pins["p"]
     draw_box(cell, "Metal1", Box(head.x1, head.y2, head.x2, iref.y2))
-    iref = draw_box(cell, "Metal1", Box(head.x1, iref.y1, iref.x2, iref.y2))
-    vbp_resistor = resistor.draw(cell, rsp_x, resistor_bottom, flipped=True)
+    iref = draw_box(cell, "Metal1", Box(min(follow_column.x1, iref.x1), iref.y1,
+                                        max(head.x2, iref.x2), iref.y2))
+    vbp_resistor = vbp_device.draw(cell, rsp_x, tech.snap(banks_top - (vbp_outline.y2 - vbp_body.y1)),
+                                   flipped=True)
     head = vbp_resistor.pins["p"]
     draw_box(cell, "Metal1", Box(head.x1, head.y2, head.x2, bus.cy))
     via1(cell, tech.snap(head.cx), bus.cy)
 
-    # VDD rail under everything, joined to the array's last bottom tap on the right
+    # VDD rail under everything, and a drop down the right edge from the array's top bus
     low = min(vbc_resistor.outline.y1, vbp_resistor.outline.y1, vbc.outline.y1, vbp.outline.y1)
     rail_top = tech.snap(low - 1.5)
-    right_tap = max((t for t in array.taps if t.activ.y1 < bounds.y1), key=lambda t: t.activ.x1)
-    tie = right_tap.pins["tie"]
-    drop = Box(tie.x1, rail_top, tie.x2, tie.y1)
-    if drop.x1 < vbp.outline.x2 + space1:
-        raise ValueError(f"the VDD drop on the right would meet VBP's decoupling {drop} {vbp.outline} {vbc.outline} {vbc_resistor.outline} {vbp_resistor.outline}")
+    drop_x = tech.snap(max(bounds.x2, vbp.outline.x2) + 1.0)
+    drop = draw_box(cell, "Metal1", Box(drop_x, rail_top - RAIL_WIDTH, drop_x + RAIL_WIDTH,
+                                        array.bus.y2))
+    draw_box(cell, "Metal1", Box(array.bus.x2, array.bus.y1, drop.x2, array.bus.y2))
     vdd = draw_box(cell, "Metal1", Box(bounds.x1, rail_top - RAIL_WIDTH, drop.x2, rail_top))
-    draw_box(cell, "Metal1", drop)
-    for bank in (vbc, vbp):
+    for bank in (follow, vbc, vbp):
         first = bank.plate_rails[0]
         draw_box(cell, "Metal1", Box(first.x1, vdd.y2, first.x2, first.y1))
 
@@ -178,8 +194,8 @@ def draw(layout, circuit, x=0.0, y=0.0):
         pins[net] = tech.snap(column.cx)
 
     # n-well on VDD over everything, thick oxide only where the MOS devices are
-    well = Box(array.well.x1, tech.snap(vdd.y1 - tech.rule("NW_e")), array.well.x2,
-               array.well.y2).snapped()
+    well = Box(array.well.x1, tech.snap(vdd.y1 - tech.rule("NW_e")),
+               max(array.well.x2, tech.snap(drop.x2 + tech.rule("NW_e"))), array.well.y2).snapped()
     draw_box(cell, "NWell", well)
     substrate, _ = ring.draw(cell, well)
     edge = substrate.outer.y1
@@ -208,6 +224,15 @@ def draw(layout, circuit, x=0.0, y=0.0):
     label(cell, "Metal1", "VDD", array.bus)
     label(cell, "Metal1", "VSS", substrate.metal[1])
     return cell
+
+
+def _resistor_outline(layout, device):
+    """The body and the outline of all the PCell's layers, from its footprint."""
+    footprint = device.footprint(layout)
+    body = Box.union(footprint["PolyRes"])
+    outline = Box.union([b for name in ("PolyRes", "pSD", "nSD", "SalBlock", "EXTBlock", "GatPoly",
+                                        "Metal1") for b in footprint[name]])
+    return body, outline
 
 
 def _plate(layout, device):

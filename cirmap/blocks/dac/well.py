@@ -10,7 +10,7 @@ from cirmap.primitives.wires import label, strap
 from cirmap.shapes import draw_box
 
 # about 2.5 MOhm against about 4 pF, a corner near 16 kHz
-WELL_RESISTOR = (0.5, 42.0, 19)
+WELL_RESISTOR = (0.5, 37.95, 19)
 CAPACITOR = (10.0, 10.0)
 CAPACITORS = 9
 COLUMNS = 3
