@@ -12,10 +12,12 @@ n-well tie. ``dac_unit8`` is the thermometer unit, eight LSB cells on one
 cascode, and ``dac_unit8_w0p6l10_w4l0p5`` the mirror's reference unit with
 a 4 um by 0.5 um cascode. All three are signed off for DRC, LVS and
 extraction in ``signoff/dac.toml``. ``dac_core`` holds the 34 units, their
-switch pairs in a quiet well, and a stacked-diode mirror whose bias reaches
-the array through about 1 MOhm and is decoupled to VDD. The ``unit``,
-``unit8`` and ``core`` benches run at tt, ss and ff, the first two on the
-extracted cells and the third on the schematic. The study *DAC core:
+switch pairs in a quiet well fed by ``dac_well_supply``, and the
+stacked-diode mirror ``dac_mirror``, whose bias reaches the array through
+about 1.1 MOhm and is decoupled to VDD. The mirror and the well supply are
+drawn and signed off alone. The ``unit``, ``unit8``, ``mirror``,
+``core`` and ``powerup`` benches run at tt, ss and ff, the first three on
+the extracted cells and the last two on the core's schematic. The study *DAC core:
 topology, bias and headroom* holds the figures that the rows below cite.
 
 The tables below give each finding of *Design review of the architecture*
@@ -379,8 +381,12 @@ fix of each finding.
        6.8 us without it. A MOS pseudo-resistor would settle in seconds.
      - An rhigh poly resistor or a MOS in triode of about 1 MOhm, and an own
        row for the bias settling after an IREF step, within 100 us.
-     - Not built yet. Held by ``unbuilt:dac:mirror``, whose reason now
-       carries the rule. The study of the second review says the same.
+     - ``mirror_settling`` and ``mirror_time_constant`` in
+       ``signoff/dac.toml``, on the extracted ``dac_mirror`` and
+       ``dac_array`` at tt, ss and ff with -40 and 125 C: at most 77.5 us
+       (ss, 125 C), and the time constant by hand within 0.3 % of the
+       fitted one. The VBP resistor is rppd of 1.10 MOhm (see finding 26).
+       The study *DAC core: topology, bias and headroom* gives the figures.
 
 The same review planted a random draw of faults in the product code. Three
 of them were caught by nothing, and each now has a test. Each test applies
@@ -650,9 +656,15 @@ findings below are numbered as in *Design review of the architecture*.
      - About 2.5 MOhm of rhigh in a VDD n-well from VDD to VDDQ and about
        4 pF of MOS capacitance to VSS (tau near 10 us, corner near 16 kHz),
        with VDDQ judged after a power-up transient.
-     - Not built yet. The drawn switch-well supply and its power-up row
-       come with the drawn mirror, and ``unbuilt:dac:mirror`` carries the
-       rule. ``dac:spec:core_vddq`` stays open for the layout.
+     - ``dac_well_supply`` is drawn and signed off: rhigh of 2.50 MOhm at
+       tt in an n-well on VDD and 9 nmosHV gates (about 4.5 pF) to VSS.
+       ``core_vddq`` and ``powerup_vddq_cold`` read VDDQ in the
+       ``powerup`` bench 100 us after the ramp: 3.2998, 2.9996, 3.5999 and
+       2.9971 V at tt, ss, ff and ss with -40 C. ``powerup_outp`` and
+       ``powerup_outp_cold`` read the OUTP current at 200 us within 0.84 nA
+       of its operating point. Both run on the core's schematic, so their
+       layout items stay open in ``signoff/pending`` until the core is
+       drawn.
    * - 18
      - medium
      - The core bench on the schematic overstates the output impedance at
@@ -724,8 +736,13 @@ findings below are numbered as in *Design review of the architecture*.
        the outputs into the switch well's junctions.
      - The datasheet states the power sequence, and the current-generator
        tile must not hold the outputs above VDD before VDD is up.
-     - Not built yet. Held by ``unbuilt:views:dac_datasheet`` and
-       ``unbuilt:cg:tile``.
+     - The ``powerup`` bench prints the current as
+       ``unpowered_outputs_ma`` at every corner: 1.245, 0.908, 1.558 and
+       1.218 mA at tt, ss, ff and ss with -40 C, two to three times the
+       review's figure, all of it returning through VDD. The datasheet
+       and the tile are not built yet; ``unbuilt:views:dac_datasheet``
+       now carries the power sequence with these figures, and
+       ``unbuilt:cg:tile`` the rule for the tile.
    * - 23
      - low
      - With one cascode gate open, the core's output resistance read 20 to
@@ -811,9 +828,11 @@ latches) with small runs on the kit's models.
        ``rout_dc`` on a sound circuit.
      - ``rshunt = 1e15`` in every bench, and each output-resistance row
        prints its node count times the shunt conductance.
-     - Partly built. The core study runs at 1e15. The drawn core's bench,
-       run once at 1e16 as well, is held by ``unbuilt:dac:top`` and
-       ``dac:spec:rout_dc``.
+     - Partly built. Every signoff bench deck in ``benches/dac`` sets
+       ``rshunt = 1e15`` (``tests/test_bench_decks.py``), and the core
+       study runs at 1e15. The drawn
+       core's bench, run once at 1e16 as well, is held by
+       ``unbuilt:dac:top`` and ``dac:spec:rout_dc``.
    * - 26
      - medium
      - rhigh spreads 2.44 times over its corners and temperature, so with
@@ -824,8 +843,14 @@ latches) with small runs on the kit's models.
      - About 1.1 MOhm, with settling judged at ss, -40 C and the IREF
        ripple at ff, 125 C, 3.0 V, as rows with the temperatures crossed.
        If the fast end misses, rppd (spread 1.26) replaces rhigh on VBP.
-     - Not built yet. The drawn mirror's settling and ripple rows, held by
-       ``unbuilt:dac:mirror``.
+     - ``mirror_settling`` and ``mirror_ripple`` at tt, ss and ff with
+       -40 and 125 C, and ``mirror_ripple_fast`` at ff, 125 C and 3.0 V.
+       rhigh on VBP missed the settling (105.7 us at ss, -40 C), rppd
+       alone missed the ripple (0.070 % at ff, -40 C), and rppd with five
+       gates from IREF to VDD meets both: at most 77.5 us and 0.053 %
+       against 100 us and 0.064 %. A run outside CI with the resistor
+       corner crossed against the transistor corner read at most 81.4 us
+       and 0.0545 % (the study *DAC core: topology, bias and headroom*).
 
 
 Review of the repairs
@@ -865,3 +890,115 @@ The repairs above found two more cases of their own.
        modules, whatever the import order.
      - ``tests/test_cells.py`` lists the cells after importing the rings,
        the array or the registry first.
+
+
+Review of the drawn mirror and well supply
+==========================================
+
+Drawing ``dac_mirror`` and ``dac_well_supply`` and benching the mirror on
+its extraction changed the plan in the places below. Each row gives the
+case that was found, the change, and what now holds it. The figures are
+from ``make signoff`` at commit bb0e16e unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 27 27 32
+
+   * - case
+     - severity
+     - failing case
+     - change
+     - covered by
+   * - m1
+     - high
+     - signoff's LVS does not compare a resistor's body terminal. With the
+       body of ``dac_mirror``'s rppd or ``dac_well_supply``'s rhigh moved
+       to VSS in the schematic, both cells still matched, so a resistor
+       drawn outside its n-well would pass, and the 0.12 to 0.79 % of
+       ripple that the poly's capacitance to the substrate brings would go
+       unseen.
+     - Magic's extraction does give the body net. ``make check-bodies``,
+       a step of ``make check`` after signoff, reads signoff's extracted
+       netlists and requires the body of every rhigh and rppd of both
+       cells on VDD. The tool's gap stands as ``lvs:rhigh_body`` in
+       ``signoff/pending``.
+     - ``cirmap/checks/resistor_body.py`` and
+       ``tests/test_resistor_body.py``: netlists that signoff extracted
+       from the drawn cell and from a copy without its n-well, one bad
+       resistor of two in both orders, an rppd, and missing, garbled and
+       cut files, which must fail.
+   * - m2
+     - high
+     - With rhigh of 1.22 MOhm at tt on VBP, the plan's choice, the bias
+       settled in 105.7 us at ss and -40 C against the 100 us row, rhigh's
+       slow end (1.77 MOhm).
+     - rppd on VBP (spread 1.26 against rhigh's 2.44), 1.10 MOhm at tt.
+       VBC keeps rhigh, because its settling sets no current in the array.
+     - ``mirror_settling`` at tt, ss and ff with -40 and 125 C: at most
+       77.5 us (ss, 125 C, rppd's slow end).
+   * - m3
+     - high
+     - With rppd on VBP and nothing else changed, the bias ripple read
+       0.070 % at ff and -40 C against 0.064 %. rppd is least at bcs and
+       -40 C, and the reference cells' gm is highest cold, so the 100 fF
+       on IREF moved the reference's gate node more.
+     - Five pmosHV gates of 10 by 10 um (about 1.94 pF) from IREF to VDD,
+       which supply most of the 100 fF's current at 1 MHz. Ideal
+       capacitors of 1, 2 and 4 pF in the deck gave 0.0624, 0.0549 and
+       0.0470 % at ff and -40 C in a one-off run.
+     - ``mirror_ripple`` and ``mirror_ripple_fast``: at most 0.053 % (ff,
+       -40 C). The row's comment works the figure by hand at tt, 0.044 %
+       against 0.045 % simulated.
+   * - m4
+     - medium
+     - The resistor PCells are sized by leff / weff, but the kit's models
+       narrow the body by a further xw of 0.04 um. An rhigh drawn for
+       1.11 MOhm is 1.22 MOhm in simulation, 10 % over, which moved the
+       first attempt's settling by the same share.
+     - Each resistor is sized by the kit's model with xw, and the bench's
+       post script works the resistor out the same way from the netlist
+       that the run used.
+     - ``tests/test_mirror_bench.py`` holds the hand resistor of rhigh and
+       rppd within 0.2 % of the kit's model in ngspice at ss with -40 C
+       and ff with 125 C, and ``mirror_time_constant`` holds the hand time constant
+       within 0.3 % of the fitted one (0.997 to 1.0014).
+   * - m5
+     - low
+     - pmosHV capacitor rows that share a gate rail each bring their own
+       pSD, which leaves a notch in the implant between them.
+     - ``dac_mirror``'s drawer draws one pSD over each pair of rows that
+       share a rail. The capacitor grid itself does not, so a pmosHV grid
+       in another cell would need the same.
+     - signoff's DRC on ``dac_mirror``. No test of our own draws the
+       notch, and ``dac_mirror`` is the only cell with a pmosHV grid.
+   * - m6
+     - medium
+     - With VDD at 0 V and the outputs held at 1.65 V, the ``powerup``
+       bench reads 1.245, 0.908, 1.558 and 1.218 mA from the outputs at
+       tt, ss, ff and ss with -40 C, against the 0.555 mA of finding 22,
+       all of it returning through VDD. The difference was not traced.
+     - None in the circuit: the DAC cannot stop current into VDD when the
+       outputs are held above it. The datasheet's pending row now states
+       the power sequence with these figures.
+     - ``unpowered_outputs_ma`` of the ``powerup`` bench;
+       ``unbuilt:views:dac_datasheet``.
+   * - m7
+     - low
+     - At ss with bcs resistors and -40 C, a crossing that no row runs,
+       the OUTP current after power-up came within 39 nA at 83.6 us, then
+       rose about 9 nA above its operating point and was still 8.4 nA
+       from it at 200 us.
+     - None: it stays within the 39 nA of ``powerup_outp``. The cause was
+       not traced.
+     - The crossing run in the study *DAC core: topology, bias and
+       headroom*.
+   * - m8
+     - low
+     - Magic puts each resistor body's capacitance to its well (139 fF for
+       RSP, 24 fF for RSC in the extracted ``dac_mirror``) on a floating
+       net of its own, not along the resistor between its two ends.
+     - None. The capacitance is to VDD, which VBP follows, so leaving it
+       out understates C(VBP) by at most half of 139 fF against 10.8 pF
+       (0.6 %) and leaves the ripple figure on the safe side.
+     - Not covered by a test; seen in signoff's extracted netlist of
+       ``dac_mirror`` (the two ``Rfloat`` nets).

@@ -45,7 +45,7 @@ def test_lsb_cells_cascodes_and_switches_are_counted(netlist):
 
 
 def test_no_ideal_element_in_the_cell(netlist):
-    kit = {"sg13_hv_pmos", "sg13_hv_nmos", "rhigh"}
+    kit = {"sg13_hv_pmos", "sg13_hv_nmos", "rhigh", "rppd"}
     own = {line.split()[1] for line in netlist.splitlines() if line.startswith(".subckt")}
     assert own >= {"dac_unit8", "dac_unit4", "dac_unit2", "dac_unit", "dac_switch", "dac_mirror",
                    "dac_well_supply"}

@@ -1,4 +1,5 @@
 import importlib.util
+import re
 
 import pytest
 
@@ -70,7 +71,8 @@ def test_resistor_bodies_move_to_vss_alone(study):
     text = study.netlist()
     edited = study.resistors_over_substrate(text)
     changed = [pair for pair in zip(text.splitlines(), edited.splitlines()) if pair[0] != pair[1]]
-    assert len(changed) == 2 and all(" VSS rhigh " in new for _, new in changed)
+    assert len(changed) == 2
+    assert all(re.search(r" VBP VSS rppd | VBC VSS rhigh ", new) for _, new in changed), changed
 
 
 def made_up_unit(index=0):

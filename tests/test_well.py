@@ -68,7 +68,7 @@ def test_ports_are_labelled_on_metal1(built):
     assert ports == ["VDD", "VSS", "VDDQ"]
     assert labelled_ports(gds, "dac_well_supply") == {port: {"Metal1"} for port in ports}
     assert ports_off_metal(gds, "dac_well_supply", ports) == []
-    assert "XRQ VDD VDDQ VDD rhigh w=0.5u l=42u b=19" in netlist.read_text()
+    assert "XRQ VDD VDDQ VDD rhigh w=0.5u l=37.95u b=19" in netlist.read_text()
 
 
 def test_short_devices_share_contacts_and_narrow_ones_are_refused(facts):

@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parents[3]
 sys.path.insert(0, str(ROOT))
 
 from cirmap import sim  # noqa: E402
+from cirmap.blocks.dac import mirror  # noqa: E402
 from cirmap.blocks.dac.core import core  # noqa: E402
 from cirmap.blocks.dac.segmentation import UNIT_CELLS  # noqa: E402
 
@@ -92,8 +93,9 @@ def quiet_off_gates(deck):
 
 def resistors_over_substrate(text):
     """The series resistors' bodies on VSS, as over bare substrate, in place of a VDD well."""
-    text = replaced(text, "XRSP VBPR VBP VDD rhigh", "XRSP VBPR VBP VSS rhigh")
-    return replaced(text, "XRSC IREF VBC VDD rhigh", "XRSC IREF VBC VSS rhigh")
+    for start, kind in (("XRSP VBPR VBP", mirror.VBP_RESISTOR[0]), ("XRSC IREF VBC", mirror.VBC_RESISTOR[0])):
+        text = replaced(text, f"{start} VDD {kind}", f"{start} VSS {kind}")
+    return text
 
 
 def no_crossings(deck):

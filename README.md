@@ -1,6 +1,6 @@
 # CIRMAP
 
-CIRMAP is a Python layout-primitive library for the IHP SG13G2 process and the blocks that our EIT front ends share. Each block is described once as a circuit of named nets and instances. The netlist writer and the layout drawer both read that description, every transistor comes from the kit's SG13_dev PCells under `klayout -zz -r`, and every rule value is read by name from the kit's own rule table. The first block is the 8-bit segmented PMOS current DAC at 3.3 V. So far its cascoded unit source is drawn and signed off, as a single cell, as the 8-cell thermometer unit and as the mirror's reference unit, its current-source array is drawn, routed, signed off and proved common-centroid from its GDS, and its current-steering core exists as a schematic.
+CIRMAP is a Python layout-primitive library for the IHP SG13G2 process and the blocks that our EIT front ends share. Each block is described once as a circuit of named nets and instances. The netlist writer and the layout drawer both read that description, every transistor comes from the kit's SG13_dev PCells under `klayout -zz -r`, and every rule value is read by name from the kit's own rule table. The first block is the 8-bit segmented PMOS current DAC at 3.3 V. So far its cascoded unit source is drawn and signed off, as a single cell, as the 8-cell thermometer unit and as the mirror's reference unit, its current-source array is drawn, routed, signed off and proved common-centroid from its GDS, its mirror and the supply of its switches' well are drawn and signed off, and its current-steering core exists as a schematic that takes the drawn cells' circuits.
 
 ## Set-up
 
@@ -8,7 +8,7 @@ Two commands do everything:
 
 ```
 make          # every layout and netlist into build/, then the centroid check, which writes the array's cell positions
-make check    # the centroid check and gradient loop, the unit tests, signoff on every configuration, then the Monte Carlo check
+make check    # the centroid check and gradient loop, the unit tests, signoff on every configuration, the resistor body check, then the Monte Carlo check
 ```
 
 `make` writes `build/gds/CELL.gds` and `build/netlist/CELL.spice` for every published cell (a schematic-only cell such as `dac_core` gets its netlist alone) and `build/centroid/dac_array.json`. No views (LEF, symbols, datasheets) are written yet. Two builds of one commit give the same bytes, because the GDS is written without timestamps, and `make -j` is safe. A recipe that fails leaves no half-written target, and a drawing that fails writes neither its GDS nor its netlist.
@@ -68,7 +68,7 @@ The `unit` bench mirrors one cell from a reference copy with stacked diodes fed 
 
 ## The DAC core
 
-`dac_core` is the current-steering core as a schematic, from `cirmap/blocks/dac/core.py`: the 255 LSB cells in 31 thermometer units of 8 cells and binary units of 4, 2 and 1, one cascode and one switch pair (`dac_switch`, two sg13_hv_pmos of 0.3 um by 0.4 um) per unit, the switch pairs in a quiet n-well on VDDQ behind a MOS pseudo-resistor, and the mirror. The mirror is four reference units fed by IREF, then about 1 MOhm of rhigh to each of VBP and VBC, which are decoupled to VDD with about 5 pF and 2 pF of MOS capacitance. The study *DAC core: topology, bias and headroom* explains each choice.
+`dac_core` is the current-steering core as a schematic, from `cirmap/blocks/dac/core.py`: the 255 LSB cells in 31 thermometer units of 8 cells and binary units of 4, 2 and 1, one cascode and one switch pair (`dac_switch`, two sg13_hv_pmos of 0.3 um by 0.4 um) per unit, the switch pairs in a quiet n-well on VDDQ fed by `dac_well_supply`, and the mirror `dac_mirror`. Both are drawn cells (see below), and the core takes their circuits as subcircuits. The study *DAC core: topology, bias and headroom* explains each choice.
 
 | port | direction | function |
 | --- | --- | --- |
@@ -87,13 +87,50 @@ Units 0 to 30 are the thermometer units and 31, 32 and 33 carry 4, 2 and 1 LSB. 
 | full scale | 19 to 21 uA | 19.91 uA | 19.91 uA | 19.91 uA |
 | VDD current | at most 30 uA | 22.41 uA | 22.41 uA | 22.41 uA |
 | ripple, 100 mV at 1 MHz | at most 0.1 % | 0.045 % | 0.044 % | 0.047 % |
-| DC output resistance | at least 2000 MOhm | 8199 MOhm | 3072 MOhm | 9529 MOhm |
-| output impedance at 10 kHz, schematic only (see below) | at least 10 MOhm | 246 MOhm | 220 MOhm | 234 MOhm |
-| cascode Vsd over Vdsat | at least 0.1 V | 0.668 V | 0.359 V | 1.017 V |
-| VDDQ | at least 2.15 V | 3.19 V | 2.53 V | 2.97 V |
-| output impedance at 500 kHz (stretch) | at least 2 MOhm | 7.38 MOhm | 6.82 MOhm | 7.14 MOhm |
+| DC output resistance | at least 2000 MOhm | 8274 MOhm | 3149 MOhm | 9854 MOhm |
+| output impedance at 10 kHz, schematic only (see below) | at least 10 MOhm | 249 MOhm | 232 MOhm | 245 MOhm |
+| cascode Vsd over Vdsat | at least 0.1 V | 0.666 V | 0.350 V | 1.009 V |
+| VDDQ 100 us after power-up (`powerup` bench) | at least 2.15 V | 3.300 V | 3.000 V | 3.600 V |
+| output impedance at 500 kHz (stretch) | at least 2 MOhm | 7.41 MOhm | 7.15 MOhm | 7.47 MOhm |
 
 Every figure in this table is a schematic figure, and the drawn core will move some of them. The output impedance at 10 kHz moves most. A review ran the core bench with the extracted `dac_array` in place of the schematic array and read 86, 67 and 87 MOhm at tt, ss and ff, about a third of the schematic's, because each S net has 16 to 17 fF to VBP and 4 to 16 fF to VDD in the drawn array. That is still far above the 10 MOhm row. The drawn core's bench will judge the row on its extraction.
+
+### The drawn mirror and the well supply
+
+`dac_mirror` (`cirmap/blocks/dac/mirror.py`) is the core's reference: 32 reference cells in the array's own tile, 8 by 4 inside a ring of 28 dummy tiles from the array primitive, on four diode-connected cascodes of 4 um by 0.5 um fed by IREF. The reference's gate node reaches VBP through rppd of 1.10 MOhm at tt (0.5 um by 34.8 um, 60 bends), and IREF reaches VBC through rhigh of 1.10 MOhm (0.5 um by 30.25 um, 10 bends), both in the n-well on VDD. VBP has 12, VBC 5 and IREF 5 pmosHV gates of 10 um by 10 um to VDD. A p+ guard ring on VSS closes around the cell, which is 148.2 um by 61.2 um.
+
+| port | direction | function |
+| --- | --- | --- |
+| VDD | supply | 3.3 V, on Metal1 and Metal2 beside VBP and VBC |
+| VSS | ground | the guard ring |
+| IREF | input | the reference current from the master DAC, at most 100 fF to VSS |
+| VBP | output | the LSB cells' gate bias, on Metal2 between VDD wires |
+| VBC | output | the cascodes' gate bias, on Metal2 between VDD wires |
+
+`dac_well_supply` (`cirmap/blocks/dac/well.py`) feeds the switches' quiet well: rhigh of 2.50 MOhm at tt (0.5 um by 37.95 um, 19 bends) from VDD to VDDQ in an n-well on VDD, and 9 nmosHV gates of 10 um by 10 um (about 4.5 pF) from VDDQ to VSS, in a p+ guard ring. It is 51.0 um by 42.8 um.
+
+| port | direction | function |
+| --- | --- | --- |
+| VDD | supply | 3.3 V |
+| VSS | ground | the capacitors' channels and the guard ring |
+| VDDQ | output | the switches' n-well |
+
+Both cells are clean in DRC, LVS and extraction in `signoff run`. signoff's LVS does not compare a resistor's body terminal, so `make check-bodies` reads the extracted netlists and requires every rhigh and rppd body on VDD; the pending row `lvs:rhigh_body` records the gap.
+
+The `mirror` bench runs the extracted mirror into the extracted `dac_array` with the S nets held 0.7 V below VDD, and the `powerup` bench the core's schematic with VDD and IREF ramped from 0 over 10 us. Figures from the signoff step of the run named under Timing, each row's worst point over its corners and temperatures:
+
+| row | bound | worst figure |
+| --- | --- | --- |
+| full scale from the mirror, IREF 2.5 uA | 19 to 21 uA | 19.906 uA (ss) |
+| full scale over 8 x IREF x 255 / 32 | 0.995 to 1.005 | 0.99920 (ss) |
+| settling after IREF steps from 2.5 to 1.25 uA | at most 100 us | 77.5 us (ss, 125 C) |
+| time constant by hand over the fitted one | 0.8 to 1.2 | 0.997 (ff, 125 C) |
+| ripple that the bias adds, 100 fF on IREF | at most 0.064 % | 0.053 % (ff, -40 C) |
+| the same at ff, 125 C, 3.0 V | at most 0.064 % | 0.037 % |
+| VDDQ 100 us after power-up, ss at -40 C | at least 2.15 V | 2.997 V |
+| OUTP current at 200 us from its operating point | at most 39 nA | 0.84 nA (ss, -40 C) |
+
+With VDD at 0 V and the outputs held at 1.65 V, the outputs drive 0.91 to 1.56 mA into VDD (the `powerup` bench's `unpowered_outputs_ma`), so the outputs must not be held above VDD before VDD is up. The study gives every point, the hand figures and the three attempts at the VBP resistor.
 
 ## The current-source array
 
@@ -230,19 +267,20 @@ The study *DAC core: topology, bias and headroom* gives the time of each of its 
 | `cirmap/shapes.py` | boxes drawn on the kit's layers, shared by the devices and the primitives |
 | `cirmap/devices.py` | MOS devices and taps from the SG13_dev PCells, with terminals, gate contacts and Metal1 pins |
 | `cirmap/geometry.py` | rectangles on the kit's grid |
-| `cirmap/primitives/` | `pair` (two devices on one diffusion, or side by side), `array` (a tile on a grid with its dummy ring and taps), `ring` (guard rings) and `wires` (vias, straps, labels) |
+| `cirmap/primitives/` | `pair` (two devices on one diffusion, or side by side), `array` (a tile on a grid with its dummy ring and taps), `ring` (guard rings), `capacitor` (MOS capacitors on a grid with shared rails) and `wires` (vias, straps, labels) |
 | `cirmap/place/centroid.py` | the common-centroid placer and the switching order |
 | `cirmap/route/` | the channel router (`channel.py`) and its drawer (`draw.py`) |
 | `cirmap/cells.py` | the cell registry |
-| `cirmap/blocks/dac/` | the DAC's cells, one module a cell kind: `unit.py`, `switch.py`, `core.py`, `tile.py` and `array.py`, and its segmentation in `segmentation.py` |
+| `cirmap/blocks/dac/` | the DAC's cells, one module a cell kind: `unit.py`, `switch.py`, `core.py`, `tile.py`, `array.py`, `mirror.py` and `well.py`, and its segmentation in `segmentation.py` |
 | `cirmap/blocks/rings.py` | the guard-ringed PMOS on which the ring primitive is signed off |
 | `cirmap/checks/labels.py` | port labels on metal in a GDS cell |
 | `cirmap/checks/centroid.py` | the centroid check of the current-source array, from its GDS |
+| `cirmap/checks/resistor_body.py` | the body net of every poly resistor in an extracted netlist (`make check-bodies`) |
 | `cirmap/sim.py` | our own ngspice runs for studies and hand-calculation tests |
 | `cirmap/sizing/` | hand calculations kept as code: `pelgrom` (LSB cell sizing, linearity sigma and yield) and `montecarlo` (the prediction against signoff's samples) |
 | `cirmap/models/` | behavioural models: `transfer` (the transfer curve, DNL and INL from unit currents) and `gradient` (the gradient loop over the array's cell positions) |
 | `flows/build.py` | the `klayout -zz -r` entry point that writes `build/gds/CELL.gds` and `build/netlist/CELL.spice` |
-| `benches/dac/` | the signoff benches `unit.sp`, `unit8.sp`, `core.sp` and `array.sp` with its post script `linearity.py`, the command bench `array_capacitance.py`, the hand-calculation decks `unit_op.sp` and `unit8_op.sp`, and `studies/` (IREF capacitance, cascode bias, core topology) |
+| `benches/dac/` | the signoff benches `unit.sp`, `unit8.sp`, `unit_narrow.sp`, `core.sp`, `mirror.sp` and `powerup.sp` with their post script `settling.py`, and `array.sp` with its post script `linearity.py`, the command bench `array_capacitance.py`, the hand-calculation decks `unit_op.sp` and `unit8_op.sp`, and `studies/` (IREF capacitance, cascode bias, core topology) |
 | `benches/dds/studies/` | the VDDL rail study |
 | `signoff/` | `dac.toml`, the locked limits copied from the shared lock, and `pending` |
 | `tests/` | pytest tests, with their inputs in `tests/cases/`, among them the deliberate bugs that some tests apply to a copy |
