@@ -231,19 +231,32 @@ Every cell kind is registered once in `cirmap/cells.py` with its description, it
 
 ## Timing
 
-Each figure is a whole `bash .ci/run` on a clean clone of commit d753de3 with the shared folder beside it, and every figure in this README that names no other run comes from its centroid, signoff and Monte Carlo steps.
+Each figure is a whole `bash .ci/run` on a clean clone of commit e178096 with the shared folder beside it, and every figure in this README that names no other run comes from its centroid, signoff and Monte Carlo steps. Both runs ended in `SIGNOFF OPEN`, with 575 unit tests passed.
 
 | step | 8 cores | 2 cores (`taskset -c 0,1`) |
 | --- | --- | --- |
-| install | 3 s | 2 s |
-| build, with the centroid check | 36 s | 39 s |
-| centroid check and gradient loop | 3 s | 4 s |
-| unit tests | 209 s | 268 s |
-| signoff dac | 79 s | 352 s |
-| Monte Carlo check | 2 s | 3 s |
-| whole run | 333 s | 670 s |
+| install | 1 s | 2 s |
+| build, with the centroid check | 24 s | 26 s |
+| centroid check and gradient loop | 2 s | 1 s |
+| unit tests | 157 s | 163 s |
+| signoff dac | 45 s | 159 s |
+| resistor body check | 1 s | 1 s |
+| Monte Carlo check | 1 s | 1 s |
+| whole run | 233 s | 354 s |
 
-A clean clone of 4e6b722, the commit before the repairs of the array's review, run the same way on two cores on the same day, took 647 s, with 278 s of unit tests (403 of them) and 293 s of signoff. Run alone with `taskset -c 0,1 python3 -m pytest -q tests`, the old suite took 206 s and the new one 236 s, so figures on this host move by a fifth or more between runs. The unit tests now number 495. Listing the cells no longer runs the placer, because a cell is described when first asked for, so `python3 -m cirmap.cells layout` takes 0.2 s against 1.4 s before and a klayout build of `dac_unit8` 3.3 s against 4.9 s (three runs each on two cores, on this commit and on 4e6b722). The new tests add more than that saves. The core study's gate-open case at three corners takes about 20 s, the two builds of two cells compared byte for byte 13 s, the router's channels 11 s and the array's channel 7 s. The slowest test is still the layout test's build of every published cell (34 s). The signoff step on two cores is mostly the 43 runs of the array bench, about 12 s each on the extracted array with wire resistance, and the 240 mismatch runs of the unit benches.
+The run at commit d753de3, before the mirror and the well supply were drawn, took 333 s on 8 cores and 670 s on two, with 209 and 268 s of unit tests and 79 and 352 s of signoff. The unit tests now number 575. Both they and the signoff step took less time than at d753de3, and the cause was not traced; figures on this host move by a fifth or more between runs.
+
+The mirror's and the well supply's own steps were timed one by one on two cores at commit e178096, the benches alone on the machine with `taskset -c 0,1`, the rest with `taskset -c 2,3` beside the two-core run above:
+
+| step | 2 cores |
+| --- | --- |
+| build `dac_mirror` | 2.5 s |
+| build `dac_well_supply` | 2.1 s |
+| DRC, LVS and extraction of both cells (`signoff run --only drc,lvs,pex` of a configuration holding the two) | 8 s |
+| `signoff sim signoff/dac.toml mirror` (10 runs on the extracted mirror and array) | 45 s |
+| `signoff sim signoff/dac.toml powerup` (4 runs on the core's schematic) | 4.8 s |
+| the mirror's, the well supply's, both benches' post-script and the body check's tests | 16 s |
+| `make check-bodies` | 0.5 s |
 
 The array's own steps were timed one by one on two cores at commit cc3372d:
 

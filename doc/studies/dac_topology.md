@@ -112,7 +112,7 @@ signoff's LVS does not compare a resistor's body terminal: with the body of RSP 
 
 ### The series resistors
 
-The kit's poly resistor models narrow the body by their xw of 0.04 um beyond weff = w - 0.04 um, so a resistor is about 10 % more than leff / weff gives. The values below are the kit's model at each point, as `benches/dac/settling.py` works them out (its r_hand_mohm, held within 0.2 % of the model by `tests/test_mirror_bench.py`).
+The kit's rhigh model narrows the body by its xw of 0.04 um beyond weff = w - 0.04 um, so an rhigh of 0.5 um is about 10 % more than leff / weff gives. rppd's model widens it, by 0.006 um twice (weff = w + 0.006 um, and xw of 0.006 um), so an rppd of 0.5 um is about 2 % less. The values below are the kit's model at each point, as `benches/dac/settling.py` works them out (its r_hand_mohm, held within 0.2 % of the model by `tests/test_mirror_bench.py`).
 
 | point | res corner | RSP, rppd | RSC, rhigh | RQ, rhigh |
 | --- | --- | --- | --- | --- |
@@ -122,7 +122,7 @@ The kit's poly resistor models narrow the body by their xw of 0.04 um beyond wef
 | ff, -40 C | bcs | 0.981 MOhm | 0.960 MOhm | 2.181 MOhm |
 | ff, 125 C | bcs | 1.011 MOhm | 0.656 MOhm | 1.490 MOhm |
 
-rhigh (1360, 1020 and 1700 Ohm per square at typ, bcs and wcs, tc1 -2300 ppm/K) spreads 2.44 times from its slow end (wcs, -40 C) to its fast end (bcs, 125 C). rppd (260, 234 and 286 Ohm per square, tc1 +170 ppm/K) spreads 1.26 times, and it grows with temperature, so its slow end is wcs at 125 C and its fast end bcs at -40 C. The locked corners pair wcs with 125 C and bcs with -40 C, which for rppd are its two ends. The `mirror` rows still run at both temperatures at every corner. rppd needs 6.4 times the squares of rhigh for the same resistance, so RSP is about 2200 um long against 340 um for RSC.
+rhigh (1360, 1020 and 1700 Ohm per square at typ, bcs and wcs, tc1 -2300 ppm/K) spreads 2.44 times from its slow end (wcs, -40 C) to its fast end (bcs, 125 C). rppd (260, 234 and 286 Ohm per square, tc1 +170 ppm/K) spreads 1.26 times, and it grows with temperature, so its slow end is wcs at 125 C and its fast end bcs at -40 C. The locked corners pair wcs with 125 C and bcs with -40 C, which for rppd are its two ends. The `mirror` rows still run at both temperatures at every corner. rppd's sheet resistance is about a fifth of rhigh's, so RSP is 2165 um long against 339 um for RSC, 6.4 times, for the same resistance.
 
 ### Three attempts at the VBP resistor
 
