@@ -28,6 +28,7 @@ def test_every_bench_sets_rshunt_1e15(deck):
     assert shunts((ROOT / deck).read_text()) == [1e15], deck
 
 
+# a deck at the plan's 1e12, and one whose shunt is only in a comment, are the bad cases
 def test_a_deck_at_1e12_or_without_a_shunt_is_seen():
     assert shunts(".option rshunt=1e12 klu\n") == [1e12]
     assert shunts("* .option rshunt=1e15\n.tran 1u 1m\n") == []

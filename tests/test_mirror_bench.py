@@ -193,12 +193,15 @@ def test_resistor_by_hand_matches_the_model(settling, tmp_path, kind, corner, te
     assert hand == pytest.approx(sim.figure(figures, "rhigh_ohm"), rel=2e-3)
 
 
-@pytest.mark.parametrize("kind, spread", [("rhigh", 2.44), ("rppd", 1.26)])
-def test_spread_over_the_resistor_ends(settling, kind, spread):
+# rhigh falls with temperature and rppd rises, so their slow and fast ends take opposite
+# temperatures
+@pytest.mark.parametrize("kind, slow_temp, fast_temp, spread",
+                         [("rhigh", -40, 125, 2.44), ("rppd", 125, -40, 1.26)])
+def test_spread_over_the_resistor_ends(settling, kind, slow_temp, fast_temp, spread):
     length, bends, _ = RESISTORS[kind]
-    values = [settling.resistor_ohm(settling.kit_resistor(kind, corner), 0.5e-6, length, bends, temp)
-              for corner in ("wcs", "bcs") for temp in (-40, 125)]
-    assert max(values) / min(values) == pytest.approx(spread, rel=0.02)
+    slow = settling.resistor_ohm(settling.kit_resistor(kind, "wcs"), 0.5e-6, length, bends, slow_temp)
+    fast = settling.resistor_ohm(settling.kit_resistor(kind, "bcs"), 0.5e-6, length, bends, fast_temp)
+    assert slow / fast == pytest.approx(spread, rel=0.01)
 
 
 def test_an_unknown_resistor_fails(settling):
