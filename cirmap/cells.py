@@ -6,7 +6,8 @@ from dataclasses import dataclass
 
 # modules that register cell kinds, each loaded once when the registry is first asked
 BLOCKS = ("cirmap.blocks.dac.unit", "cirmap.blocks.dac.switch", "cirmap.blocks.dac.mirror",
-          "cirmap.blocks.dac.well", "cirmap.blocks.dac.core", "cirmap.blocks.dac.array",
+          "cirmap.blocks.dac.well", "cirmap.blocks.dac.banks",
+          "cirmap.blocks.dac.core", "cirmap.blocks.dac.array",
           "cirmap.blocks.rings")
 
 

@@ -244,11 +244,15 @@ class DrawnMos:
         column = self.pins[terminal]
         return [c for c in self.shapes["Cont"] if column.contains(c)]
 
-    def gate_contact(self, cell, side="top", x=None):
+    def gate_contact(self, cell, side="top", x=None, stretch="x"):
         """Poly head, contact and Metal1 pad beyond the Activ.
 
-        The pad becomes pin g.
+        A pad under the Metal1 area rule grows sideways, or with stretch="y" away from the
+        Activ, which keeps it M1.b from source and drain strips beside a short gate. The pad
+        becomes pin g.
         """
+        if stretch not in ("x", "y"):
+            raise DeviceError(f"a gate pad stretches in x or y, not {stretch!r}")
         size, poly_enclosure = tech.rule("Cnt_a"), tech.rule("Cnt_d")
         metal_enclosure = max(tech.rule("M1_c1"), tech.rule("M1_c"))
         head = max(self.gate.width, size + 2 * poly_enclosure)
@@ -278,9 +282,15 @@ class DrawnMos:
             draw_box(cell, "GatPoly", Box(self.gate.x1, poly.y2, self.gate.x2, self.gate.y1))
         pad = contact.grown(metal_enclosure)
         area = tech.rule("M1_d")
-        if pad.width * pad.height < area:
+        if pad.width * pad.height < area and stretch == "x":
             extra = tech.snap_up(area / pad.height - pad.width) / 2
             pad = Box(pad.x1 - extra, pad.y1, pad.x2 + extra, pad.y2).snapped()
+        elif pad.width * pad.height < area:
+            extra = tech.snap_up(area / pad.width - pad.height)
+            if side == "top":
+                pad = Box(pad.x1, pad.y1, pad.x2, pad.y2 + extra).snapped()
+            else:
+                pad = Box(pad.x1, pad.y1 - extra, pad.x2, pad.y2).snapped()
         draw_box(cell, "GatPoly", poly)
         draw_box(cell, "Cont", contact)
         draw_box(cell, "Metal1", pad)

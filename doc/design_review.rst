@@ -1002,3 +1002,118 @@ from ``make signoff`` at commit bb0e16e unless the row names another run.
        (0.6 %) and leaves the ripple figure on the safe side.
      - Not covered by a test; seen in signoff's extracted netlist of
        ``dac_mirror`` (the two ``Rfloat`` nets).
+
+Review of the cascode bank and the switch bank
+==============================================
+
+``dac_cascode_bank`` and ``dac_switch_bank`` were drawn to the budgets that
+the core's rows leave them, and each first drawing missed one. Each row
+gives the case that was found, the change, and what now holds it. The
+figures of the drawn banks are from ``make check`` on the tree of this
+change; those of the first drawings are from ``signoff run`` and
+``signoff sim`` of a configuration holding the two banks, on the drawings
+named in the row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 27 27 32
+
+   * - case
+     - severity
+     - failing case
+     - change
+     - covered by
+   * - b1
+     - high
+     - With one solid n-well 0.62 um below the cascodes (NW.c1) and the
+       ring 0.27 um from it, the drains read 3.1 fF to the well on VDD
+       and 4.6 fF to the nets that follow VDD in all, against 4 fF, and
+       VBC read 2.7 fF to VSS against 2 fF. Magic spreads an edge's
+       fringe over 8 um, and what lies beyond the well's edge goes to the
+       substrate: the gate poly's fringe crosses it 0.44 um below the
+       gates.
+     - The well is a band with a finger down round each cascode, 1 um
+       below its Activ, and the ring keeps 2 um from it. The gate poly's
+       fringe stays on the finger, and the drains' falls between the
+       fingers on the substrate. The drains leave on Metal2 from Via1 on
+       their own strips.
+     - ``banks_follower_still`` (3.84 fF) and ``banks_vbc_vss``
+       (1.75 fF).
+   * - b2
+     - high
+     - In the first switch bank the trunks ran above the pairs, so every
+       drain crossed both trunks and three VSS lines on a Metal1 column
+       about 9 um long. The capacitance on OUTP at code 255 read 86 fF
+       against 60 fF, 21 fF of it from the drains to VSS.
+     - The drains come in from the top straight onto the pairs' shared
+       source, and the trunks run below the pairs, where the gates cross
+       them on their way to the pins.
+     - ``banks_outp_capacitance``.
+   * - b3
+     - medium
+     - With the trunks below, the first drawing took OUTP and OUTN down
+       on Metal1 beside the gates' columns at the least space. OUTP read
+       87 fF at code 255, with 27 fF between OUTP and the SP gates and
+       63 fF between OUTN and the SN gates.
+     - OUTP drops on Metal2 from a via on its strip to its trunk just
+       below, and OUTN steps 0.4 um out from its strip on Metal1, away
+       from the SN column, before it drops under OUTP. The gates run
+       down at the least Metal1 width.
+     - ``banks_outp_capacitance``; ``off_gate_still_ff`` of
+       ``banks_trunk`` prints the SN gates' wiring to OUTP and the drains
+       (1.3 fF).
+   * - b4
+     - medium
+     - With the OUTP trunk on Metal2 the bank read 59.9 fF at ss, 0.2 %
+       under the bound.
+     - The OUTP trunk on Metal3, two layers over the gates' Metal1: 2.4 fF
+       less at ss on the same drawing.
+     - ``banks_outp_capacitance``: 56.6, 57.1 and 56.4 fF at tt, ss and
+       ff; at most 57.5 fF (ff, 125 C, 3.0 V) at the crossings run once
+       outside CI.
+   * - b5
+     - low
+     - The array's 34 S exits do not lie on one pitch: they come in pairs
+       1.7 to 3 um apart with gaps of 8 to 10 um, so a bank whose every
+       cascode sees the same neighbours cannot sit under all of them.
+     - The banks take the pitch of a line fitted through the exits,
+       5.77 um, and the drawn core's channel takes the offsets of up to
+       4.1 um.
+     - ``tests/test_banks.py``: the fitted pitch within 1 % of the
+       bank's, the cascodes' gates at one pitch, and every drain pin of
+       the switch bank on the cascode bank's.
+   * - b6
+     - medium
+     - Once the core's schematic took the banks and the array with its
+       dummies, the ``powerup`` transient's OUTP current rang by about
+       30 nA peak to peak from one time step to the next, and read 8.8 nA
+       at 200 us at ss and -40 C against 0.84 nA before. The trapezoidal
+       rule's ringing also explains case m7: with Gear integration ss with
+       bcs resistors at -40 C reads 0.064 nA at 200 us, not 8.4 nA.
+     - The ``powerup`` deck runs its transient with Gear integration. The
+       mirror bench's transient, checked the same way, zigzags by under
+       0.001 nA and is left as it is.
+     - ``powerup_outp`` and ``powerup_outp_cold``: at most 0.13 nA (ff);
+       the crossing with bcs resistors in the study *DAC core: topology,
+       bias and headroom*.
+   * - b7
+     - low
+     - At code 255 the SN gates sit on VDD through the level shifters and
+       follow its ripple. Their wiring to OUTP and the drains, 1.3 fF, is
+       not in the 4 fF that ``banks_follower_still`` holds, whose nets are
+       VDD, VBC and S.
+     - None here: 1.3 fF is 4 % of the 32 fF of the ripple budget, and
+       the OFF switches' own overlaps are larger. The core's ripple row
+       takes both on the drawn core.
+     - ``off_gate_still_ff``, printed by ``banks_trunk``; the drawn
+       core's ``core_ripple``.
+   * - b8
+     - low
+     - The S nets read 6.7 fF to VSS in the cascode bank signed off alone,
+       most of it where the S pins cross the bank's own ring over 2 um of
+       bare substrate. A femtofarad on an S net costs about as much ripple
+       as one from VDD to OUTP.
+     - None here: the drawn core has no ring between the array and the
+       bank. No row holds the figure.
+     - ``s_vss_ff``, printed by ``banks_capacitance``; the drawn core's
+       ``core_ripple``.

@@ -70,7 +70,8 @@ def test_makefile_builds_the_registry_cells():
     assert run.returncode == 0, run.stderr
     built = [line.split("cell=")[1].split()[0] for line in run.stdout.splitlines() if "cell=" in line]
     assert built == ["dac_unit", "dac_unit8", "dac_unit_w0p3l10_w0p5l1", "dac_unit8_w0p6l10_w4l0p5",
-                     "dac_mirror", "dac_well_supply", "lsb_array_c2r2", "dac_array",
+                     "dac_mirror", "dac_well_supply", "dac_cascode_bank", "dac_switch_bank",
+                     "lsb_array_c2r2", "dac_array",
                      "ringed_pmos_p", "ringed_pmos_pn", "dac_core"]
 
 

@@ -29,7 +29,8 @@ def test_other_sizes_get_their_own_name():
 
 
 def test_unknown_kind_and_argument_fail():
-    with pytest.raises(cells.CellError, match="no cell kind nokit_unit; known: dac_array, dac_core, dac_mirror, dac_switch, dac_unit, "
+    with pytest.raises(cells.CellError, match="no cell kind nokit_unit; known: dac_array, dac_cascode_bank, dac_core, "
+                       "dac_core_units, dac_mirror, dac_switch, dac_switch_bank, dac_unit, "
                        "dac_well_supply, lsb_array"):
         cells.cell("nokit_unit")
     with pytest.raises(cells.CellError, match="takes no argument fingers"):
@@ -64,7 +65,7 @@ def listed(*views):
 def test_module_prints_the_published_cells():
     units = ["dac_unit", "dac_unit8", "dac_unit_w0p3l10_w0p5l1", "dac_unit8_w0p6l10_w4l0p5"]
     later = ["lsb_array_c2r2", "dac_array", "ringed_pmos_p", "ringed_pmos_pn"]
-    blocks = ["dac_mirror", "dac_well_supply"]
+    blocks = ["dac_mirror", "dac_well_supply", "dac_cascode_bank", "dac_switch_bank"]
     assert listed() == listed("layout") == (0, units + blocks + later, "")
     assert listed("schematic") == (0, ["dac_core"], "")
     assert [c.name for c in cells.published()] == units + blocks + ["dac_core"] + later

@@ -18,13 +18,19 @@ def dac_unit(built):
     return built["dac_unit"]
 
 
-# ports that leave an array or the mirror across its guard ring, so on Metal2; every other port
-# is on Metal1. The mirror's VDD is on both, the bus and the wires beside its bias pins
+# ports that leave an array, the mirror or a bank across its guard ring, so on Metal2; every
+# other port is on Metal1. The mirror's VDD is on both, the bus and the wires beside its bias
+# pins, and the switch bank's OUTP trunk is on Metal3
+UNITS = range(34)
 METAL2 = {
-    "dac_array": {"VBP"} | {f"S{unit}" for unit in range(34)},
+    "dac_array": {"VBP"} | {f"S{unit}" for unit in UNITS},
     "lsb_array_c2r2": {"VBP"},
     "dac_mirror": {"VBP", "VBC", "IREF"},
+    "dac_cascode_bank": {"VDD", "VBC"} | {f"{net}{unit}" for net in "SD" for unit in UNITS},
+    "dac_switch_bank": {"VDDQ", "OUTN"} | {f"{net}{unit}" for net in ("D", "SP", "SN")
+                                           for unit in UNITS},
 }
+METAL3 = {"dac_switch_bank": {"OUTP"}}
 BOTH = {"dac_mirror": {"VDD"}}
 
 
@@ -36,6 +42,8 @@ def test_every_port_labelled_on_its_metal(built, name):
     assert set(found) == set(ports)
     for port in ports:
         metal = {"Metal2"} if port in METAL2.get(name, ()) else {"Metal1"}
+        if port in METAL3.get(name, ()):
+            metal = {"Metal3"}
         if port in BOTH.get(name, ()):
             metal = {"Metal1", "Metal2"}
         assert found[port] == metal, port

@@ -29,8 +29,9 @@ let vbc_v = v(vbc)
 let vddq_v = v(xdut.vddq)
 let lsb_vsd_v = v(vdd) - v(xdut.s0)
 let casc_vsd_v = v(xdut.s0) - v(xdut.d0)
-let casc_margin_v = casc_vsd_v - @n.xdut.xu0.xmc.nsg13_hv_pmos[vdss]
-let lsb_margin_v = lsb_vsd_v - @n.xdut.xu0.xm1.nsg13_hv_pmos[vdss]
+let casc_margin_v = casc_vsd_v - @n.xdut.xcascodes.xmc0.nsg13_hv_pmos[vdss]
+* XM8_1 is one of unit 0's LSB cells in the array's placement
+let lsb_margin_v = lsb_vsd_v - @n.xdut.xarray.xm8_1.nsg13_hv_pmos[vdss]
 print full_scale_ua idd_ua vbp_v vbc_v vddq_v lsb_vsd_v casc_vsd_v casc_margin_v lsb_margin_v
 let full_scale = i(voutp)
 

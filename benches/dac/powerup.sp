@@ -1,5 +1,5 @@
 * dac_core: power-up at code 255 with VDD and IREF ramped from 0, OUTP and OUTN held at vout
-.option rshunt=1e15 klu
+.option rshunt=1e15 klu method=gear
 .param tramp = 10u
 
 Vdd VDD 0 dc {vdd} pwl(0 0 {tramp} {vdd})

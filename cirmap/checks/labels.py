@@ -4,7 +4,7 @@ from pathlib import Path
 
 from cirmap import tech
 
-METALS = ("Metal1", "Metal2")
+METALS = ("Metal1", "Metal2", "Metal3")
 
 
 class LabelError(Exception):

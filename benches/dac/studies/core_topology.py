@@ -1,5 +1,8 @@
 """Ripple, output resistance and headroom of the DAC core's topologies on the schematic.
 
+The study runs the core in its unit form, each unit a subcircuit with its own cascode and switch
+pair, which it can edit. It differs from dac_core only by the dummies and the spare cell.
+
 Run: python3 benches/dac/studies/core_topology.py [part] [folder]
 where part is ripple, rout, zout, iref, crossings or all.
 """
@@ -15,7 +18,7 @@ sys.path.insert(0, str(ROOT))
 
 from cirmap import sim  # noqa: E402
 from cirmap.blocks.dac import mirror  # noqa: E402
-from cirmap.blocks.dac.core import core  # noqa: E402
+from cirmap.blocks.dac.core import unit_form  # noqa: E402
 from cirmap.blocks.dac.segmentation import UNIT_CELLS  # noqa: E402
 
 CORNERS = ("tt", "ss", "ff")
@@ -30,18 +33,24 @@ def replaced(text, old, new, count=1):
     return text.replace(old, new)
 
 
+# the core bench probes unit 0 in the drawn parts; here it is the unit subcircuit XU0
+PROBES = (("@n.xdut.xcascodes.xmc0.", "@n.xdut.xu0.xmc."), ("@n.xdut.xarray.xm8_1.", "@n.xdut.xu0.xm1."))
+
+
 def bench(extra=""):
     """The core bench with the includes that signoff would supply and extra control lines."""
     deck = replaced(BENCH.read_text(), "\nVdd VDD", "\n.include corner.inc\n.include cells.spice\nVdd VDD")
+    for drawn, study in PROBES:
+        deck = replaced(deck, drawn, study)
     if extra:
         deck = replaced(deck, "\nlet full_scale = i(voutp)", f"\n{extra}\nlet full_scale = i(voutp)")
     return deck
 
 
 def netlist(made=None):
-    made = made or core()
-    text = made.circuit.spice()
-    return text if made.name == "dac_core" else replaced(text, f".subckt {made.name} ", ".subckt dac_core ")
+    """The unit form of the core, named dac_core for the bench."""
+    made = made or unit_form()
+    return replaced(made.circuit.spice(), f".subckt {made.name} ", ".subckt dac_core ")
 
 
 def run(deck, cells, folder, corner="tt", **params):

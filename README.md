@@ -68,7 +68,7 @@ The `unit` bench mirrors one cell from a reference copy with stacked diodes fed 
 
 ## The DAC core
 
-`dac_core` is the current-steering core as a schematic, from `cirmap/blocks/dac/core.py`: the 255 LSB cells in 31 thermometer units of 8 cells and binary units of 4, 2 and 1, one cascode and one switch pair (`dac_switch`, two sg13_hv_pmos of 0.3 um by 0.4 um) per unit, the switch pairs in a quiet n-well on VDDQ fed by `dac_well_supply`, and the mirror `dac_mirror`. Both are drawn cells (see below), and the core takes their circuits as subcircuits. The study *DAC core: topology, bias and headroom* explains each choice.
+`dac_core` is the current-steering core as a schematic, from `cirmap/blocks/dac/core.py`, made of the drawn cells that the drawn core will place: the current-source array `dac_array` with its 255 LSB cells in 31 thermometer units of 8 cells and binary units of 4, 2 and 1, the cascode bank `dac_cascode_bank` with one cascode per unit, the switch bank `dac_switch_bank` with one switch pair per unit in a quiet n-well on VDDQ, the switch-well supply `dac_well_supply` and the mirror `dac_mirror`. The study *DAC core: topology, bias and headroom* explains each choice. It runs the core in a unit form, `dac_core_units`, in which every unit is a subcircuit with its own cascode beside its own switch pair (`dac_switch`), so that it can edit one unit alone. The two forms differ only by the dummies and the array's spare cell. The `core` bench read the figures below on the unit form at commit e178096, and reads the same to the last digit shown on the form of drawn cells.
 
 | port | direction | function |
 | --- | --- | --- |
@@ -94,6 +94,45 @@ Units 0 to 30 are the thermometer units and 31, 32 and 33 carry 4, 2 and 1 LSB. 
 | output impedance at 500 kHz (stretch) | at least 2 MOhm | 7.41 MOhm | 7.15 MOhm | 7.47 MOhm |
 
 Every figure in this table is a schematic figure, and the drawn core will move some of them. The output impedance at 10 kHz moves most. A review ran the core bench with the extracted `dac_array` in place of the schematic array and read 86, 67 and 87 MOhm at tt, ss and ff, about a third of the schematic's, because each S net has 16 to 17 fF to VBP and 4 to 16 fF to VDD in the drawn array. That is still far above the 10 MOhm row. The drawn core's bench will judge the row on its extraction.
+
+### The cascode bank and the switch bank
+
+The two banks sit under the array, between its S exits and the outputs, and are drawn in `cirmap/blocks/dac/banks.py`. Both hold their 34 units at a pitch of 5.77 um, the slope of a line fitted through the array's S exits, with one dummy at each end. The exits themselves come in pairs 1.7 to 3 um apart with gaps of 8 to 10 um between, so no single pitch meets all of them, and the drawn core's channel will take the offsets of up to 4.1 um. Each bank is signed off alone inside its own p+ guard ring on VSS.
+
+`dac_cascode_bank` holds one sg13_hv_pmos of 0.5 um by 1 um per unit, its gate up to VBC on Metal2 between two VDD lines on Metal2, its source up to the S pin and its drain down to the D pin, both on Metal2 from Via1 on the device's own strips. An n-well tie sits between every two cascodes and connects to both VDD lines, and the dummies carry their gate on VBC with source and drain on VDD, so that every cascode has the same neighbours. The n-well is a band under the lines and ties with a finger down round each cascode, 1 um below its Activ. The finger keeps the fringe of the gate poly over the well (on VDD), and the gaps between fingers put the drains' fringe on the substrate. The ring keeps 2 um from the well for the same reason. The cell is 210.4 um by 9.85 um (2072 um²).
+
+| port | direction | function |
+| --- | --- | --- |
+| VDD | supply | the n-well and the two lines beside VBC, on Metal2 at the left edge |
+| VSS | ground | the guard ring |
+| VBC | input | every cascode gate, on Metal2 at the left edge between VDD wires |
+| S0 to S33 | inout | cascode sources, on Metal2 at the top edge, numbered as in `dac_core` |
+| D0 to D33 | inout | cascode drains, on Metal2 at the bottom edge |
+
+`dac_switch_bank` holds one pair of sg13_hv_pmos of 0.3 um by 0.4 um per unit that share their source diffusion, which falls under the cascode's drain, so each D net drops straight in. The pairs and their ties sit in an n-well on VDDQ, with a VDDQ line on Metal1 above them. Under the pairs run the OUTP trunk on Metal3, then a VSS line, the OUTN trunk and another VSS line on Metal2, 2 um apart, and the gates run down past them on Metal1 to the SP and SN pins at the bottom edge, where the level shifters will sit. OUTN drops to its trunk 0.4 um beside its strip, away from the SN gate's column, because the two side by side on Metal1 at minimum space put 12 fF between OUTN and the SN gates in a first drawing. Each bank keeps 0.9 um (half of NW.b1, the space between n-wells on different nets) between its well and the edge at which the two banks meet. The cell is 206.6 um by 12.6 um (2603 um²).
+
+| port | direction | function |
+| --- | --- | --- |
+| VDDQ | supply | the switches' n-well, on Metal2 at the left edge |
+| VSS | ground | the guard ring and the lines beside the trunks |
+| OUTP | output | the trunk on Metal3, leaving at the left edge |
+| OUTN | output | the trunk on Metal2, leaving at the left edge |
+| D0 to D33 | inout | the pairs' sources, on Metal2 at the top edge |
+| SP0 to SP33, SN0 to SN33 | input | the switch gates, on Metal2 at the bottom edge |
+
+The `banks` bench holds the extracted switch bank at code 255 (every SP at VSS and every SN at VDDQ, so the ON switches join the drains to OUTP) and reads the capacitance on OUTP from an AC run at 1 MHz. The `banks_capacitance` and `banks_trunk` benches read the extracted netlists of the two banks with `benches/dac/banks_capacitance.py`: the wiring capacitance between nets, and the wire resistance from each cascode's source to its S pin and from each ON switch to the OUTP pin, printed for all 34 units. Each bound is worked out beside its row in `signoff/dac.toml`. Figures from the signoff step of the run named under Timing:
+
+| row | bound | figure | by hand |
+| --- | --- | --- | --- |
+| capacitance on OUTP at code 255, switch bank and trunk | at most 60 fF | 56.6, 57.1 and 56.4 fF at tt, ss and ff | 58.6 fF at tt: 26.2 fF of switches from the operating point and 32.5 fF of extracted wiring |
+| wiring from VDD, VBC and the S nets to OUTP, OUTN and the drains | at most 4 fF | 3.84 fF | an eighth of the 32 fF that 0.1 % of ripple at 1 MHz allows |
+| VBC to VSS | at most 2 fF | 1.75 fF | as for VBP in the array |
+| spread of the S wire resistance over the thermometer units | at most 450 Ohm | 0 Ohm (29.0 Ohm each) | 2.2e-9 of a unit's current per Ohm |
+| spread of the OUTP wire resistance over the thermometer units | at most 2100 Ohm | 38.1 Ohm (37.1 to 75.2 Ohm) | 20 uA x dR over 68 GOhm, 4.7e-10 of a unit's current per Ohm |
+
+The two resistance bounds are the spreads that would move one thermometer unit's current by 1e-6, a thousandth of the 0.1 % spread of `array_spread`. A resistance between a cascode's source and its S pin carries the unit's 627 nA and lowers its LSB cells' source-drain voltage by that drop, so a difference of dR moves the unit by 8 gds_l x 627 nA x dR, with gds_l / I = 3.5e-3 /V for the LSB cell at ss (the `unit8` row's operating point). Every source reads the same 29.0 Ohm, so the S side moves no unit. On the output side the cascode divides the drop instead: the 38.1 Ohm along the trunk moves a switch by at most 20 uA x 38.1 Ohm = 0.76 mV, and at the least 68 GOhm of a cascoded unit that is 1.1e-11 A, 1.8e-8 of its current.
+
+Not held by a row: the S nets read 6.7 fF to VSS, most of it where the pins cross the bank's own ring over 2 um of bare substrate, which the drawn core will not have, and the SN gates, which sit on VDD at code 255 and follow its ripple, read 1.3 fF of wiring to OUTP and the drains. Run once outside CI, `signoff sim signoff/dac.toml banks` at ss with -40 C and 3.0 V, ff with 125 C and 3.0 V, ss with -40 C and 3.6 V and ff with -40 C and 3.0 V read 57.0, 57.5, 55.6 and 57.4 fF on OUTP.
 
 ### The drawn mirror and the well supply
 
@@ -128,7 +167,7 @@ The `mirror` bench runs the extracted mirror into the extracted `dac_array` with
 | ripple that the bias adds, 100 fF on IREF | at most 0.064 % | 0.053 % (ff, -40 C) |
 | the same at ff, 125 C, 3.0 V | at most 0.064 % | 0.037 % |
 | VDDQ 100 us after power-up, ss at -40 C | at least 2.15 V | 2.997 V |
-| OUTP current at 200 us from its operating point | at most 39 nA | 0.84 nA (ss, -40 C) |
+| OUTP current at 200 us from its operating point | at most 39 nA | 0.13 nA (ff) |
 
 With VDD at 0 V and the outputs held at 1.65 V, the outputs drive 0.91 to 1.56 mA into VDD (the `powerup` bench's `unpowered_outputs_ma`), so the outputs must not be held above VDD before VDD is up. The study gives every point, the hand figures and the three attempts at the VBP resistor.
 
@@ -258,6 +297,18 @@ The mirror's and the well supply's own steps were timed one by one on two cores 
 | the mirror's, the well supply's, both benches' post-script and the body check's tests | 16 s |
 | `make check-bodies` | 0.5 s |
 
+The banks' own steps were timed one by one on two cores with `taskset -c 0,1`, on the machine alone, on the tree that added them:
+
+| step | 2 cores |
+| --- | --- |
+| build `dac_cascode_bank` | 2.8 s |
+| build `dac_switch_bank` | 3.0 s |
+| DRC, LVS and extraction of both cells (`signoff run --only drc,lvs,pex` of a configuration holding the two) | 10 s |
+| `signoff sim signoff/dac.toml banks` (3 runs on the extracted switch bank) | 3.0 s |
+| `signoff sim signoff/dac.toml banks_capacitance` | 2.2 s |
+| `signoff sim signoff/dac.toml banks_trunk` | 2.9 s |
+| `tests/test_banks.py` | 6.5 s |
+
 The array's own steps were timed one by one on two cores at commit cc3372d:
 
 | step | 2 cores |
@@ -284,7 +335,7 @@ The study *DAC core: topology, bias and headroom* gives the time of each of its 
 | `cirmap/place/centroid.py` | the common-centroid placer and the switching order |
 | `cirmap/route/` | the channel router (`channel.py`) and its drawer (`draw.py`) |
 | `cirmap/cells.py` | the cell registry |
-| `cirmap/blocks/dac/` | the DAC's cells, one module a cell kind: `unit.py`, `switch.py`, `core.py`, `tile.py`, `array.py`, `mirror.py` and `well.py`, and its segmentation in `segmentation.py` |
+| `cirmap/blocks/dac/` | the DAC's cells, one module a cell kind: `unit.py`, `switch.py`, `core.py`, `tile.py`, `array.py`, `mirror.py`, `well.py` and `banks.py` (both banks), and its segmentation in `segmentation.py` |
 | `cirmap/blocks/rings.py` | the guard-ringed PMOS on which the ring primitive is signed off |
 | `cirmap/checks/labels.py` | port labels on metal in a GDS cell |
 | `cirmap/checks/centroid.py` | the centroid check of the current-source array, from its GDS |
@@ -293,7 +344,7 @@ The study *DAC core: topology, bias and headroom* gives the time of each of its 
 | `cirmap/sizing/` | hand calculations kept as code: `pelgrom` (LSB cell sizing, linearity sigma and yield) and `montecarlo` (the prediction against signoff's samples) |
 | `cirmap/models/` | behavioural models: `transfer` (the transfer curve, DNL and INL from unit currents) and `gradient` (the gradient loop over the array's cell positions) |
 | `flows/build.py` | the `klayout -zz -r` entry point that writes `build/gds/CELL.gds` and `build/netlist/CELL.spice` |
-| `benches/dac/` | the signoff benches `unit.sp`, `unit8.sp`, `unit_narrow.sp`, `core.sp`, `mirror.sp` and `powerup.sp` with their post script `settling.py`, and `array.sp` with its post script `linearity.py`, the command bench `array_capacitance.py`, the hand-calculation decks `unit_op.sp` and `unit8_op.sp`, and `studies/` (IREF capacitance, cascode bias, core topology) |
+| `benches/dac/` | the signoff benches `unit.sp`, `unit8.sp`, `unit_narrow.sp`, `core.sp`, `mirror.sp` and `powerup.sp` with their post script `settling.py`, and `array.sp` with its post script `linearity.py`, the command bench `array_capacitance.py`, `banks.sp` and the command bench `banks_capacitance.py`, the hand-calculation decks `unit_op.sp` and `unit8_op.sp`, and `studies/` (IREF capacitance, cascode bias, core topology) |
 | `benches/dds/studies/` | the VDDL rail study |
 | `signoff/` | `dac.toml`, the locked limits copied from the shared lock, and `pending` |
 | `tests/` | pytest tests, with their inputs in `tests/cases/`, among them the deliberate bugs that some tests apply to a copy |

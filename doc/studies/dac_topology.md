@@ -190,9 +190,26 @@ The `powerup` bench (`benches/dac/powerup.sp`) ramps VDD and IREF from 0 over 10
 | ff | 1.790 V | 3.5999 V | 0.01 nA | 83.5 us |
 | ss, -40 C | 1.380 V | 2.9971 V | 0.84 nA | 99.0 us |
 
-So the DAC is powered up 200 us after VDD and IREF start to rise, at every corner. The pseudo-resistor had left VDDQ at 1.66 V at 100 us. In the same one-off crossing run, ff with wcs resistors at -40 C read 3.5941 V at 100 us and 0.04 nA at 200 us (99.3 us to settle), and ss with bcs resistors at -40 C 3.0000 V and 8.4 nA (83.6 us). In the second the current comes within 39 nA at 83.6 us, rises about 9 nA above its operating point and is still falling slowly at 200 us. The cause was not traced. It stays within the 39 nA row.
+So the DAC is powered up 200 us after VDD and IREF start to rise, at every corner.
+
+Once the core's schematic took the two banks and the array with its dummies (see the next section), the transient's OUTP current rang by about 30 nA peak to peak from one 1 us time step to the next and read 8.8 nA at 200 us at ss and -40 C. That is the trapezoidal rule's ringing, and the `powerup` deck now runs with Gear integration. `make check` on the tree of that change reads 0.04, 0.04, 0.13 and 0.10 nA at 200 us and 90.0, 97.2, 83.5 and 96.1 us to come within 39 nA at tt, ss, ff and ss with -40 C. The pseudo-resistor had left VDDQ at 1.66 V at 100 us. In the same one-off crossing run, ff with wcs resistors at -40 C read 3.5941 V at 100 us and 0.04 nA at 200 us (99.3 us to settle), and ss with bcs resistors at -40 C 3.0000 V and 8.4 nA (83.6 us). In the second the current comes within 39 nA at 83.6 us, rises about 9 nA above its operating point and is still falling slowly at 200 us. With Gear integration the same crossing (a configuration that includes `signoff/dac.toml` and adds ss with bcs resistors at -40 C, `signoff sim` of `powerup`) reads 0.064 nA at 200 us and 80.7 us to settle, so the rise was the integration's ringing.
 
 With VDD at 0 V (the first point of the transient) and the outputs at 1.65 V, both switches of every unit conduct and the outputs drive 1.245, 0.908 and 1.558 mA at tt, ss and ff and 1.218 mA at ss and -40 C (`unpowered_outputs_ma`, split evenly between OUTP and OUTN). All of it returns through VDD (`unpowered_vdd_ma`), through the cascodes' drain junctions in the n-well on VDD. VDDQ starts at 0.84 to 1.22 V. The review of the array (finding 22) read 0.555 mA in the same case, and this bench reads two to three times as much; its circuit is the drawn core's schematic with the new supply, and the difference was not traced further. The datasheet's power sequence must keep the outputs from being held above VDD before VDD is up, and the pending row of the datasheet says so.
+
+## Cascode and switch banks
+
+The banks were drawn to the budgets that the core's rows leave them: at most 60 fF on OUTP at code 255 from the switch bank and its trunk, at most 4 fF of wiring from the nets that follow VDD to the still ones, and at most 2 fF from VBC to VSS. The README gives the cells and their figures. Each figure below is from `signoff run --only drc,lvs,pex` and `signoff sim` of a configuration holding the two banks and the `banks` deck, on the drawing named, read with `benches/dac/banks_capacitance.py`.
+
+| drawing | OUTP at code 255, tt (ss) | wiring from VDD, VBC, S to the drains | VBC to VSS |
+| --- | --- | --- | --- |
+| trunks above the pairs, drains down through them on Metal1, solid well under the cascodes | 85.8 fF | 4.76 fF | 2.75 fF |
+| trunks below the pairs, OUTP and OUTN down beside the gates' columns | 87.3 fF | | |
+| OUTP down on Metal2, OUTN stepped out, trunks on Metal2 | 59.4 fF (60.0 fF) | | |
+| the same, OUTP trunk on Metal3 | 57.5 fF at ss | | |
+| cascode well as fingers, 1 um below the cascodes, ring 2 um from it | | 3.84 fF | 1.75 fF |
+| as drawn, with 0.9 um between each well and the banks' common edge | 56.6 fF (57.1 fF) | 3.84 fF | 1.75 fF |
+
+The switches' own capacitance is about 26 fF of the 57 fF, and the rest is wiring. In the fourth drawing 22 fF of it sat on the OUTP net itself, its 205 um trunk and its drops, and the rest on the drains. A solid cascode well gave the drains 3.1 fF to VDD, and with the ring 2 um from it VBC read 1.90 fF but the drains kept their 3.1 fF. Moving the well's edge 1 um below the cascodes and cutting it into fingers between them moved the drains' fringe onto the substrate. With the well's edge 1.4 um below, VBC read 1.54 fF and the followers 4.26 fF, so 1 um is the balance.
 
 ### How the figures were made
 
