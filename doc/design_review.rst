@@ -1033,12 +1033,13 @@ named in the row.
        substrate: the gate poly's fringe crosses it 0.44 um below the
        gates.
      - The well is a band with a finger down round each cascode, 1 um
-       below its Activ, and the ring keeps 2 um from it. The gate poly's
+       below its Activ, and the ring keeps 2 um from it at the sides and
+       below. The gate poly's
        fringe stays on the finger, and the drains' falls between the
        fingers on the substrate. The drains leave on Metal2 from Via1 on
        their own strips.
-     - ``banks_follower_still`` (3.84 fF) and ``banks_vbc_vss``
-       (1.75 fF).
+     - ``banks_follower_still`` (3.87 fF) and ``banks_vbc_vss``
+       (1.54 fF).
    * - b2
      - high
      - In the first switch bank the trunks ran above the pairs, so every
@@ -1109,9 +1110,9 @@ named in the row.
        core's ``core_ripple``.
    * - b8
      - low
-     - The S nets read 6.7 fF to VSS in the cascode bank signed off alone,
-       most of it where the S pins cross the bank's own ring over 2 um of
-       bare substrate. A femtofarad on an S net costs about as much ripple
+     - The S nets read 2.8 fF to VSS in the cascode bank signed off alone,
+       much of it where the S pins cross the bank's own ring. With the
+       ring 2 um above the well, as at the sides, they read 6.7 fF. A femtofarad on an S net costs about as much ripple
        as one from VDD to OUTP.
      - None here: the drawn core has no ring between the array and the
        bank. No row holds the figure.

@@ -140,15 +140,17 @@ def draw_cascodes(layout, circuit, x=0.0, y=0.0):
     # each cascode. A p+ ring on VSS closes round it.
     margin = tech.rule("NW_c1")
     band = Box(tech.snap(activ.x1 - margin), notch_top, tech.snap(activ.x2 + margin),
-               tech.snap(source_via_y + via_half + 0.1))
+               tech.snap(source_via_y + via_half + 0.1 + RING_CLEARANCE))
     band = Box.union([band] + [t.activ.grown(tech.rule("NW_e1")) for t in ties]).snapped()
     fingers = [Box(tech.snap(mos.activ.x1 - margin), tech.snap(mos.activ.y1 - FINGER_DEPTH),
                    tech.snap(mos.activ.x2 + margin), notch_top) for _, mos in drawn]
     for piece in [band] + fingers:
         draw_box(cell, "NWell", piece)
         draw_box(cell, "ThickGateOx", piece)
+    # the S pins leave over the well, which reaches up to the ring
     well = Box.union([band] + fingers)
-    substrate, _ = ring.draw(cell, well.grown(RING_CLEARANCE))
+    clear = well.grown(RING_CLEARANCE)
+    substrate, _ = ring.draw(cell, Box(clear.x1, clear.y1, clear.x2, well.y2))
     outer = substrate.outer
 
     # pins cross the ring on Metal2: S up, D down, VBC and VDD to the left

@@ -99,7 +99,7 @@ Every figure in this table is a schematic figure, and the drawn core will move s
 
 The two banks sit under the array, between its S exits and the outputs, and are drawn in `cirmap/blocks/dac/banks.py`. Both hold their 34 units at a pitch of 5.77 um, the slope of a line fitted through the array's S exits, with one dummy at each end. The exits themselves come in pairs 1.7 to 3 um apart with gaps of 8 to 10 um between, so no single pitch meets all of them, and the drawn core's channel will take the offsets of up to 4.1 um. Each bank is signed off alone inside its own p+ guard ring on VSS.
 
-`dac_cascode_bank` holds one sg13_hv_pmos of 0.5 um by 1 um per unit, its gate up to VBC on Metal2 between two VDD lines on Metal2, its source up to the S pin and its drain down to the D pin, both on Metal2 from Via1 on the device's own strips. An n-well tie sits between every two cascodes and connects to both VDD lines, and the dummies carry their gate on VBC with source and drain on VDD, so that every cascode has the same neighbours. The n-well is a band under the lines and ties with a finger down round each cascode, 1 um below its Activ. The finger keeps the fringe of the gate poly over the well (on VDD), and the gaps between fingers put the drains' fringe on the substrate. The ring keeps 2 um from the well for the same reason. The cell is 210.4 um by 9.85 um (2072 um²).
+`dac_cascode_bank` holds one sg13_hv_pmos of 0.5 um by 1 um per unit, its gate up to VBC on Metal2 between two VDD lines on Metal2, its source up to the S pin and its drain down to the D pin, both on Metal2 from Via1 on the device's own strips. An n-well tie sits between every two cascodes and connects to both VDD lines, and the dummies carry their gate on VBC with source and drain on VDD, so that every cascode has the same neighbours. The n-well is a band under the lines and ties with a finger down round each cascode, 1 um below its Activ. The finger keeps the fringe of the gate poly over the well (on VDD), and the gaps between fingers put the drains' fringe on the substrate. For the same reason the ring keeps 2 um from the well at the sides and below, and the band reaches up to the ring, so that the S pins leave over the well. The cell is 210.4 um by 9.85 um (2072 um²).
 
 | port | direction | function |
 | --- | --- | --- |
@@ -125,14 +125,14 @@ The `banks` bench holds the extracted switch bank at code 255 (every SP at VSS a
 | row | bound | figure | by hand |
 | --- | --- | --- | --- |
 | capacitance on OUTP at code 255, switch bank and trunk | at most 60 fF | 56.6, 57.1 and 56.4 fF at tt, ss and ff | 58.6 fF at tt: 26.2 fF of switches from the operating point and 32.5 fF of extracted wiring |
-| wiring from VDD, VBC and the S nets to OUTP, OUTN and the drains | at most 4 fF | 3.84 fF | an eighth of the 32 fF that 0.1 % of ripple at 1 MHz allows |
-| VBC to VSS | at most 2 fF | 1.75 fF | as for VBP in the array |
+| wiring from VDD, VBC and the S nets to OUTP, OUTN and the drains | at most 4 fF | 3.87 fF | an eighth of the 32 fF that 0.1 % of ripple at 1 MHz allows |
+| VBC to VSS | at most 2 fF | 1.54 fF | as for VBP in the array |
 | spread of the S wire resistance over the thermometer units | at most 450 Ohm | 0 Ohm (29.0 Ohm each) | 2.2e-9 of a unit's current per Ohm |
 | spread of the OUTP wire resistance over the thermometer units | at most 2100 Ohm | 38.1 Ohm (37.1 to 75.2 Ohm) | 20 uA x dR over 68 GOhm, 4.7e-10 of a unit's current per Ohm |
 
 The two resistance bounds are the spreads that would move one thermometer unit's current by 1e-6, a thousandth of the 0.1 % spread of `array_spread`. A resistance between a cascode's source and its S pin carries the unit's 627 nA and lowers its LSB cells' source-drain voltage by that drop, so a difference of dR moves the unit by 8 gds_l x 627 nA x dR, with gds_l / I = 3.5e-3 /V for the LSB cell at ss (the `unit8` row's operating point). Every source reads the same 29.0 Ohm, so the S side moves no unit. On the output side the cascode divides the drop instead: the 38.1 Ohm along the trunk moves a switch by at most 20 uA x 38.1 Ohm = 0.76 mV, and at the least 68 GOhm of a cascoded unit that is 1.1e-11 A, 1.8e-8 of its current.
 
-Not held by a row: the S nets read 6.7 fF to VSS, most of it where the pins cross the bank's own ring over 2 um of bare substrate, which the drawn core will not have, and the SN gates, which sit on VDD at code 255 and follow its ripple, read 1.3 fF of wiring to OUTP and the drains. Run once outside CI, `signoff sim signoff/dac.toml banks` at ss with -40 C and 3.0 V, ff with 125 C and 3.0 V, ss with -40 C and 3.6 V and ff with -40 C and 3.0 V read 57.0, 57.5, 55.6 and 57.4 fF on OUTP.
+Not held by a row: the S nets read 2.8 fF to VSS, much of it where the pins cross the bank's own ring, which the drawn core will not have, and the SN gates, which sit on VDD at code 255 and follow its ripple, read 1.3 fF of wiring to OUTP and the drains. Run once outside CI, `signoff sim signoff/dac.toml banks` at ss with -40 C and 3.0 V, ff with 125 C and 3.0 V, ss with -40 C and 3.6 V and ff with -40 C and 3.0 V read 57.0, 57.5, 55.6 and 57.4 fF on OUTP.
 
 ### The drawn mirror and the well supply
 

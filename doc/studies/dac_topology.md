@@ -207,7 +207,8 @@ The banks were drawn to the budgets that the core's rows leave them: at most 60 
 | OUTP down on Metal2, OUTN stepped out, trunks on Metal2 | 59.4 fF (60.0 fF) | | |
 | the same, OUTP trunk on Metal3 | 57.5 fF at ss | | |
 | cascode well as fingers, 1 um below the cascodes, ring 2 um from it | | 3.84 fF | 1.75 fF |
-| as drawn, with 0.9 um between each well and the banks' common edge | 56.6 fF (57.1 fF) | 3.84 fF | 1.75 fF |
+| the same, the well up to the ring above the S vias | | 3.87 fF | 1.54 fF |
+| as drawn, with 0.9 um between each well and the banks' common edge | 56.6 fF (57.1 fF) | 3.87 fF | 1.54 fF |
 
 The switches' own capacitance is about 26 fF of the 57 fF, and the rest is wiring. In the fourth drawing 22 fF of it sat on the OUTP net itself, its 205 um trunk and its drops, and the rest on the drains. A solid cascode well gave the drains 3.1 fF to VDD, and with the ring 2 um from it VBC read 1.90 fF but the drains kept their 3.1 fF. Moving the well's edge 1 um below the cascodes and cutting it into fingers between them moved the drains' fringe onto the substrate. With the well's edge 1.4 um below, VBC read 1.54 fF and the followers 4.26 fF, so 1 um is the balance.
 
