@@ -270,22 +270,22 @@ Every cell kind is registered once in `cirmap/cells.py` with its description, it
 
 ## Timing
 
-Each figure is a whole `bash .ci/run` on a clean clone of commit e178096 with the shared folder beside it, and every figure in this README that names no other run comes from its centroid, signoff and Monte Carlo steps. Both runs ended in `SIGNOFF OPEN`, with 575 unit tests passed.
+Each figure is a whole `bash .ci/run` on a clean clone of commit 465ebcf with the shared folder beside it, and every figure in this README that names no other run comes from its centroid, signoff and Monte Carlo steps. Both runs ended in `SIGNOFF OPEN`, with 604 unit tests passed.
 
 | step | 8 cores | 2 cores (`taskset -c 0,1`) |
 | --- | --- | --- |
-| install | 1 s | 2 s |
-| build, with the centroid check | 24 s | 26 s |
-| centroid check and gradient loop | 2 s | 1 s |
-| unit tests | 157 s | 163 s |
-| signoff dac | 45 s | 159 s |
+| install | 2 s | 2 s |
+| build, with the centroid check | 38 s | 36 s |
+| centroid check and gradient loop | 2 s | 2 s |
+| unit tests | 207 s | 198 s |
+| signoff dac | 56 s | 197 s |
 | resistor body check | 1 s | 1 s |
-| Monte Carlo check | 1 s | 1 s |
-| whole run | 233 s | 354 s |
+| Monte Carlo check | 2 s | 1 s |
+| whole run | 308 s | 437 s |
 
-The run at commit d753de3, before the mirror and the well supply were drawn, took 333 s on 8 cores and 670 s on two, with 209 and 268 s of unit tests and 79 and 352 s of signoff. The unit tests now number 575. Both they and the signoff step took less time than at d753de3, and the cause was not traced; figures on this host move by a fifth or more between runs.
+At commit e178096, before the banks were drawn, the same runs took 233 s on 8 cores and 354 s on two, with 157 and 163 s of unit tests, 45 and 159 s of signoff and 575 unit tests. The run at commit d753de3, before the mirror and the well supply were drawn, took 333 s on 8 cores and 670 s on two. Figures on this host move by a fifth or more between runs.
 
-The mirror's and the well supply's own steps were timed one by one on two cores at commit e178096, the benches alone on the machine with `taskset -c 0,1`, the rest with `taskset -c 2,3` beside the two-core run above:
+The mirror's and the well supply's own steps were timed one by one on two cores at commit e178096, the benches alone on the machine with `taskset -c 0,1`, the rest with `taskset -c 2,3` beside that commit's two-core run:
 
 | step | 2 cores |
 | --- | --- |
@@ -297,7 +297,7 @@ The mirror's and the well supply's own steps were timed one by one on two cores 
 | the mirror's, the well supply's, both benches' post-script and the body check's tests | 16 s |
 | `make check-bodies` | 0.5 s |
 
-The banks' own steps were timed one by one on two cores with `taskset -c 0,1`, on the machine alone, on the tree that added them:
+The banks' own steps were timed one by one on two cores with `taskset -c 0,1`, on the machine alone, on the tree of commit dd4c195:
 
 | step | 2 cores |
 | --- | --- |
