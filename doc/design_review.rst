@@ -988,10 +988,11 @@ from ``make signoff`` at commit bb0e16e unless the row names another run.
        the OUTP current after power-up came within 39 nA at 83.6 us, then
        rose about 9 nA above its operating point and was still 8.4 nA
        from it at 200 us.
-     - None: it stays within the 39 nA of ``powerup_outp``. The cause was
-       not traced.
+     - None: it stays within the 39 nA of ``powerup_outp``. The cause,
+       found later, was the trapezoidal rule's ringing, and with Gear
+       integration the point reads 0.064 nA (case b6).
      - The crossing run in the study *DAC core: topology, bias and
-       headroom*.
+       headroom*, repeated with Gear integration.
    * - m8
      - low
      - Magic puts each resistor body's capacitance to its well (139 fF for

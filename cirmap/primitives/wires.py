@@ -25,6 +25,17 @@ def via1(cell, x, y):
     return lower, upper
 
 
+def via1_on_strip(cell, x, y):
+    """One Via1 centred at (x, y) on a narrow Metal1 strip: Metal1 encloses it at its ends only,
+    Metal2 all round. Returns the cut."""
+    size = tech.rule("V1_a")
+    cut = Box(x - size / 2, y - size / 2, x + size / 2, y + size / 2).snapped()
+    draw_box(cell, "Via1", cut)
+    draw_box(cell, "Metal1", cut.grown(tech.rule("V1_c"), tech.rule("V1_c1")))
+    draw_box(cell, "Metal2", cut.grown(tech.rule("Vn_c"), tech.rule("Vn_c1")))
+    return cut
+
+
 def label(cell, metal, text, box):
     """Port label: text on the metal's text layer and a pin shape over the metal."""
     import klayout.db as db

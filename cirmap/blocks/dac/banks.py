@@ -10,7 +10,7 @@ from cirmap.devices import GuardRing, Mos
 from cirmap.geometry import Box
 from cirmap.primitives import capacitor, ring
 from cirmap.primitives.array import tap_spacing, well_tap
-from cirmap.primitives.wires import label, via1
+from cirmap.primitives.wires import label, via1, via1_on_strip
 from cirmap.route.draw import trunk_width
 from cirmap.shapes import draw_box
 
@@ -30,16 +30,6 @@ RING_CLEARANCE = 2.0
 OUTN_STEP = 0.4
 VDDQ_WIDTH = 0.2
 TRUNK_CLEARANCE = 0.3
-
-
-def via_on(cell, x, y):
-    """A Via1 on a narrow Metal1 strip, enclosed at its ends on Metal1 and all round on Metal2."""
-    size = tech.rule("V1_a")
-    cut = Box(x - size / 2, y - size / 2, x + size / 2, y + size / 2).snapped()
-    draw_box(cell, "Via1", cut)
-    draw_box(cell, "Metal1", cut.grown(tech.rule("V1_c"), tech.rule("V1_c1")))
-    draw_box(cell, "Metal2", cut.grown(tech.rule("Vn_c"), tech.rule("Vn_c1")))
-    return cut
 
 
 # cascode bank
@@ -129,7 +119,7 @@ def draw_cascodes(layout, circuit, x=0.0, y=0.0):
         via1(cell, tech.snap(source.cx), source_via_y)
         sources[unit] = tech.snap(source.cx)
         # the drain leaves on Metal2 straight from its strip, which keeps Metal1 off the well
-        cut = via_on(cell, drain.cx, tech.snap(drain.cy))
+        cut = via1_on_strip(cell, drain.cx, tech.snap(drain.cy))
         drains[unit] = (tech.snap(drain.cx), tech.snap(cut.y2 + tech.rule("Vn_c1")))
 
     # VDD lines and VBC, on Metal2
@@ -292,7 +282,7 @@ def draw_switches(layout, circuit, x=0.0, y=0.0):
         # its strip, away from its gate and the drain's via, and drops under OUTP, because
         # Metal1 beside a gate's column would take its sidewall capacitance all the way down.
         positive_strip, negative_strip = outer_strips
-        via_on(cell, positive_strip.cx, strip_via_y)
+        via1_on_strip(cell, positive_strip.cx, strip_via_y)
         cut = Box(positive_strip.cx - cut_size / 2, outp.cy - cut_size / 2,
                   positive_strip.cx + cut_size / 2, outp.cy + cut_size / 2).snapped()
         draw_box(cell, "Via2", cut)
@@ -308,7 +298,7 @@ def draw_switches(layout, circuit, x=0.0, y=0.0):
         via1(cell, step_x, tech.snap(outn.cy))
 
         # the drain comes in on Metal2 straight onto the shared strip
-        via_on(cell, source.cx, strip_via_y)
+        via1_on_strip(cell, source.cx, strip_via_y)
         drains[unit] = (tech.snap(source.cx), tech.snap(strip_via_y - cut_size / 2 - tech.rule("Vn_c1")))
 
     # n-well on VDDQ round the pairs and ties, and the p+ ring on VSS round everything
