@@ -1,11 +1,15 @@
 """Supply of the switches' quiet well: VDD through rhigh, held by MOS capacitance to VSS."""
 
+from dataclasses import dataclass
+
 from cirmap import cells as registry
 from cirmap import tech
 from cirmap.circuit import Circuit
 from cirmap.devices import GuardRing, Mos, Resistor, Tap
 from cirmap.geometry import Box
-from cirmap.primitives import capacitor, ring
+from cirmap.primitives.capacitor import RAIL, grid
+from cirmap.primitives.ring import draw as draw_ring
+from cirmap.primitives.ring import substrate_space
 from cirmap.primitives.wires import label, strap
 from cirmap.shapes import draw_box
 
@@ -29,86 +33,119 @@ def describe(name):
     return circuit
 
 
+@dataclass(frozen=True)
+class Drawn:
+    resistor: object
+    tie: object
+    well: Box
+    grid: object
+    oxide: Box
+    strip: object
+    ring: object
+
+
 def draw(layout, circuit, x=0.0, y=0.0):
     """Resistor in its n-well on the left, capacitors in three rows on the substrate to its right."""
     cell = layout.create_cell(circuit.name)
-    resistor = circuit.instance("RQ").master
-    tie = circuit.instance("T1").master
-    device = circuit.instance("CQ0").master
-    count = sum(1 for i in circuit.instances if i.master == device)
-    wide_space = tech.rule("M1_e")
+    resistor, tie, well = place_resistor(cell, circuit, x, y)
+    capacitors, oxide, strip = place_capacitors(cell, circuit, well, y)
+    substrate, _ = draw_ring(cell, Box.union([well, oxide] + capacitors.plate_rails
+                                             + capacitors.gate_rails).snapped())
+    drawn = Drawn(resistor, tie, well, capacitors, oxide, strip, substrate)
+    wire_vss(cell, drawn)
+    wire_vddq(cell, drawn)
+    pins(cell, drawn)
+    return cell
 
-    # resistor, and the ring's implant kept EXTB.c from its EXTBlock
-    drawn = resistor.draw(cell, x, y)
-    outline = drawn.outline
-    margin = tech.snap_up(max(tech.rule("NW_e"), tech.rule("EXTB_c") + tech.rule("pSD_c")
-                              - ring.substrate_space()))
+
+def place_resistor(cell, circuit, x, y):
+    """The resistor, its well tie and the n-well round both, with VDD from the head to the tie."""
+    layout = cell.layout()
+    resistor = circuit.instance("RQ").master.draw(cell, x, y)
+    tie = circuit.instance("T1").master
+
+    # the ring's implant kept EXTB.c from the resistor's EXTBlock
+    outline = resistor.outline
+    margin = tech.snap_up(max(tech.rule("NW_e"),
+                              tech.rule("EXTB_c") + tech.rule("pSD_c") - substrate_space()))
     well = outline.grown(margin)
 
     # The deck adds a buried layer 1 um inside a wide NWell, and the tie's own nBuLay beside it
     # left a notch under NBL.a, so the tie sits wholly inside that generated layer.
-    footprint = tie.footprint(layout)
-    buried = Box.union(footprint["nBuLay"])
+    buried = Box.union(tie.footprint(layout)["nBuLay"])
     inset = tech.snap_up(tech.rule("NBL_a") - buried.x1)
     tie_x = tech.snap(outline.x1 - max(tech.rule("Sal_d"), tech.rule("pSD_d")) - tie.w)
-    tie_y = tech.snap(well.y1 + inset)
-    drawn_tie = tie.draw(cell, tie_x, tie_y)
+    drawn_tie = tie.draw(cell, tie_x, tech.snap(well.y1 + inset))
     well = Box.union([well, drawn_tie.activ.grown(inset)]).snapped()
     draw_box(cell, "NWell", well)
 
-    # VDD head to the tie
-    head = drawn.pins["p"]
+    # VDD head to tie
+    head = resistor.pins["p"]
     metal = drawn_tie.pins["tie"]
     strap(cell, "Metal1", Box(metal.x1, head.y1, metal.x2, metal.y2))
     strap(cell, "Metal1", Box(metal.x1, head.y1, head.x2, head.y2))
+    return resistor, drawn_tie, well
 
-    # capacitors right of the well
+
+def place_capacitors(cell, circuit, well, y):
+    """Capacitor rows right of the well, in one thick oxide, with a substrate tie strip."""
+    layout = cell.layout()
+    device = circuit.instance("CQ0").master
+    count = sum(1 for i in circuit.instances if i.master == device)
+
     probe = device.footprint(layout)
     endcap = Box.union(probe["Activ"]).y1 - Box.union(probe["GatPoly"]).y1
     implant = Box.union(Tap("ptap1", 1.0, 1.0).footprint(layout)["pSD"]).y1
     tie_space = tech.snap_up(max(endcap + tech.rule("Gat_d"), tech.rule("pSD_j1") - implant))
     strip_height = tech.device_length("ptap1_minLW")
     plate = tech.snap_up(strip_height + 2 * tie_space)
-    connector_width = capacitor.RAIL
-    left = tech.snap(well.x2 + tech.rule("NW_d") + connector_width + 2 * wide_space)
-    grid = capacitor.grid(cell, device, count, COLUMNS, left, y, plate=plate)
-    oxide = Box.union(b for d in grid.devices for b in d.shapes["ThickGateOx"]).snapped()
+    left = tech.snap(well.x2 + tech.rule("NW_d") + RAIL + 2 * tech.rule("M1_e"))
+    capacitors = grid(cell, device, count, COLUMNS, left, y, plate=plate)
+    oxide = Box.union(b for d in capacitors.devices for b in d.shapes["ThickGateOx"]).snapped()
     draw_box(cell, "ThickGateOx", oxide)
 
     # The middle row would reach about 22 um from the ring, over LU.b, so a substrate tie
     # runs under the plate rail that the upper two rows share.
-    strip_y = tech.snap(grid.rows[1][0].activ.y2 + tie_space)
-    strip_x = grid.activ.x1
-    substrate_tie = Tap("ptap1", tech.snap(grid.activ.x2 - strip_x), strip_height)
+    strip_y = tech.snap(capacitors.rows[1][0].activ.y2 + tie_space)
+    strip_x = capacitors.activ.x1
+    substrate_tie = Tap("ptap1", tech.snap(capacitors.activ.x2 - strip_x), strip_height)
     strip = substrate_tie.draw(cell, strip_x, strip_y)
+    return capacitors, oxide, strip
 
-    # guard ring
-    around = Box.union([well, oxide] + grid.plate_rails + grid.gate_rails).snapped()
-    substrate, _ = ring.draw(cell, around)
 
-    # VSS: the first plate rail to the bottom band, the tie strip and its rail to the right band
-    bottom = grid.plate_rails[0]
-    draw_box(cell, "Metal1", Box(bottom.x1, substrate.inner.y1, bottom.x2, bottom.y1))
-    shared = grid.plate_rails[1]
-    draw_box(cell, "Metal1", Box(shared.x2, shared.y1, substrate.inner.x2, shared.y2))
-    draw_box(cell, "Activ", Box(strip.activ.x2, strip.activ.y1, substrate.inner.x2, strip.activ.y2))
-    implant = Box.union(strip.shapes["pSD"])
-    draw_box(cell, "pSD", Box(implant.x1, implant.y1, substrate.inner.x2, implant.y2))
+def wire_vss(cell, drawn):
+    """The first plate rail to the bottom band, the tie strip and its rail to the right band."""
+    inner = drawn.ring.inner
+    bottom = drawn.grid.plate_rails[0]
+    draw_box(cell, "Metal1", Box(bottom.x1, inner.y1, bottom.x2, bottom.y1))
+    shared = drawn.grid.plate_rails[1]
+    draw_box(cell, "Metal1", Box(shared.x2, shared.y1, inner.x2, shared.y2))
+    activ = drawn.strip.activ
+    draw_box(cell, "Activ", Box(activ.x2, activ.y1, inner.x2, activ.y2))
+    implant = Box.union(drawn.strip.shapes["pSD"])
+    draw_box(cell, "pSD", Box(implant.x1, implant.y1, inner.x2, implant.y2))
 
-    # VDDQ: a column left of the capacitors joins both gate rails and the resistor's head
-    column_x2 = tech.snap(grid.plate_rails[0].x1 - wide_space)
-    head = drawn.pins["n"]
-    column = Box(column_x2 - connector_width, head.y1, column_x2, grid.gate_rails[-1].y2)
+
+def wire_vddq(cell, drawn):
+    """A column left of the capacitors joins both gate rails and the resistor's head."""
+    column = vddq_column(drawn)
+    head = drawn.resistor.pins["n"]
     strap(cell, "Metal1", column)
     strap(cell, "Metal1", Box(head.x1, head.y1, column.x2, head.y2))
-    for rail in grid.gate_rails:
+    for rail in drawn.grid.gate_rails:
         draw_box(cell, "Metal1", Box(column.x1, rail.y1, rail.x1, rail.y2))
 
-    # ports
-    label(cell, "Metal1", "VDD", drawn_tie.pins["tie"])
-    label(cell, "Metal1", "VSS", substrate.metal[1])
-    label(cell, "Metal1", "VDDQ", column)
-    return cell
+
+def vddq_column(drawn):
+    right = tech.snap(drawn.grid.plate_rails[0].x1 - tech.rule("M1_e"))
+    head = drawn.resistor.pins["n"]
+    return Box(right - RAIL, head.y1, right, drawn.grid.gate_rails[-1].y2)
+
+
+def pins(cell, drawn):
+    label(cell, "Metal1", "VDD", drawn.tie.pins["tie"])
+    label(cell, "Metal1", "VSS", drawn.ring.metal[1])
+    label(cell, "Metal1", "VDDQ", vddq_column(drawn))
 
 
 registry.register(
