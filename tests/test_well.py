@@ -2,7 +2,7 @@ import pytest
 
 from cirmap import cells, tech
 from cirmap.checks.labels import labelled_ports, ports_off_metal
-from conftest import ROOT, build_cell, klayout_facts
+from conftest import ROOT, build_cell, klayout_facts, patched_copy
 
 
 @pytest.fixture(scope="module")
@@ -24,9 +24,31 @@ def test_resistor_lies_in_its_well_without_thick_oxide(facts):
 
 def test_capacitors_are_on_the_substrate_in_thick_oxide(facts):
     cell = facts["cell"]
-    assert cell["gates"] == 9
+    assert cell["gates"] == 10
+    assert cell["n_gates"] == 9
     assert cell["gates_outside_oxide"] == 0
     assert cell["n_channels_in_well"] == 0
+
+
+def test_clamp_is_one_thick_oxide_pmos_in_the_resistor_well(facts):
+    cell = facts["cell"]
+    assert cell["p_gates_in_well"] == 1
+    assert cell["p_gate_size"] == [[0.5, 10.0]]
+    assert cell["p_channels_outside_oxide"] == 0
+
+
+def test_ring_and_clamp_implants_keep_clear_of_the_resistor(facts):
+    cell = facts["cell"]
+    assert cell["extblock_to_psd_under"] == 0
+    assert cell["psd_space_under"] == 0
+    assert cell["psd_out_of_extblock"] == 0
+
+
+def test_a_well_margin_halved_is_seen(tmp_path):
+    copy = patched_copy("well_margin_halved.patch", tmp_path / "copy")
+    cell = klayout_facts("draw_well.py", copy, tmp_path)["cell"]
+    assert cell["extblock_to_psd_under"] > 0
+    assert cell["psd_space_under"] > 0
 
 
 def test_every_n_activ_is_within_lu_b_of_a_substrate_tie(facts):
@@ -69,6 +91,7 @@ def test_ports_are_labelled_on_metal1(built):
     assert labelled_ports(gds, "dac_well_supply") == {port: {"Metal1"} for port in ports}
     assert ports_off_metal(gds, "dac_well_supply", ports) == []
     assert "XRQ VDD VDDQ VDD rhigh w=0.5u l=37.95u b=19" in netlist.read_text()
+    assert "XMQ VDDQ VDDQ VDD VDD sg13_hv_pmos w=10u l=0.5u ng=1" in netlist.read_text()
 
 
 def test_short_devices_share_contacts_and_narrow_ones_are_refused(facts):

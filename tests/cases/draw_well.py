@@ -38,6 +38,8 @@ body = region(cell, "PolyRes")
 ntie = (activ - psd) & nwell
 ptie = ((activ & psd) - nwell) - gates
 channels = (activ - psd - nwell).interacting(gates)
+p_channels = (activ & psd & nwell).interacting(gates)
+extblock = region(cell, "EXTBlock")
 
 # LU.b, taken as every point of the N+ Activ within 20 um of a tie; sizing in x and in y
 # alone stays inside the true distance, so this is the stricter reading
@@ -50,6 +52,15 @@ facts["cell"] = {
     "well_ties": ntie.count(),
     "n_channels_in_well": (channels & nwell).area(),
     "gates": gates.count(),
+    "n_gates": (gates - nwell).count(),
+    "p_gates_in_well": (gates & nwell).count(),
+    "p_channels_outside_oxide": (p_channels - oxide).area(),
+    "p_gate_size": sorted({(um(b.width()), um(b.height()))
+                           for b in (p.bbox() for p in (gates & nwell).each())}),
+    "extblock_to_psd_under": extblock.separation_check(
+        psd - extblock, int(round(tech.rule("EXTB_c") / layout.dbu))).count(),
+    "psd_space_under": psd.space_check(int(round(tech.rule("pSD_b") / layout.dbu))).count(),
+    "psd_out_of_extblock": (psd.interacting(extblock) - extblock).area(),
     "gates_outside_oxide": (gates - oxide).area(),
     "n_activ_far_from_ties": (channels - near).area(),
     "n_activ_pieces": channels.count(),

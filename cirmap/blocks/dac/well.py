@@ -10,12 +10,17 @@ from cirmap.geometry import Box
 from cirmap.primitives.capacitor import RAIL, grid
 from cirmap.primitives.ring import draw as draw_ring
 from cirmap.primitives.ring import substrate_space
-from cirmap.primitives.wires import label, strap
+from cirmap.primitives.wires import label, strap, via1, via1_on_strip
 from cirmap.shapes import draw_box
 
 # about 2.5 MOhm against about 4 pF, a corner near 16 kHz
 WELL_RESISTOR = (0.5, 37.95, 19)
 CAPACITOR = (10.0, 10.0)
+
+# The resistor alone gives the well no DC strength: 1 uA drawn from VDDQ at ss pulls it under
+# OUTP. A diode from VDD clamps VDDQ about one threshold under VDD, and 10 by 0.5 um keeps
+# 1 uA in weak inversion, so VDDQ stays near 2.27 V at ss and -40 C.
+CLAMP = (10.0, 0.5)
 CAPACITORS = 9
 COLUMNS = 3
 
@@ -25,6 +30,7 @@ PORTS = (("VDD", "supply"), ("VSS", "ground"), ("VDDQ", "output"))
 def describe(name):
     circuit = Circuit(name, PORTS)
     circuit.add("RQ", Resistor("rhigh", *WELL_RESISTOR), p="VDD", n="VDDQ", b="VDD")
+    circuit.add("MQ", Mos("pmosHV", *CLAMP), d="VDDQ", g="VDDQ", s="VDD", b="VDD")
     capacitor = Mos("nmosHV", *CAPACITOR)
     for index in range(CAPACITORS):
         circuit.add(f"CQ{index}", capacitor, d="VSS", g="VDDQ", s="VSS", b="VSS")
@@ -37,6 +43,7 @@ def describe(name):
 class Drawn:
     resistor: object
     tie: object
+    clamp: object
     well: Box
     grid: object
     oxide: Box
@@ -47,11 +54,11 @@ class Drawn:
 def draw(layout, circuit, x=0.0, y=0.0):
     """Resistor in its n-well on the left, capacitors in three rows on the substrate to its right."""
     cell = layout.create_cell(circuit.name)
-    resistor, tie, well = place_resistor(cell, circuit, x, y)
+    resistor, tie, clamp, well = place_resistor(cell, circuit, x, y)
     capacitors, oxide, strip = place_capacitors(cell, circuit, well, y)
-    substrate, _ = draw_ring(cell, Box.union([well, oxide] + capacitors.plate_rails
-                                             + capacitors.gate_rails).snapped())
-    drawn = Drawn(resistor, tie, well, capacitors, oxide, strip, substrate)
+    substrate, _ = draw_ring(cell, Box.union([well, oxide] + clamp.shapes["ThickGateOx"]
+                                             + capacitors.plate_rails + capacitors.gate_rails).snapped())
+    drawn = Drawn(resistor, tie, clamp, well, capacitors, oxide, strip, substrate)
     wire_vss(cell, drawn)
     wire_vddq(cell, drawn)
     pins(cell, drawn)
@@ -59,7 +66,8 @@ def draw(layout, circuit, x=0.0, y=0.0):
 
 
 def place_resistor(cell, circuit, x, y):
-    """The resistor, its well tie and the n-well round both, with VDD from the head to the tie."""
+    """The resistor, its well tie and clamp, and the n-well round them, with VDD from the head
+    to the tie."""
     layout = cell.layout()
     resistor = circuit.instance("RQ").master.draw(cell, x, y)
     tie = circuit.instance("T1").master
@@ -76,7 +84,8 @@ def place_resistor(cell, circuit, x, y):
     inset = tech.snap_up(tech.rule("NBL_a") - buried.x1)
     tie_x = tech.snap(outline.x1 - max(tech.rule("Sal_d"), tech.rule("pSD_d")) - tie.w)
     drawn_tie = tie.draw(cell, tie_x, tech.snap(well.y1 + inset))
-    well = Box.union([well, drawn_tie.activ.grown(inset)]).snapped()
+    clamp = place_clamp(cell, circuit, outline, drawn_tie)
+    well = Box.union([well, drawn_tie.activ.grown(inset)] + clamp.shapes["NWell"]).snapped()
     draw_box(cell, "NWell", well)
 
     # VDD head to tie
@@ -84,7 +93,34 @@ def place_resistor(cell, circuit, x, y):
     metal = drawn_tie.pins["tie"]
     strap(cell, "Metal1", Box(metal.x1, head.y1, metal.x2, metal.y2))
     strap(cell, "Metal1", Box(metal.x1, head.y1, head.x2, head.y2))
-    return resistor, drawn_tie, well
+    return resistor, drawn_tie, clamp, well
+
+
+def place_clamp(cell, circuit, outline, tie):
+    """The clamp above the tie, its thick oxide clear of the resistor and the tie, gate and
+    drain joined above it and the source down to the tie."""
+    device = circuit.instance("MQ").master
+    footprint = device.footprint(cell.layout())
+    activ = Box.union(footprint["Activ"])
+    oxide = Box.union(footprint["ThickGateOx"])
+    implant = Box.union(footprint["pSD"])
+    right = max(oxide.x2 - activ.x2, implant.x2 - activ.x2 + tech.rule("EXTB_c"))
+    x = tech.snap(outline.x1 - tech.snap_up(right) - activ.width)
+    y = tech.snap(tie.activ.y2 + tech.snap_up(tech.rule("TGO_b") + activ.y1 - oxide.y1))
+    clamp = device.draw(cell, x, y)
+
+    # diode
+    pad = clamp.gate_contact(cell, "top")
+    drain = clamp.pins["d"]
+    draw_box(cell, "Metal1", Box(pad.x1, pad.y1, drain.x2, pad.y2))
+    draw_box(cell, "Metal1", Box(drain.x1, drain.y2, drain.x2, pad.y1))
+
+    # source to VDD
+    source = clamp.pins["s"]
+    metal = tie.pins["tie"]
+    draw_box(cell, "Metal1", Box(source.x1, metal.y1, source.x2, source.y1))
+    draw_box(cell, "Metal1", Box(source.x1, metal.y1, metal.x2, metal.y2))
+    return clamp
 
 
 def place_capacitors(cell, circuit, well, y):
@@ -135,6 +171,15 @@ def wire_vddq(cell, drawn):
     for rail in drawn.grid.gate_rails:
         draw_box(cell, "Metal1", Box(column.x1, rail.y1, rail.x1, rail.y2))
 
+    # across the resistor to the clamp's drain on Metal2
+    drain = drawn.clamp.pins["d"]
+    y = tech.snap(drain.cy)
+    cut = via1_on_strip(cell, drain.cx, y)
+    _, landing = via1(cell, column.cx, y)
+    height = max(landing.height, tech.rule("Mn_a"))
+    strap(cell, "Metal2", Box(cut.x1, tech.snap(y - height / 2), landing.x2,
+                              tech.snap(y + height / 2)))
+
 
 def vddq_column(drawn):
     right = tech.snap(drawn.grid.plate_rails[0].x1 - tech.rule("M1_e"))
@@ -149,8 +194,8 @@ def pins(cell, drawn):
 
 
 registry.register(
-    "dac_well_supply", "rhigh from VDD to VDDQ in an n-well on VDD and nmosHV capacitors from "
-    "VDDQ to VSS, in a p+ guard ring", describe, draw, lambda: "dac_well_supply")
+    "dac_well_supply", "rhigh and a diode-connected pmosHV clamp from VDD to VDDQ in an n-well on "
+    "VDD and nmosHV capacitors from VDDQ to VSS, in a p+ guard ring", describe, draw, lambda: "dac_well_supply")
 
 
 def well_supply():
