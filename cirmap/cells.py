@@ -4,6 +4,8 @@ import importlib
 import sys
 from dataclasses import dataclass
 
+from cirmap.geometry import require_length
+
 # modules that register cell kinds, each loaded once when the registry is first asked
 BLOCKS = ("cirmap.blocks.dac.unit", "cirmap.blocks.dac.switch", "cirmap.blocks.dac.mirror",
           "cirmap.blocks.dac.well", "cirmap.blocks.dac.banks",
@@ -65,6 +67,8 @@ class Cell:
         """Draw the cell into layout with its origin at (x, y)."""
         if not self.drawn:
             raise CellError(f"cell {self.name} has a schematic and no layout yet")
+        require_length(f"{self.name} x", x, CellError)
+        require_length(f"{self.name} y", y, CellError)
         return self.kind.draw(layout, self.circuit, x, y)
 
 
@@ -149,10 +153,13 @@ def named(name):
     raise CellError(f"no published cell {name!r}; known: {known}")
 
 
-def main(views):
+def main(arguments):
     # run as a module this file is __main__, so ask the package's copy, which the blocks fill
     from cirmap import cells as registry
 
+    views = arguments[0] if arguments else "layout"
+    if len(arguments) > 1:
+        raise CellError(f"say layout or schematic alone, not {' '.join(arguments)!r}")
     if views not in ("layout", "schematic"):
         raise CellError(f"say layout or schematic, not {views!r}")
     made = registry.published()
@@ -163,7 +170,7 @@ def main(views):
 
 if __name__ == "__main__":
     try:
-        main(sys.argv[1] if len(sys.argv) > 1 else "layout")
+        main(sys.argv[1:])
     except Exception as error:
         print(f"cirmap.cells: {type(error).__name__}: {error}", file=sys.stderr)
         sys.exit(1)

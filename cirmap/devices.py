@@ -3,7 +3,7 @@
 from dataclasses import dataclass, field
 
 from cirmap import tech
-from cirmap.geometry import Box
+from cirmap.geometry import Box, require_count, require_length
 from cirmap.shapes import draw_box
 
 
@@ -17,6 +17,7 @@ def _on_grid(value):
 
 
 def _check_length(kind, what, value, key):
+    require_length(f"{kind} {what}", value, DeviceError)
     minimum = tech.device_length(f"{kind}_min{key}")
     maximum = tech.device_length(f"{kind}_max{key}")
     if value < minimum - 1e-9:
@@ -82,6 +83,7 @@ class Tap:
             raise DeviceError(f"no tap PCell named {self.kind}")
         minimum = tech.device_length(f"{self.kind}_minLW")
         for what, value in (("W", self.w), ("L", self.l)):
+            require_length(f"{self.kind} {what}", value, DeviceError)
             if value < minimum - 1e-9:
                 raise DeviceError(
                     f"{self.kind} {what} = {value:g} um is under the kit minimum "
@@ -138,6 +140,7 @@ class Resistor:
             raise DeviceError(f"no resistor PCell named {self.kind}")
         _check_length(self.kind, "W", self.w, "W")
         _check_length(self.kind, "L", self.l, "L")
+        require_count(f"{self.kind} bends", self.bends, 0, DeviceError)
         most = int(tech.device_param(f"{self.kind}_maxB"))
         if not 0 <= self.bends <= most:
             raise DeviceError(f"{self.kind} has {self.bends} bends, outside 0 to {most}")
@@ -190,6 +193,8 @@ def _place(cell, kind, params, x, y, origin="Activ", flipped=False):
     """
     import klayout.db as db
 
+    require_length(f"{kind} x", x, DeviceError)
+    require_length(f"{kind} y", y, DeviceError)
     layout = cell.layout()
     master, shapes, (x0, y0) = _footprint(layout, kind, params, origin)
     x, y = tech.snap(x), tech.snap(y)

@@ -1,8 +1,24 @@
-"""Rectangles in um on the kit's grid."""
+"""Rectangles in um on the kit's grid, and the checks of lengths and counts handed to a drawer."""
 
+import math
+import numbers
 from dataclasses import dataclass
 
 from cirmap import tech
+
+
+def require_length(name, value, error=ValueError):
+    """A length in um must be a real, finite number. True and False are refused."""
+    if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+        raise error(f"{name} must be a finite length in um, not {value!r}")
+    return value
+
+
+def require_count(name, value, least=0, error=ValueError):
+    """A count must be a whole number (an int, and no bool) of at least least."""
+    if isinstance(value, bool) or not isinstance(value, numbers.Integral) or value < least:
+        raise error(f"{name} must be a whole number of at least {least}, not {value!r}")
+    return value
 
 
 @dataclass(frozen=True)

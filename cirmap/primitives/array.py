@@ -6,7 +6,7 @@ from functools import lru_cache
 
 from cirmap import tech
 from cirmap.devices import Tap
-from cirmap.geometry import Box
+from cirmap.geometry import Box, require_count, require_length
 from cirmap.shapes import draw_box
 
 
@@ -95,8 +95,10 @@ def draw(cell, active, dummy, columns, rows, x=0.0, y=0.0, mirror_rows=False, ti
     """
     import klayout.db as db
 
-    if columns < 1 or rows < 1:
-        raise ValueError(f"an array needs at least one core tile, not {columns} x {rows}")
+    require_count("array columns", columns, 1)
+    require_count("array rows", rows, 1)
+    require_length("array x", x)
+    require_length("array y", y)
     if (active.box.width, active.box.height) != (dummy.box.width, dummy.box.height):
         raise ValueError("the active and the dummy tile have unequal abutment boxes")
     tap = well_tap()

@@ -3,7 +3,7 @@
 from dataclasses import dataclass, field
 
 from cirmap import tech
-from cirmap.geometry import Box
+from cirmap.geometry import Box, require_count, require_length
 from cirmap.shapes import draw_box
 
 RAIL = 0.5
@@ -59,9 +59,10 @@ def grid(cell, device, count, columns, x, y, rail=RAIL, plate=RAIL):
     Each row shares one diffusion. plate is the width of the plate rails, and at least the
     Activ space of two rows that share one, so a caller can widen it to hold a tie strip.
     """
-    if count < 1 or columns < 1:
-        raise ValueError(f"a capacitor grid needs at least one device and one column, "
-                         f"not {count} in {columns}")
+    require_count("capacitor grid count", count, 1)
+    require_count("capacitor grid columns", columns, 1)
+    for name, value in (("x", x), ("y", y), ("rail", rail), ("plate", plate)):
+        require_length(f"capacitor grid {name}", value)
     if plate < tech.rule("M1_a") - 1e-9 or rail < tech.rule("M1_a") - 1e-9:
         raise ValueError(f"rails of {rail:g} and {plate:g} um are under M1.a")
     layout = cell.layout()

@@ -14,6 +14,8 @@ from collections import defaultdict, namedtuple
 from dataclasses import dataclass
 from itertools import combinations
 
+from cirmap.geometry import require_count
+
 TOP, BOTTOM = "top", "bottom"
 
 
@@ -78,10 +80,6 @@ def _pins(top, bottom):
     return top, bottom, dict(pins)
 
 
-def _whole(count):
-    return isinstance(count, int) and not isinstance(count, bool) and count >= 0
-
-
 def _columns(pins):
     """Sorted pin columns of every net that needs a trunk."""
     columns = {net: sorted({column for column, _ in places}) for net, places in pins.items()}
@@ -98,7 +96,9 @@ def density(top, bottom):
     return max(crossing, default=0)
 
 
-def _single_pins(pins):
+def _check_nets(pins):
+    if not pins:
+        raise ChannelError("a channel needs at least one net, and this one has none")
     lonely = sorted(net for net, places in pins.items() if len(places) == 1)
     if lonely:
         raise ChannelError(f"a net needs two pins, but {', '.join(lonely)} "
@@ -380,12 +380,11 @@ class Channel:
     def check(self):
         """Re-verify the wires: no shorts on a track or in a column, every net in one piece."""
         top, bottom, pins = _pins(self.top, self.bottom)
-        _single_pins(pins)
+        _check_nets(pins)
         width = len(top)
         owner = {(side, column): net for net, places in pins.items() for column, side in places}
         wired = {net for net, places in pins.items() if len(places) > 1}
-        if not _whole(self.tracks):
-            raise ChannelError(f"the track count {self.tracks!r} is not a whole number")
+        require_count("the channel's track count", self.tracks, 0, ChannelError)
 
         # trunks
         for trunk in self.trunks:
@@ -537,9 +536,9 @@ def _shorten(top, bottom, pins, pieces, above, jogs, best):
 def route(top, bottom, tracks=None, doglegs=True):
     """Route a channel, using at most tracks tracks (None for any number)."""
     top, bottom, pins = _pins(top, bottom)
-    if tracks is not None and not _whole(tracks):
-        raise ChannelError(f"tracks must be a whole number of tracks, not {tracks!r}")
-    _single_pins(pins)
+    if tracks is not None:
+        require_count("tracks", tracks, 0, ChannelError)
+    _check_nets(pins)
 
     # whole nets where they have no cycle, pieces between pin columns with doglegs
     columns = _columns(pins)

@@ -1,7 +1,7 @@
 """Drawing of a routed channel: Metal2 trunks, Metal1 branches and jogs, Via1 where they meet."""
 
 from cirmap import tech
-from cirmap.geometry import Box
+from cirmap.geometry import Box, require_length
 from cirmap.route.channel import BOTTOM, TOP
 from cirmap.shapes import draw_box
 
@@ -34,6 +34,16 @@ def branch_pitch():
 def draw_channel(cell, channel, column_x, top_y, pins_top_y=None, pins_bottom_y=None):
     """Draw a routed channel below top_y; returns its bottom y, track pitch and branch boxes."""
     channel.check()
+    try:
+        column_x = list(column_x)
+    except TypeError:
+        raise ValueError(f"column positions must be a list of x in um, not {column_x!r}") from None
+    for column, x in enumerate(column_x):
+        require_length(f"channel column {column} x", x)
+    require_length("channel top_y", top_y)
+    for name, value in (("pins_top_y", pins_top_y), ("pins_bottom_y", pins_bottom_y)):
+        if value is not None:
+            require_length(f"channel {name}", value)
     if len(column_x) != len(channel.top):
         raise ValueError(f"{len(column_x)} column positions for {len(channel.top)} columns")
     xs = [tech.snap(x) for x in column_x]

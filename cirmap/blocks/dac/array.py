@@ -262,6 +262,11 @@ def _array_ports():
 # small array of the primitives, signed off alone
 
 def small_name(columns, rows):
+    from cirmap.geometry import require_count
+
+    # the registry names a cell before it describes it, so the counts are checked here
+    require_count("lsb_array columns", columns, 1)
+    require_count("lsb_array rows", rows, 1)
     return f"lsb_array_c{columns}r{rows}"
 
 
