@@ -31,8 +31,14 @@ all: $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/netlist/%.spice) $(SCHEMATICS:%=
 
 # The kit's PCell library writes a file of a fixed name under TMPDIR as it loads, so every klayout
 # run gets a folder of its own, and make -j cannot race.
-klayout_build = tmp=$$(mktemp -d) && TMPDIR=$$tmp klayout -zz -r flows/build.py -rd cell=$(1) -rd out=build; \
-	status=$$?; rm -rf $$tmp; exit $$status
+# A terminated make signals the recipe's shell alone, and a klayout left running would write its
+# targets after make had deleted them. So klayout runs in the background, the shell passes the
+# signal on and waits for klayout to end before it removes the folder.
+klayout_build = tmp=$$(mktemp -d) || exit 1; trap 'kill $$pid 2>/dev/null' HUP INT TERM; \
+	TMPDIR=$$tmp klayout -zz -r flows/build.py -rd cell=$(1) -rd out=build & pid=$$!; \
+	wait $$pid; status=$$?; \
+	while kill -0 $$pid 2>/dev/null; do wait $$pid; status=$$?; done; \
+	rm -rf $$tmp; exit $$status
 
 build/gds/%.gds build/netlist/%.spice: $(SOURCES)
 	$(call klayout_build,$*)
