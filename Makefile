@@ -21,7 +21,7 @@ SOURCES := $(shell find cirmap flows -name '*.py')
 timed = start=$$(date +%s); $(2); status=$$?; \
 	echo "time $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all check check-centroid check-bodies test signoff clean
+.PHONY: all check check-centroid check-bodies test signoff clean python-packages
 
 # a failed recipe leaves no half-written target behind
 .DELETE_ON_ERROR:
@@ -56,7 +56,16 @@ check-centroid: build/gds/dac_array.gds
 	$(PYTHON) -m cirmap.checks.centroid $< --cell dac_array --json build/centroid/dac_array.json
 	$(PYTHON) -m cirmap.models.gradient build/centroid/dac_array.json --folder build/centroid/gm_id_tt
 
-check:
+# Python packages that the tests import, each installed when it is missing
+PYTEST_PACKAGE := pytest==9.2.0
+KLAYOUT_PACKAGE := klayout==0.30.8
+pip_install = $(PYTHON) -m pip install --quiet --disable-pip-version-check
+
+python-packages:
+	@$(PYTHON) -c 'import pytest' 2>/dev/null || $(pip_install) $(PYTEST_PACKAGE)
+	@$(PYTHON) -c 'import klayout.db' 2>/dev/null || $(pip_install) $(KLAYOUT_PACKAGE)
+
+check: python-packages
 	@$(call timed,build,$(MAKE) --no-print-directory all)
 	@$(call timed,centroid,$(MAKE) --no-print-directory check-centroid)
 	@$(call timed,tests,$(PYTHON) -m pytest -q tests)
@@ -64,7 +73,7 @@ check:
 	@$(call timed,bodies,$(MAKE) --no-print-directory check-bodies)
 	@$(call timed,montecarlo,$(PYTHON) -m cirmap.sizing.montecarlo build/signoff/dac/report.json)
 
-test:
+test: python-packages
 	$(PYTHON) -m pytest -q tests
 
 # signoff's LVS leaves a resistor's body terminal unchecked, so the rhigh bodies of its extracted

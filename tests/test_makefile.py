@@ -2,6 +2,7 @@ import json
 import os
 import signal
 import subprocess
+import sys
 import time
 
 import pytest
@@ -81,3 +82,62 @@ def test_failed_klayout_fails_the_build_and_deletes_its_targets(tmp_path):
     assert not (tmp_path / "build/gds/dac_unit.gds").exists()
     tmpdir = json.loads((tmp_path / "note.json").read_text())["tmpdir"]
     assert not os.path.exists(tmpdir)
+
+
+# test packages
+
+def python_packages(tmp_path, goal, missing, pip_status=0, dry=False):
+    log = tmp_path / "python.log"
+    env = dict(os.environ, PDK="ihp-sg13g2", STAND_IN_LOG=str(log),
+               STAND_IN_MISSING=",".join(missing), STAND_IN_PIP_STATUS=str(pip_status),
+               STAND_IN_PYTHON=sys.executable)
+    command = ["make", "--no-print-directory", goal, f"PYTHON={PYTHON_STAND_IN}"]
+    run = subprocess.run(command + (["-n"] if dry else []), cwd=ROOT, env=env,
+                         capture_output=True, text=True, timeout=120)
+    calls = [json.loads(line) for line in log.read_text().splitlines()] if log.is_file() else []
+    return run, [call for call in calls if call[:2] != ["-m", "cirmap.cells"]]
+
+
+PIP = ["-m", "pip", "install", "--quiet", "--disable-pip-version-check"]
+
+
+def test_missing_packages_are_installed_at_their_pins_before_the_tests(tmp_path):
+    run, calls = python_packages(tmp_path, "test", ["pytest", "klayout.db"])
+    assert run.returncode == 0, run.stderr
+    assert calls == [["-c", "import pytest"], PIP + ["pytest==9.2.0"],
+                     ["-c", "import klayout.db"], PIP + ["klayout==0.30.8"],
+                     ["-m", "pytest", "-q", "tests"]]
+
+
+@pytest.mark.parametrize("missing", [["pytest"], ["klayout.db"]])
+def test_only_the_missing_package_is_installed(tmp_path, missing):
+    run, calls = python_packages(tmp_path, "python-packages", missing)
+    assert run.returncode == 0, run.stderr
+    installs = [call[-1] for call in calls if call[:2] == ["-m", "pip"]]
+    assert installs == [{"pytest": "pytest==9.2.0", "klayout.db": "klayout==0.30.8"}[missing[0]]]
+
+
+def test_present_packages_are_left_alone(tmp_path):
+    run, calls = python_packages(tmp_path, "python-packages", [])
+    assert run.returncode == 0, run.stderr
+    assert calls == [["-c", "import pytest"], ["-c", "import klayout.db"]]
+
+
+def test_failed_install_fails_make(tmp_path):
+    run, calls = python_packages(tmp_path, "test", ["pytest"], pip_status=1)
+    assert run.returncode != 0
+    assert ["-m", "pytest", "-q", "tests"] not in calls
+
+
+def test_check_installs_the_packages_before_it_builds(tmp_path):
+    run, _ = python_packages(tmp_path, "check", ["pytest"], dry=True)
+    assert run.returncode == 0, run.stderr
+    lines = run.stdout.splitlines()
+    assert "import pytest" in lines[0] and "pytest==9.2.0" in lines[0]
+    assert "klayout==0.30.8" in lines[1]
+
+
+def test_the_pins_are_named_once():
+    named = [path for path in (ROOT / "Makefile", ROOT / ".ci/run")
+             if "pytest==" in path.read_text() or "klayout==" in path.read_text()]
+    assert named == [ROOT / "Makefile"]
