@@ -4,6 +4,7 @@ import pytest
 
 from cirmap import cells, tech
 from cirmap.blocks.dac import array
+from cirmap.blocks.dac.tile import TILE_PITCH
 from cirmap.route.draw import branch_pitch
 from conftest import ROOT, klayout_facts
 
@@ -14,8 +15,8 @@ def facts(tmp_path_factory):
 
 
 def test_tile_abuts_at_the_placer_pitch(facts):
-    assert tuple(facts["tile"]["box"]) == array.TILE_PITCH
-    assert facts["tile"]["strip_height"] == pytest.approx(array.TILE_PITCH[1])
+    assert tuple(facts["tile"]["box"]) == TILE_PITCH
+    assert facts["tile"]["strip_height"] == pytest.approx(TILE_PITCH[1])
 
 
 def test_tile_takes_a_track_for_every_row_of_a_column(facts):
@@ -40,7 +41,7 @@ def test_latch_up_distance_refuses_a_core_one_row_too_tall(facts):
 
 
 def test_mirrored_rows_stay_inside_their_sites(facts):
-    height = array.TILE_PITCH[1]
+    height = TILE_PITCH[1]
     for x_offset, bottom, top, flipped in facts["mirrored"]:
         assert x_offset == pytest.approx(0.0)
         assert (bottom, top) == (pytest.approx(0.0), pytest.approx(height))

@@ -5,7 +5,7 @@ from functools import lru_cache
 import pytest
 
 from cirmap.blocks.dac.segmentation import UNIT_CELLS
-from cirmap.blocks.dac.array import TILE_PITCH as PITCH
+from cirmap.blocks.dac.tile import TILE_PITCH as PITCH
 from cirmap.place.centroid import (PlacementError, better_order, greedy_order, place,
                                    worst_inl)
 from conftest import ROOT, klayout_facts

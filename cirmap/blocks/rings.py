@@ -3,10 +3,10 @@
 from cirmap import cells as registry
 from cirmap import tech
 from cirmap.circuit import Circuit
-from cirmap.devices import GuardRing, Mos, Tap
+from cirmap.devices import GuardRing, Mos
 from cirmap.geometry import Box
-from cirmap.primitives import ring
-from cirmap.primitives.array import tap_spacing
+from cirmap.primitives.array import tap_spacing, well_tap
+from cirmap.primitives.ring import draw as draw_ring
 from cirmap.primitives.wires import label, strap, via1
 from cirmap.shapes import draw_box
 
@@ -20,7 +20,7 @@ def ringed_name(nwell):
 def describe(name, nwell):
     circuit = Circuit(name, [("D", "output"), ("G", "input"), ("VDD", "supply"), ("VSS", "ground")])
     circuit.add("M1", Mos("pmosHV", *DEVICE), d="D", g="G", s="VDD", b="VDD")
-    circuit.add("T1", Tap("ntap1", 1.0, 1.0), tie="VDD")
+    circuit.add("T1", well_tap(), tie="VDD")
     circuit.add("G1", GuardRing("substrate"), tie="VSS")
     if nwell:
         circuit.add("G2", GuardRing("nwell"), tie="VDD")
@@ -34,13 +34,13 @@ def draw(layout, circuit, x=0.0, y=0.0):
     mos = device.draw(cell, x, y)
     pad = mos.gate_contact(cell, "top")
 
-    # well tie left of the source, clear of the P+ Activ by its buried layer's margin and NBL.f
+    # well tie left of the source
     margin = tap_spacing(layout)
     drawn_tie = tie.draw(cell, tech.snap(mos.activ.x1 - margin - tie.w), mos.activ.y1)
     source = mos.pins["s"]
     strap(cell, "Metal1", Box(drawn_tie.pins["tie"].x1, source.y1, source.x2, source.y2))
 
-    # well and thick oxide around device and tie
+    # n-well and thick oxide
     outline = mos.shapes["NWell"] + [drawn_tie.activ.grown(tech.rule("NW_e1"))]
     well = Box.union(outline).snapped()
     draw_box(cell, "NWell", well)
@@ -48,9 +48,9 @@ def draw(layout, circuit, x=0.0, y=0.0):
 
     nwell = any(isinstance(i.master, GuardRing) and i.master.kind == "nwell"
                 for i in circuit.instances)
-    substrate, nwell_ring = ring.draw(cell, well, nwell=nwell)
+    substrate, nwell_ring = draw_ring(cell, well, nwell=nwell)
     if nwell_ring is not None:
-        # the n-well ring joins VDD on Metal2 across the p+ ring
+        # n-well ring to VDD on Metal2, across the p+ ring
         inner = drawn_tie.pins["tie"]
         outer = nwell_ring.metal[2]
         _, start = via1(cell, inner.cx, inner.cy)
@@ -64,7 +64,9 @@ def draw(layout, circuit, x=0.0, y=0.0):
     return cell
 
 
-registry.register("ringed_pmos", "a PMOS inside a p+ guard ring, n-well ring outside it: {nwell}", describe, draw,
-                  ringed_name, nwell=False)
+registry.register(
+    "ringed_pmos", "a {0[0]:g} by {0[1]:g} um sg13_hv_pmos and its n-well tie in a p+ guard "
+    "ring, with an n-well ring outside it when nwell is set (nwell={{nwell}})".format(DEVICE),
+    describe, draw, ringed_name, nwell=False)
 registry.publish("ringed_pmos")
 registry.publish("ringed_pmos", nwell=True)

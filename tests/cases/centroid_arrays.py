@@ -10,7 +10,7 @@ import klayout.db as db  # noqa: E402
 
 from cirmap import tech  # noqa: E402
 from cirmap.blocks.dac import array as dac_array  # noqa: E402
-from cirmap.blocks.dac import tile as lsb  # noqa: E402
+from cirmap.blocks.dac.tile import TILE_PITCH, draw_tiles  # noqa: E402
 from cirmap.blocks.dac.unit import LSB_CELL  # noqa: E402
 from cirmap.devices import Mos  # noqa: E402
 from cirmap.geometry import Box  # noqa: E402
@@ -31,7 +31,7 @@ NINTH_OFFSET = 6.0
 
 folder = Path(out)  # noqa: F821
 folder.mkdir(parents=True, exist_ok=True)
-placement = centroid.place(UNITS, *CORE, pitch=dac_array.TILE_PITCH, spares=1)
+placement = centroid.place(UNITS, *CORE, pitch=TILE_PITCH, spares=1)
 
 
 def pins(cell):
@@ -143,13 +143,13 @@ def write(layout, cell, name):
 
 def gate_centre(layout):
     """Centre of the channel of the LSB cell at core site (0, 0), in um."""
-    geometry, tiles = lsb.draw_tiles(layout, *LSB_CELL)
+    geometry, tiles = draw_tiles(layout, *LSB_CELL)
     poly = Mos("pmosHV", *LSB_CELL).footprint(layout)["GatPoly"][0]
     activ = geometry.activ
     channel = Box(max(poly.x1, activ.x1), max(poly.y1, activ.y1),
                   min(poly.x2, activ.x2), min(poly.y2, activ.y2))
     # the drawn array starts at (0, 0), and its dummy ring takes column 0 and row 0
-    array = grid.Array(CORE[0] + 2, CORE[1] + 2, dac_array.TILE_PITCH, (0.0, 0.0), False)
+    array = grid.Array(CORE[0] + 2, CORE[1] + 2, TILE_PITCH, (0.0, 0.0), False)
     placed = array.placed(tiles["active"], channel, 1, 1)
     return [round(placed.cx, 6), round(placed.cy, 6)]
 
@@ -170,7 +170,7 @@ write(other, ninth, "ninth.gds")
 
 facts = {
     "top": "small_cc",
-    "pitch": list(dac_array.TILE_PITCH),
+    "pitch": list(TILE_PITCH),
     "units": [[list(site) for site in sites] for sites in placement.sites],
     "spare": list(placement.spares[0]),
     "gate_centre": gate_centre(layout),

@@ -10,7 +10,7 @@ import klayout.db as db  # noqa: E402
 
 from cirmap import tech  # noqa: E402
 from cirmap.blocks.dac import array as dac_array  # noqa: E402
-from cirmap.blocks.dac import tile as lsb  # noqa: E402
+from cirmap.blocks.dac.tile import draw_tiles  # noqa: E402
 from cirmap.geometry import Box  # noqa: E402
 from cirmap.primitives import array as grid  # noqa: E402
 from cirmap.primitives import ring  # noqa: E402
@@ -25,7 +25,7 @@ def region(cell, name):
 
 # tile
 layout = tech.new_layout()
-geometry, tiles = lsb.draw_tiles(layout, 0.6, 10.0)
+geometry, tiles = draw_tiles(layout, 0.6, 10.0)
 facts["tile"] = {
     "box": [geometry.box.width, geometry.box.height],
     "slots": list(geometry.slots),

@@ -3,7 +3,7 @@
 from cirmap import cells as registry
 from cirmap.circuit import Circuit
 from cirmap.blocks.dac.banks import cascode_bank, switch_bank
-from cirmap.blocks.dac.mirror import REFERENCE_CASCODE, mirror
+from cirmap.blocks.dac.mirror import mirror
 from cirmap.blocks.dac.well import well_supply
 from cirmap.blocks.dac.segmentation import UNIT_CELLS
 from cirmap.blocks.dac.switch import SWITCH, switch
@@ -93,6 +93,4 @@ def unit_form(**arguments):
     return registry.cell("dac_core_units", **arguments)
 
 
-# the reference unit is signed off alone, because the unit8 bench mirrors from it
-registry.publish("dac_unit", cells=8, cascode=REFERENCE_CASCODE)
 registry.publish("dac_core")

@@ -3,8 +3,9 @@
 from cirmap import cells as registry
 from cirmap import tech
 from cirmap.circuit import Circuit
-from cirmap.devices import Mos, Tap
+from cirmap.devices import Mos
 from cirmap.geometry import Box
+from cirmap.primitives.array import tap_spacing, well_tap
 from cirmap.primitives.pair import stacked
 from cirmap.primitives.wires import label, strap
 from cirmap.shapes import draw_box
@@ -47,7 +48,7 @@ def describe(name, cells=1, lsb=LSB_CELL, cascode=CASCODE):
     for index in range(cells):
         circuit.add(f"M{index + 1}", source, d="S", g="VBP", s="VDD", b="VDD")
     circuit.add("MC", Mos("pmosHV", *cascode), d="D", g="VBC", s="S", b="VDD")
-    circuit.add("T1", Tap("ntap1", 1.0, 1.0), tie="VDD")
+    circuit.add("T1", well_tap(), tie="VDD")
     return circuit
 
 
@@ -58,8 +59,8 @@ def draw(layout, circuit, x=0.0, y=0.0):
     cascode = circuit.instance("MC")
     tap = circuit.instance("T1")
 
-    # LSB column, row 0 shares its drain diffusion with the cascode source
-    # a cascode wider than the LSB cells grows downwards, clear of the rows above
+    # LSB column on the cascode
+    # A cascode wider than the LSB cells grows downwards, clear of the rows above.
     align = "top" if cascode.master.w > lsb[0].master.w else "centre"
     first, drawn_cascode, shared = stacked(cell, lsb[0].master, cascode.master, x, y, align)
     rows = [first]
@@ -76,22 +77,20 @@ def draw(layout, circuit, x=0.0, y=0.0):
         pads = [r.pins["g"] for r in rows]
         strap(cell, "Metal1", Box(pads[0].x1, pads[0].y1, pads[0].x2, pads[-1].y2))
 
-    # source and drain columns of the LSB cells
+    # source and drain columns
     column_top = rows[-1].activ.y2
     vdd = Box(rows[0].pins["s"].x1, y, rows[0].pins["s"].x2, column_top)
     strap(cell, "Metal1", vdd)
     source_column = Box(rows[0].pins["d"].x1, y, rows[0].pins["d"].x2, column_top)
     strap(cell, "Metal1", source_column)
 
-    # well tie, spaced from the P+ Activ by its buried layer's margin and NBL.f
+    # well tie
     tie = tap.master
-    footprint = tie.footprint(layout)
-    buried = Box.union(footprint["nBuLay"] or footprint["Activ"])
-    margin = tech.snap_up(buried.x2 - tie.w + tech.rule("NBL_f"))
+    margin = tap_spacing(layout)
     drawn_tap = tie.draw(cell, x - margin - tie.w, y)
     strap(cell, "Metal1", Box(drawn_tap.pins["tie"].x1, y, vdd.x2, column_top))
 
-    # common n-well and thick oxide around devices and tie
+    # n-well and thick oxide
     enclosure = tech.rule("NW_e1")
     outline = [b for r in rows + [drawn_cascode] for b in r.shapes["NWell"] + r.shapes["ThickGateOx"]]
     outline.append(drawn_tap.activ.grown(enclosure))

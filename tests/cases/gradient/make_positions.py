@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parents[3]
 sys.path.insert(0, str(ROOT))
 
 from cirmap.blocks.dac import array  # noqa: E402
+from cirmap.blocks.dac.tile import TILE_PITCH  # noqa: E402
 
 OUT = Path(__file__).with_name("placed_positions.json")
 
@@ -20,7 +21,7 @@ def positions():
     sites at the same pitch.
     """
     placed = array.placement()
-    width, height = array.TILE_PITCH
+    width, height = TILE_PITCH
 
     def centre(column, row):
         return [round((column + 1.5) * width, 4), round((row + 1.5) * height, 4)]
