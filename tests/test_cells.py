@@ -128,6 +128,16 @@ def test_unit_refuses_a_size_that_is_no_w_and_l(size):
         unit(8, lsb=size)
 
 
+def test_the_mirror_publishes_its_reference_unit():
+    code = ("import cirmap.blocks.dac.mirror\nfrom cirmap import cells\n"
+            "print(' '.join(c.name for c in cells._published))\n")
+    run = subprocess.run([sys.executable, "-c", code], cwd=ROOT, capture_output=True, text=True,
+                         timeout=60)
+    assert run.returncode == 0, run.stderr
+    assert run.stdout.split() == ["dac_unit", "dac_unit8", "dac_unit_w0p3l10_w0p5l1",
+                                  "dac_unit8_w0p6l10_w4l0p5", "dac_mirror"]
+
+
 @pytest.mark.parametrize("first", ["cirmap.blocks.rings", "cirmap.blocks.dac.array", "cirmap.cells"])
 def test_published_order_is_the_same_whichever_module_comes_first(first):
     code = (f"import {first}\nfrom cirmap import cells\n"

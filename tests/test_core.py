@@ -127,6 +127,15 @@ def test_bias_is_decoupled_to_vdd_and_resistors_sit_on_vdd():
         assert reference.instance(name).net("b").name == "VDD", name
 
 
+def test_mirror_description_names_the_resistor_on_each_bias():
+    reference = mirror().circuit
+    kinds = {net: reference.instance(name).master.kind
+             for net, name in (("VBP", "RSP"), ("VBC", "RSC"))}
+    assert kinds == {"VBP": "rppd", "VBC": "rhigh"}
+    for net, kind in kinds.items():
+        assert f"{kind} to {net}" in mirror().description
+
+
 def test_reference_is_stacked_diodes_on_its_own_cascodes():
     reference = mirror().circuit
     cells = [i for i in reference.instances if re.fullmatch(r"M\d+_\d+", i.name)]
