@@ -1,5 +1,6 @@
 * dac_core's five drawn parts: 1 uA drawn from the switch well VDDQ at code 255
-.option rshunt=1e15
+* At the default reltol the sweep's end points differed by 0.6 nA for a move of 0.002 nA.
+.option rshunt=1e15 reltol=1e-6
 Vdd VDD 0 {vdd}
 Iref IREF 0 {iref}
 Voutp OUTP 0 {vout}
@@ -35,15 +36,14 @@ Xswitches VDDQ 0 OUTP OUTN
 
 .control
 set numdgt=8
-op
-let outp = i(voutp)
-let vddq = v(vddq)
-alter iload dc = 1u
-op
-let vddq_unloaded_v = op1.vddq
-let vddq_v = v(vddq)
-let outp_ua = op1.outp * 1e6
-let outp_move_na = abs(i(voutp) - op1.outp) * 1e9
+* The load is stepped up from 0 so that each point starts from the last one. A fresh operating
+* point with the whole 1 uA took over 4 minutes at ss and -40 C.
+dc iload 0 1u 0.1u
+let last = length(v(vddq)) - 1
+let vddq_unloaded_v = v(vddq)[0]
+let vddq_v = v(vddq)[last]
+let outp_ua = i(voutp)[0] * 1e6
+let outp_move_na = abs(i(voutp)[last] - i(voutp)[0]) * 1e9
 print vddq_unloaded_v vddq_v outp_ua outp_move_na
 .endc
 .end
