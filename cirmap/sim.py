@@ -1,9 +1,11 @@
 """ngspice runs of our own: schematic studies and the tests' hand-calculation decks."""
 
+import math
 import os
 import re
 import subprocess
 import tomllib
+from dataclasses import dataclass
 from pathlib import Path
 
 from cirmap import tech
@@ -11,8 +13,31 @@ from cirmap import tech
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)(?:\s+at=\s*\S+)?\s*$", re.M)
 
 
+# element letters that Magic's netlists hold, each with the fewest nodes it takes
+ELEMENTS = {"X": 1, "M": 4, "R": 2, "C": 2, "D": 2, "Q": 3}
+
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?")
+SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+          "p": 1e-12, "f": 1e-15, "a": 1e-18}
+
+
 class SimError(Exception):
     pass
+
+
+class NetlistError(SimError):
+    pass
+
+
+@dataclass(frozen=True)
+class Element:
+    """One element line. The last plain word is its model, its subcircuit or its value."""
+
+    line: int
+    name: str
+    nodes: tuple
+    model: str
+    params: dict
 
 
 def corners(limits):
@@ -78,3 +103,83 @@ def figure(figures, name):
     if name not in figures:
         raise SimError(f"the run printed no figure {name}")
     return figures[name]
+
+
+# netlists
+def spice_number(word, unit=""):
+    """A SPICE number with its scale suffix, and after it at most the unit given."""
+    lowered = word.lower()
+    match = NUMBER.match(lowered)
+    if not match or lowered[match.end():] not in ("", unit):
+        raise NetlistError(f"{word!r} is not a SPICE number")
+    value = float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
+    if not math.isfinite(value):
+        raise NetlistError(f"{word!r} is not a finite number")
+    return value
+
+
+def logical_lines(text):
+    """Lines with their first line numbers, continuations joined, comments and blanks left out."""
+    joined = []
+    for number, raw in enumerate(text.splitlines(), start=1):
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not joined:
+                raise NetlistError(f"line {number}: a continuation with no line before it")
+            joined[-1] = (joined[-1][0], f"{joined[-1][1]} {line[1:].strip()}")
+        else:
+            joined.append((number, line))
+    return joined
+
+
+def element(number, line):
+    tokens = line.split()
+    letter = tokens[0][0].upper()
+    if letter not in ELEMENTS:
+        raise NetlistError(f"line {number}: cannot read {line!r}")
+    plain = [token for token in tokens if "=" not in token]
+    if tokens[:len(plain)] != plain:
+        raise NetlistError(f"line {number}: a parameter before the nodes in {line!r}")
+    if len(plain) < ELEMENTS[letter] + 2:
+        raise NetlistError(f"line {number}: too few nodes in {line!r}")
+    params = {}
+    for token in tokens[len(plain):]:
+        key, _, value = token.partition("=")
+        if not key or not value or key.lower() in params:
+            raise NetlistError(f"line {number}: cannot read {token!r} in {line!r}")
+        params[key.lower()] = value
+    return Element(number, plain[0], tuple(plain[1:-1]), plain[-1], params)
+
+
+def subcircuit(text, cell):
+    """The elements of one subcircuit, read through to its .ends.
+
+    A netlist cut anywhere inside the subcircuit has no .ends for it, so it is refused rather
+    than read as a smaller circuit.
+    """
+    elements, inside, found = [], False, False
+    for number, line in logical_lines(text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if len(words) < 2:
+                raise NetlistError(f"line {number}: a .subckt with no name")
+            if inside:
+                raise NetlistError(f"line {number}: .subckt {words[1]} opens inside {cell}")
+            if words[1].lower() == cell.lower():
+                if found:
+                    raise NetlistError(f"line {number}: a second .subckt {cell}")
+                inside = found = True
+        elif inside and keyword == ".ends":
+            if len(words) > 1 and words[1].lower() != cell.lower():
+                raise NetlistError(f"line {number}: .ends {words[1]} closes .subckt {cell}")
+            inside = False
+        elif inside:
+            elements.append(element(number, line))
+    if not found:
+        raise NetlistError(f"the netlist has no .subckt {cell}")
+    if inside:
+        raise NetlistError(f".subckt {cell} has no .ends, so the netlist is cut short")
+    return elements

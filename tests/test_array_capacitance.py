@@ -59,12 +59,41 @@ def test_largest_s_net_in_either_order(first, second):
 
 @pytest.mark.parametrize("change, message", [
     (("C0 VBP VSS 0.5f", "C0 VBP VSS 0.5q"), "is not a capacitance"),
-    (("C0 VBP VSS 0.5f", "C0 VBP VSS"), "needs two nets and a value"),
+    (("C0 VBP VSS 0.5f", "C0 VBP VSS"), "too few nodes"),
     (("Cs33 S33 VSS 133a", ""), "no capacitance on S33"),
 ])
 def test_garbled_netlist_fails(change, message):
     with pytest.raises(capacitance.CapacitanceError, match=message):
         capacitance.figures(known().replace(*change))
+
+
+def test_netlist_cut_at_any_line_fails():
+    lines = known().splitlines(keepends=True)
+    assert lines[-1] == ".ends\n"
+    for count in range(len(lines)):
+        with pytest.raises(capacitance.CapacitanceError, match="no .subckt|has no .ends"):
+            capacitance.figures("".join(lines[:count]))
+
+
+@pytest.mark.parametrize("change, message", [
+    ((".subckt dac_array", ".subckt dac_arrays"), "no .subckt dac_array"),
+    (("Cy S0 S1 27.6f", "Cy S0 S1 27.6.1f"), "'27.6.1f' is not a capacitance"),
+    (("Cy S0 S1 27.6f", "Cy S0 S1 -27.6f"), "a capacitance of -2.76e-14 F"),
+    (("Cy S0 S1 27.6f", "Vy S0 S1 27.6f"), "cannot read 'Vy"),
+    (("X0 S0 VBP VDD VDD", "X0 w=1 S0 VBP VDD VDD"), "a parameter before the nodes"),
+])
+def test_unread_netlist_fails(change, message):
+    assert known().count(change[0]) == 1
+    with pytest.raises(capacitance.CapacitanceError, match=message):
+        capacitance.figures(known().replace(*change))
+
+
+def test_main_refuses_a_cut_netlist(capsys, tmp_path, two_units, exits_gds):
+    path = tmp_path / "cut.spice"
+    path.write_text("".join(known().splitlines(keepends=True)[:-3]))
+    assert capacitance.main([str(path), "--layout", str(exits_gds)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == "" and "dac_array has no .ends" in captured.err
 
 
 def test_netlist_without_capacitors_fails():

@@ -99,7 +99,8 @@ def test_just_past_each_bound_reads_past_it():
 
 @pytest.mark.parametrize("edit, message", [
     (lambda t: t.replace("Cv1 VBC VSS 0.5f", "Cv1 VBC VSS half"), "is not a capacitance"),
-    (lambda t: t.replace("Rw7b S7__label7xn1 S7__label7xt0 20", "Rw7b S7__label7xn1"), "two nodes"),
+    (lambda t: t.replace("Rw7b S7__label7xn1 S7__label7xt0 20", "Rw7b S7__label7xn1"),
+     "too few nodes"),
     (lambda t: t.replace("Rw7b S7__label7xn1 S7__label7xt0 20", "Rw7b S7__label7xn1 S7__label7xt0 x"),
      "is not a resistance"),
     (lambda t: "\n".join(l for l in t.splitlines() if not l.startswith(("Cs12 ", "Cd12c "))),
@@ -113,13 +114,65 @@ def test_garbled_cascode_netlist_fails(edit, message):
         script.cascode_figures(edit(netlists.cascode_bank()))
 
 
+@pytest.mark.parametrize("figures, bank", [(script.cascode_figures, netlists.cascode_bank),
+                                           (script.switch_figures, netlists.switch_bank)])
+def test_netlist_cut_at_any_line_fails(figures, bank):
+    lines = bank().splitlines(keepends=True)
+    assert lines[-1].startswith(".ends")
+    for count in range(len(lines)):
+        with pytest.raises(script.CapacitanceError, match="no .subckt|has no .ends"):
+            figures("".join(lines[:count]))
+
+
+def test_cascode_netlist_thirteen_lines_short_fails(tmp_path, capsys):
+    path = tmp_path / "cut.spice"
+    path.write_text("".join(netlists.cascode_bank().splitlines(keepends=True)[:-13]))
+    assert script.main(["cascode", str(path)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "dac_cascode_bank has no .ends, so the netlist is cut short" in captured.err
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda t: t.replace(".subckt dac_cascode_bank", ".subckt dac_switch_bank"),
+     "no .subckt dac_cascode_bank"),
+    (lambda t: t.replace("Cv1 VBC VSS 0.5f", "Kv1 VBC VSS 0.5f"), "cannot read 'Kv1"),
+    (lambda t: t.replace("Cv1 VBC VSS 0.5f", "Cv1 VBC VSS 1.2.5f"), "'1.2.5f' is not a capacitance"),
+    (lambda t: t.replace("Cv1 VBC VSS 0.5f", "Cv1 VBC VSS VDD 0.5f"), "Cv1 has 3 nets, not two"),
+    (lambda t: t.replace("Rw7b S7__label7xn1 S7__label7xt0 20", "Rw7b S7__label7xn1 S7__label7xt0 2.0.0"),
+     "'2.0.0' is not a resistance"),
+    (lambda t: t.replace("Rw7b S7__label7xn1 S7__label7xt0 20", "Rw7b S7__label7xn1 S7__label7xt0 S7 20"),
+     "Rw7b has 3 nets, not two"),
+    (lambda t: t.replace("X9 D9__label9xt0 ", "X9 "), "X9 has 3 nodes, not d, g, s and b"),
+    (lambda t: t.replace(".ends dac_cascode_bank", ".ends dac_switch_bank"),
+     ".ends dac_switch_bank closes .subckt dac_cascode_bank"),
+])
+def test_unread_cascode_netlist_fails(edit, message):
+    text = netlists.cascode_bank()
+    assert edit(text) != text
+    with pytest.raises(script.CapacitanceError, match=message):
+        script.cascode_figures(edit(text))
+
+
+# a capacitance may be zero but not negative, a resistance must be above zero
+def test_values_just_past_the_reader_limits():
+    zero = script.cascode_figures(netlists.cascode_bank(vbc_vss="0"))
+    assert zero["vbc_vss_ff"] == pytest.approx(0.25)
+    with pytest.raises(script.CapacitanceError, match="a capacitance of -1e-21 F"):
+        script.cascode_figures(netlists.cascode_bank(vbc_vss="-1e-21"))
+    tiny = script.cascode_figures(netlists.cascode_bank(wire_ohm={4: 1e-6}))
+    assert tiny["s_wire_ohm_4"] == pytest.approx(1e-6)
+    with pytest.raises(script.CapacitanceError, match="a resistance of 0 Ohm"):
+        script.cascode_figures(netlists.cascode_bank(wire_ohm={4: 0.0}))
+
+
 def test_missing_and_empty_netlists_fail(tmp_path, capsys):
     assert script.main(["cascode", str(tmp_path / "none.spice")]) == 1
     assert "cannot read" in capsys.readouterr().err
     empty = tmp_path / "empty.spice"
     empty.write_text("* nothing\n")
     assert script.main(["switch", str(empty)]) == 1
-    assert "no capacitor" in capsys.readouterr().err
+    assert "no .subckt dac_switch_bank" in capsys.readouterr().err
 
 
 def test_script_prints_every_unit(tmp_path, capsys):

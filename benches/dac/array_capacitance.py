@@ -3,21 +3,18 @@
 import argparse
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from cirmap import tech  # noqa: E402
+from cirmap import sim, tech  # noqa: E402
 from cirmap.blocks.dac import segmentation  # noqa: E402
 from cirmap.checks import labels  # noqa: E402
 from cirmap.primitives import ring  # noqa: E402
 from cirmap.route.draw import trunk_width  # noqa: E402
 
-SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "a": 1e-18}
-_VALUE = re.compile(r"^([0-9.]+(?:[eE][+-]?[0-9]+)?)([a-zA-Z]?)[a-zA-Z]*$")
-
+CELL = "dac_array"
 LAYOUT = "build/gds/dac_array.gds"
 
 # coefficients of the kit's Magic extraction, nominal variant, in aF/um2, aF/um and um
@@ -41,23 +38,39 @@ class CapacitanceError(Exception):
     pass
 
 
-def read_capacitors(text):
+def subcircuit(text, cell):
+    """The elements of the extracted cell, read through to its .ends."""
+    try:
+        return sim.subcircuit(text, cell)
+    except sim.NetlistError as error:
+        raise CapacitanceError(str(error)) from None
+
+
+def element_value(element, unit, quantity):
+    """The value of a capacitor or a resistor, which joins exactly two nets."""
+    if len(element.nodes) != 2:
+        raise CapacitanceError(f"line {element.line}: {element.name} has {len(element.nodes)} nets, "
+                               "not two")
+    try:
+        return sim.spice_number(element.model, unit)
+    except sim.NetlistError:
+        raise CapacitanceError(f"line {element.line}: {element.model!r} is not a {quantity}") \
+            from None
+
+
+def read_capacitors(elements):
     """Total capacitance in F between every pair of nets, keyed by the sorted pair."""
     totals = {}
     seen = False
-    for number, line in enumerate(text.splitlines(), start=1):
-        words = line.split()
-        if not words or words[0][0] not in "Cc":
+    for element in elements:
+        if element.name[0] not in "Cc":
             continue
         seen = True
-        if len(words) < 4:
-            raise CapacitanceError(f"line {number}: a capacitor needs two nets and a value: {line!r}")
-        match = _VALUE.match(words[3])
-        if not match or match.group(2).lower() not in SCALE:
-            raise CapacitanceError(f"line {number}: {words[3]!r} is not a capacitance")
-        value = float(match.group(1)) * SCALE[match.group(2).lower()]
+        value = element_value(element, "f", "capacitance")
+        if value < 0:
+            raise CapacitanceError(f"line {element.line}: a capacitance of {value:g} F")
         # with wire resistance, a net comes in pieces named NET__piece
-        key = tuple(sorted(word.split("__")[0] for word in words[1:3]))
+        key = tuple(sorted(node.split("__")[0] for node in element.nodes))
         if key[0] == key[1]:
             continue
         totals[key] = totals.get(key, 0.0) + value
@@ -77,7 +90,7 @@ def unit_nets():
 def figures(text, hand=None):
     """VBP to VSS, all S nets to VSS and the largest single S net, in fF. Given a hand figure
     (as from hand_figure), also its parts and the extracted sum over the hand sum."""
-    totals = read_capacitors(text)
+    totals = read_capacitors(subcircuit(text, CELL))
     nets = {net for pair in totals for net in pair}
     wanted = ["VSS", "VBP"] + unit_nets()
     missing = [net for net in wanted if net not in nets]

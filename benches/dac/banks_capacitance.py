@@ -2,7 +2,6 @@
 
 import argparse
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -11,10 +10,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from cirmap.blocks.dac import segmentation  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from array_capacitance import CapacitanceError, between, read_capacitors  # noqa: E402
-
-SCALE = {"": 1.0, "m": 1e-3, "k": 1e3, "meg": 1e6, "u": 1e-6}
-_VALUE = re.compile(r"^([0-9.]+(?:[eE][+-]?[0-9]+)?)(meg|[mku]?)(ohm)?$", re.I)
+from array_capacitance import (CapacitanceError, between, element_value,  # noqa: E402
+                                read_capacitors, subcircuit)
 
 
 def units():
@@ -30,32 +27,28 @@ def base(node):
     return node.split("__")[0]
 
 
-def read_resistors(text):
-    """Every resistor as (node, node, Ohm)."""
+def read_resistors(elements):
+    """Every wire resistor as (node, node, Ohm)."""
     found = []
-    for number, line in enumerate(text.splitlines(), start=1):
-        words = line.split()
-        if not words or words[0][0] not in "Rr":
+    for element in elements:
+        if element.name[0] not in "Rr":
             continue
-        if len(words) < 4:
-            raise CapacitanceError(f"line {number}: a resistor needs two nodes and a value: {line!r}")
-        match = _VALUE.match(words[3])
-        if not match:
-            raise CapacitanceError(f"line {number}: {words[3]!r} is not a resistance")
-        value = float(match.group(1)) * SCALE[match.group(2).lower()]
+        value = element_value(element, "ohm", "resistance")
         if value <= 0:
-            raise CapacitanceError(f"line {number}: a resistance of {value} Ohm")
-        found.append((words[1], words[2], value))
+            raise CapacitanceError(f"line {element.line}: a resistance of {value:g} Ohm")
+        found.append((*element.nodes, value))
     return found
 
 
-def read_devices(text):
+def read_devices(elements):
     """Every MOS instance as its four nodes (d, g, s, b)."""
     devices = []
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) >= 6 and words[0][0] in "Xx" and words[5].startswith("sg13_"):
-            devices.append(tuple(words[1:5]))
+    for element in elements:
+        if element.name[0] in "Xx" and element.model.lower().startswith("sg13_"):
+            if len(element.nodes) != 4:
+                raise CapacitanceError(f"line {element.line}: {element.name} has "
+                                       f"{len(element.nodes)} nodes, not d, g, s and b")
+            devices.append(element.nodes)
     return devices
 
 
@@ -124,7 +117,8 @@ def group(totals, first, second):
 def cascode_figures(text):
     """The cascode bank: capacitance from the nets that follow VDD to the drains, VBC and the
     S nets to VSS in fF, and each cascode source's wire resistance to its S pin."""
-    totals = read_capacitors(text)
+    elements = subcircuit(text, "dac_cascode_bank")
+    totals = read_capacitors(elements)
     nets = {net for pair in totals for net in pair}
     sources = [f"S{unit}" for unit in units()]
     drains = [f"D{unit}" for unit in units()]
@@ -137,7 +131,7 @@ def cascode_figures(text):
         "vbc_vss_ff": between(totals, "VBC", "VSS") * 1e15,
         "s_vss_ff": group(totals, sources, ["VSS"]),
     }
-    resistors, devices = read_resistors(text), read_devices(text)
+    resistors, devices = read_resistors(elements), read_devices(elements)
     ohms = []
     for unit, net in zip(units(), sources):
         pieces = [r for r in resistors if base(r[0]) == net and base(r[1]) == net]
@@ -150,7 +144,8 @@ def cascode_figures(text):
 def switch_figures(text):
     """The switch bank at code 255: each ON switch's wire resistance to the OUTP pin, the wiring
     on OUTP and the drains, and that from the OFF gates, which sit on VDD, to them, in fF."""
-    totals = read_capacitors(text)
+    elements = subcircuit(text, "dac_switch_bank")
+    totals = read_capacitors(elements)
     nets = {net for pair in totals for net in pair}
     drains = [f"D{unit}" for unit in units()]
     gates = [f"S{side}{unit}" for side in "PN" for unit in units()]
@@ -163,7 +158,7 @@ def switch_figures(text):
         "outp_wiring_ff": group(totals, outputs, others),
         "off_gate_still_ff": group(totals, [f"SN{unit}" for unit in units()], outputs),
     }
-    resistors, devices = read_resistors(text), read_devices(text)
+    resistors, devices = read_resistors(elements), read_devices(elements)
     pieces = [r for r in resistors if base(r[0]) == "OUTP" and base(r[1]) == "OUTP"]
     ohms = []
     for unit in units():
