@@ -146,26 +146,33 @@ def test_a_drive_that_never_steps_fails(settling):
 
 
 # netlists
-def test_vbp_load_counts_gates_wiring_and_the_resistor(settling):
+def mirror_cells(change=None):
     text = (CASES / "mirror_cells.spice").read_text()
-    wiring, gates, (far_end, values) = settling.vbp_load([text])
+    if change:
+        assert text.count(change[0]) == 1
+        text = text.replace(*change)
+    return text
+
+
+def test_vbp_load_counts_gates_wiring_and_the_resistor(settling):
+    elements = settling.cell_elements(mirror_cells())
+    wiring, gates, (far_end, resistor) = settling.vbp_load(elements)
     # 1 fF and 2 fF leave VBP, the 50 fF between its own pieces does not count
     assert wiring == pytest.approx(3e-15)
     assert gates == {(600, 10000): 3, (10000, 10000): 1}
-    assert far_end == "VBPR" and values["l"] == "37u" and values["b"] == "9"
-    assert settling.diode_count([text], far_end) == 2
+    assert far_end == "VBPR" and resistor.params["l"] == "37u" and resistor.params["b"] == "9"
+    assert settling.diode_count(elements, far_end) == 2
 
 
 def test_two_resistors_on_vbp_fail(settling):
-    text = (CASES / "mirror_cells.spice").read_text().replace("XRSC IREF VBC", "XRSC IREF VBP")
+    elements = settling.cell_elements(mirror_cells(("XRSC IREF VBC", "XRSC IREF VBP")))
     with pytest.raises(settling.SettlingError, match="found 2 poly resistors"):
-        settling.vbp_load([text])
+        settling.vbp_load(elements)
 
 
 def test_no_reference_diode_fails(settling):
-    text = (CASES / "mirror_cells.spice").read_text()
     with pytest.raises(settling.SettlingError, match="no diode-connected"):
-        settling.diode_count([text], "NOWHERE")
+        settling.diode_count(settling.cell_elements(mirror_cells()), "NOWHERE")
 
 
 def test_spice_numbers(settling):
@@ -245,3 +252,177 @@ def test_post_script_on_a_garbled_step_fails(settling, tmp_path, capsys):
     assert settling.main(["mirror", "--folder", str(tmp_path), "--corner", "tt",
                           "--temp", "27"]) == 1
     assert "not a row of numbers" in capsys.readouterr().err
+
+
+# a whole run folder: the step record, the cells, the deck that ran and its log
+def deck(stop="420u", change=None):
+    text = (CASES / "transient.sp").read_text().replace("420u", stop)
+    return text.replace(*change) if change else text
+
+
+def mirror_folder(folder, stop=420e-6, spacing=1e-6, cells=None, log=None, run=None):
+    times, current, drive = step_record(13e-6, stop=stop, spacing=spacing)
+    write_record(folder / "mirror_step.txt", times, current, [2.0] * len(times), drive)
+    (folder / "cells.spice").write_text(cells or mirror_cells())
+    (folder / "run.sp").write_text(run or deck())
+    (folder / "run.log").write_text(log or (CASES / "mirror_figures.txt").read_text())
+    return folder
+
+
+def post(settling, folder, *extra):
+    return settling.main(["mirror", "--folder", str(folder), "--corner", "tt", *extra])
+
+
+def test_whole_folder_gives_every_figure(settling, tmp_path, capsys):
+    assert post(settling, mirror_folder(tmp_path), "--temp", "27") == 0
+    printed = capsys.readouterr().out
+    for name in ("settle_us", "tau_sim_us", "tau_hand_us", "tau_ratio", "r_hand_mohm"):
+        assert f"\n{name} = " in "\n" + printed
+
+
+def test_step_record_cut_short_fails(settling, tmp_path, capsys):
+    # the review's record, cut at 175.6 of 420 us, after the current had settled
+    assert post(settling, mirror_folder(tmp_path, stop=175.6e-6, spacing=0.4e-6), "--temp", "27") == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "mirror_step.txt ends at 175.6 us, short of the deck's stop time of 420 us" in captured.err
+
+
+@pytest.mark.parametrize("shift, passes", [(-2e-6, False), (-0.5e-6, True), (0.5e-6, True),
+                                           (2e-6, False)])
+def test_record_end_just_inside_and_past_the_stop_time(settling, tmp_path, shift, passes):
+    # the record ends at 420 us and the deck stops at 420 us x (1 - shift)
+    times, current, drive = step_record(13e-6)
+    write_record(tmp_path / "mirror_step.txt", times, current, current, drive)
+    (tmp_path / "run.sp").write_text(deck(f"{420 * (1 - shift):.9g}u"))
+    if passes:
+        assert settling.record(tmp_path, "mirror_step.txt", 3)[0][-1] == pytest.approx(420e-6)
+    else:
+        with pytest.raises(settling.SettlingError, match="short of the deck's|past the deck's"):
+            settling.record(tmp_path, "mirror_step.txt", 3)
+
+
+def test_record_cut_at_its_start_fails(settling, tmp_path):
+    times, current, drive = step_record(13e-6)
+    write_record(tmp_path / "mirror_step.txt", times[5:], current[5:], current[5:], drive[5:])
+    (tmp_path / "run.sp").write_text(deck())
+    with pytest.raises(settling.SettlingError, match="starts at 5 us, not at the deck's 0 us"):
+        settling.record(tmp_path, "mirror_step.txt", 3)
+
+
+@pytest.mark.parametrize("change, message", [
+    (("tran 0.1u 420u 0 1u", "tran 0.1u 420u 0 1u\ntran 0.1u 100u"), "runs 2 transients, not one"),
+    (("tran 0.1u 420u 0 1u", "* no transient"), "runs 0 transients, not one"),
+    (("tran 0.1u 420u 0 1u", "tran 0.1u"), "the transient has no stop time"),
+    (("tran 0.1u 420u 0 1u", "tran 0.1u {tstop}"), "'{tstop}' is not a SPICE number"),
+    (("tran 0.1u 420u 0 1u", "tran 0.1u 420u 420u"), "runs from 0.00042 to 0.00042 s"),
+])
+def test_deck_without_one_readable_transient_fails(settling, tmp_path, change, message):
+    mirror_folder(tmp_path, run=deck(change=change))
+    with pytest.raises(settling.SettlingError, match=message):
+        settling.record(tmp_path, "mirror_step.txt", 3)
+
+
+def test_stop_time_comes_from_the_deck_that_ran(settling):
+    assert settling.transient_span(deck()) == (0.0, pytest.approx(420e-6))
+    assert settling.transient_span(deck("200u")) == (0.0, pytest.approx(200e-6))
+    dotted = deck(change=("tran 0.1u 420u 0 1u", "")).replace(".end\n", ".tran 1u 1m 10u uic\n.end\n")
+    assert settling.transient_span(dotted) == (pytest.approx(10e-6), pytest.approx(1e-3))
+
+
+def test_folder_without_its_deck_fails(settling, tmp_path, capsys):
+    (mirror_folder(tmp_path) / "run.sp").unlink()
+    assert post(settling, tmp_path, "--temp", "27") == 1
+    assert "cannot read the deck" in capsys.readouterr().err
+
+
+# figures of the run log
+@pytest.mark.parametrize("word", ["inf", "nan", "-inf", "0", "-0.33", "1e999", "0.33.1", "1_0"])
+def test_diode_gm_that_is_not_a_positive_number_fails(settling, tmp_path, capsys, word):
+    log = (CASES / "mirror_figures.txt").read_text().replace("3.31303936e-01", word)
+    assert post(settling, mirror_folder(tmp_path, log=log), "--temp", "27") == 1
+    captured = capsys.readouterr()
+    assert captured.out == "" and "diode_gm_us = " in captured.err
+
+
+@pytest.mark.parametrize("word, passes", [("-1e-300", False), ("0", False), ("1e-300", True)])
+def test_printed_figure_just_past_zero(settling, word, passes):
+    if passes:
+        assert settling.printed(f"x = {word}\n", "x") == pytest.approx(float(word))
+    else:
+        with pytest.raises(settling.SettlingError, match="is not above zero"):
+            settling.printed(f"x = {word}\n", "x")
+
+
+def test_figure_printed_twice_fails(settling):
+    with pytest.raises(settling.SettlingError, match="printed x 2 times"):
+        settling.printed("x = 1\nx = 2\n", "x")
+
+
+# the temperature
+@pytest.mark.parametrize("word", ["nan", "inf", "-273.15", "-273.16", "warm", "1_0"])
+def test_bad_temperature_fails(settling, tmp_path, capsys, word):
+    assert post(settling, mirror_folder(tmp_path), "--temp", word) == 1
+    assert "temperature" in capsys.readouterr().err
+
+
+def test_temperature_just_above_absolute_zero_reads(settling):
+    assert settling.temperature("-273.14") == pytest.approx(-273.14)
+    assert settling.temperature(125.0) == 125.0
+    for value in (float("nan"), True, None):
+        with pytest.raises(settling.SettlingError):
+            settling.temperature(value)
+
+
+def test_bad_temperature_from_the_environment_fails(settling, tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "nan")
+    assert post(settling, mirror_folder(tmp_path)) == 1
+    assert "temperature of nan C" in capsys.readouterr().err
+
+
+# counts and sizes read from the netlist
+@pytest.mark.parametrize("bends, passes", [("-1", False), ("0", True), ("1.5", False),
+                                           ("true", False), ("9", True)])
+def test_bends_must_be_a_whole_number_from_zero(settling, tmp_path, capsys, bends, passes):
+    cells = mirror_cells(("XRSP VBPR VBP VDD rhigh w=0.5u l=37u b=9",
+                          f"XRSP VBPR VBP VDD rhigh w=0.5u l=37u b={bends}"))
+    assert post(settling, mirror_folder(tmp_path, cells=cells), "--temp", "27") == (0 if passes else 1)
+    if not passes:
+        assert f"XRSP has b={bends}" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("count, passes", [("0", False), ("1", True), ("1.5", False)])
+def test_gate_count_must_be_a_whole_number_from_one(settling, count, passes):
+    elements = settling.cell_elements(mirror_cells(("l=10u m=2", f"l=10u m={count}")))
+    if passes:
+        assert settling.vbp_load(elements)[1][(600, 10000)] == 2
+    else:
+        with pytest.raises(settling.SettlingError, match=f"X1 has m={count}"):
+            settling.vbp_load(elements)
+
+
+@pytest.mark.parametrize("change, message", [
+    (("XRSP VBPR VBP VDD rhigh w=0.5u l=37u b=9", "XRSP VBPR VBP VDD rhigh w=0u l=37u b=9"),
+     "XRSP has w=0u, not a length above zero"),
+    (("XRSP VBPR VBP VDD rhigh w=0.5u l=37u b=9", "XRSP VBPR VBP VDD rhigh w=0.5u b=9"),
+     "XRSP has no l="),
+    (("X0 S0 VBP__1 VDD VDD sg13_hv_pmos", "X0 S0 VBP__1 VDD sg13_hv_pmos"),
+     "X0 has 3 nodes, not d, g, s and b"),
+    (("Cw0 VBP VDD 1f", "Cw0 VBP VDD -1f"), "a capacitance of -1e-15 F"),
+    (("Cw0 VBP VDD 1f", "Cw0 VBP VDD 1q"), "'1q' is not a SPICE number"),
+])
+def test_unread_mirror_netlist_fails(settling, tmp_path, capsys, change, message):
+    assert post(settling, mirror_folder(tmp_path, cells=mirror_cells(change)), "--temp", "27") == 1
+    assert message in capsys.readouterr().err
+
+
+def test_mirror_netlist_cut_at_any_line_fails(settling):
+    lines = mirror_cells().splitlines(keepends=True)
+    for count in range(len(lines)):
+        with pytest.raises(settling.sim.NetlistError, match="no .subckt|has no .ends"):
+            settling.cell_elements("".join(lines[:count]))
+
+
+def test_resistor_model_in_capitals_is_read(settling):
+    elements = settling.cell_elements(mirror_cells(("VBP VDD rhigh", "VBP VDD RHIGH")))
+    assert settling.vbp_load(elements)[2][0] == "VBPR"

@@ -7,6 +7,8 @@ from cirmap import sim
 from cirmap.blocks.dac.core import core
 from conftest import DAC_CORNERS, ROOT
 
+CASES = ROOT / "tests/cases/settling"
+
 
 @pytest.fixture(scope="module")
 def settling():
@@ -17,16 +19,22 @@ def settling():
     return module
 
 
-def powerup_folder(folder, current, operating_point="outp_op_ua = 1.99110000e+01"):
-    times = [index * 1e-6 for index in range(len(current))]
+def powerup_folder(folder, current, operating_point="outp_op_ua = 1.99110000e+01", spacing=1e-6,
+                   stop=None):
+    """The record, the log and the deck, whose transient stops at the record's last time unless
+    stop is given."""
+    times = [index * spacing for index in range(len(current))]
     (folder / "powerup.txt").write_text(
         "".join(f" {t:.9e}  {value:.9e}\n" for t, value in zip(times, current)))
     (folder / "run.log").write_text(f"{operating_point}\nvddq_v = 3.2995\n")
+    deck = (CASES / "transient.sp").read_text()
+    stop = times[-1] if stop is None else stop
+    (folder / "run.sp").write_text(deck.replace("420u", f"{stop * 1e6:.9g}u"))
     return folder
 
 
-def rising(tau, final=19.911e-6, points=201):
-    return [final * (1 - math.exp(-index * 1e-6 / tau)) for index in range(points)]
+def rising(tau, final=19.911e-6, points=201, spacing=1e-6):
+    return [final * (1 - math.exp(-index * spacing / tau)) for index in range(points)]
 
 
 def test_powerup_time_of_one_exponential(settling, tmp_path):
@@ -68,6 +76,32 @@ def test_powerup_without_a_waveform_fails(settling, tmp_path, capsys):
     (tmp_path / "run.log").write_text("outp_op_ua = 19.911\n")
     assert settling.main(["powerup", "--folder", str(tmp_path)]) == 1
     assert "cannot read" in capsys.readouterr().err
+
+
+def test_powerup_record_cut_short_fails(settling, tmp_path, capsys):
+    # the review's record, cut at 90.5 of 200 us once the current had come within the band at
+    # 14 us x 6.24 = 87.4 us
+    current = rising(14e-6, points=182, spacing=0.5e-6)
+    folder = powerup_folder(tmp_path, current, spacing=0.5e-6, stop=200e-6)
+    assert settling.main(["powerup", "--folder", str(folder)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "powerup.txt ends at 90.5 us, short of the deck's stop time of 200 us" in captured.err
+
+
+def test_powerup_record_to_the_stop_time_passes(settling, tmp_path):
+    current = rising(14e-6, points=401, spacing=0.5e-6)
+    folder = powerup_folder(tmp_path, current, spacing=0.5e-6, stop=200e-6)
+    assert settling.powerup(folder)["powerup_us"] == pytest.approx(14 * math.log(19.911e-6 / 39e-9),
+                                                                   rel=5e-3)
+
+
+@pytest.mark.parametrize("word", ["inf", "nan", "0", "-19.911", "1.99.1e+01"])
+def test_powerup_with_an_operating_point_that_is_not_a_positive_number_fails(settling, tmp_path,
+                                                                              capsys, word):
+    folder = powerup_folder(tmp_path, rising(15e-6), operating_point=f"outp_op_ua = {word}")
+    assert settling.main(["powerup", "--folder", str(folder)]) == 1
+    assert f"outp_op_ua = {word} is not" in capsys.readouterr().err
 
 
 def test_well_resistor_by_hand_matches_the_model(settling, tmp_path):

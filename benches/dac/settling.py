@@ -23,9 +23,12 @@ QUIET_TAIL = 0.2
 # share of the step over which the array current is fitted to one exponential
 FIT_WINDOW = (0.1, 0.01)
 
+# a record may end this share of the stop time away from it, well above wrdata's rounding
+SPAN_TOLERANCE = 1e-6
+
+ABSOLUTE_ZERO = -273.15
+
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$", re.M)
-SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
-          "p": 1e-12, "f": 1e-15, "a": 1e-18}
 
 
 class SettlingError(Exception):
@@ -61,6 +64,44 @@ def read_columns(path, count):
             columns[index].append(values[2 * index + 1])
     if len(times) < 10:
         raise SettlingError(f"{path} holds {len(times)} time points, too few for a transient")
+    return times, columns
+
+
+def transient_span(deck):
+    """Start and stop time of the one transient that a deck runs."""
+    found = [(number, line.split()) for number, line in sim.logical_lines(deck)
+             if number > 1 and line.split()[0].lower() in ("tran", ".tran")]
+    if len(found) != 1:
+        raise SettlingError(f"the deck runs {len(found)} transients, not one")
+    number, words = found[0]
+    values = [spice_number(word) for word in words[1:] if word.lower() != "uic"]
+    if len(values) < 2:
+        raise SettlingError(f"line {number}: the transient has no stop time")
+    stop = values[1]
+    start = values[2] if len(values) > 2 else 0.0
+    if not 0 <= start < stop:
+        raise SettlingError(f"line {number}: the transient runs from {start:g} to {stop:g} s")
+    return start, stop
+
+
+def record(folder, name, count):
+    """A wrdata file of the run, which must span the deck's transient from start to stop."""
+    times, columns = read_columns(folder / name, count)
+    try:
+        deck = (folder / "run.sp").read_text()
+    except OSError as error:
+        raise SettlingError(f"cannot read the deck {folder / 'run.sp'}: {error.strerror}") from None
+    start, stop = transient_span(deck)
+    tolerance = SPAN_TOLERANCE * stop
+    if abs(times[0] - start) > tolerance:
+        raise SettlingError(f"{name} starts at {times[0] * 1e6:g} us, not at the deck's "
+                            f"{start * 1e6:g} us")
+    if times[-1] < stop - tolerance:
+        raise SettlingError(f"{name} ends at {times[-1] * 1e6:g} us, short of the deck's stop time "
+                            f"of {stop * 1e6:g} us, so the record is cut")
+    if times[-1] > stop + tolerance:
+        raise SettlingError(f"{name} runs to {times[-1] * 1e6:g} us, past the deck's stop time "
+                            f"of {stop * 1e6:g} us")
     return times, columns
 
 
@@ -121,69 +162,120 @@ def time_constant(times, values, start, final, window=FIT_WINDOW):
 
 
 # netlists
-def spice_number(word):
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*", word.lower())
-    if not match:
-        raise SettlingError(f"{word!r} is not a SPICE number")
-    return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
+# the cells that the mirror bench instantiates, read from its cells.spice
+MIRROR_CELLS = ("dac_mirror", "dac_array")
 
 
-def nanometres(word):
-    return round(spice_number(word) * 1e9)
+def spice_number(word, unit=""):
+    try:
+        return sim.spice_number(word, unit)
+    except sim.NetlistError as error:
+        raise SettlingError(str(error)) from None
+
+
+def parameter(element, key, default=None):
+    word = element.params.get(key, default)
+    if word is None:
+        raise SettlingError(f"line {element.line}: {element.name} has no {key}=")
+    try:
+        return sim.spice_number(word)
+    except sim.NetlistError:
+        raise SettlingError(f"line {element.line}: {element.name} has {key}={word}, "
+                            "which is not a number") from None
+
+
+def length(element, key):
+    value = parameter(element, key)
+    if value <= 0:
+        raise SettlingError(f"line {element.line}: {element.name} has {key}={element.params[key]}, "
+                            "not a length above zero")
+    return value
+
+
+def whole(element, key, default, least):
+    """A count such as m= or b=, a whole number of at least least."""
+    value = parameter(element, key, default)
+    if value != int(value) or value < least:
+        raise SettlingError(f"line {element.line}: {element.name} has {key}="
+                            f"{element.params.get(key, default)}, not a whole number of {least} or more")
+    return int(value)
+
+
+def nanometres(element, key):
+    return round(length(element, key) * 1e9)
 
 
 def on_net(node, net):
     return node == net or node.startswith(net + "__")
 
 
-def parameters(words):
-    return {key.lower(): value for key, value in
-            (word.split("=", 1) for word in words if "=" in word)}
+def deck_elements(text):
+    """Device lines of a deck outside its subcircuits and its control block. Line 1 is the title."""
+    elements, depth, control = [], 0, False
+    for number, line in sim.logical_lines(text):
+        keyword = line.split()[0].lower()
+        if number == 1:
+            continue
+        if keyword == ".control":
+            control = True
+        elif keyword == ".endc":
+            control = False
+        elif keyword == ".subckt":
+            depth += 1
+        elif keyword == ".ends":
+            depth -= 1
+        elif not (control or depth or keyword.startswith(".")) and keyword[0].upper() in sim.ELEMENTS:
+            elements.append(sim.element(number, line))
+    return elements
 
 
-def instances(text):
-    """Element lines with continuations joined, as lists of words."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line.strip() and not line.startswith("*"):
-            lines.append(line)
-    return [line.split() for line in lines]
+def cell_elements(text, cells=MIRROR_CELLS):
+    """The elements of each cell, every one read through to its .ends."""
+    return [element for cell in cells for element in sim.subcircuit(text, cell)]
 
 
-def vbp_load(netlists, net="VBP"):
-    """Wiring capacitance, gate counts by size and the series resistor's other end on VBP."""
+def is_pmos(element):
+    if element.name[0].lower() != "x" or element.model.lower() != "sg13_hv_pmos":
+        return False
+    if len(element.nodes) != 4:
+        raise SettlingError(f"line {element.line}: {element.name} has {len(element.nodes)} nodes, "
+                            "not d, g, s and b")
+    return True
+
+
+def vbp_load(elements, net="VBP"):
+    """Wiring capacitance, gate counts by size and the series resistor, with its other end, on VBP."""
     wiring, gates, resistors = 0.0, {}, []
-    for text in netlists:
-        for words in instances(text):
-            name = words[0].lower()
-            if name.startswith("c") and len(words) >= 4:
-                if on_net(words[1], net) != on_net(words[2], net):
-                    wiring += spice_number(words[3])
-            elif name.startswith("x"):
-                nodes = [word for word in words[1:] if "=" not in word]
-                model, values = nodes[-1], parameters(words)
-                if model == "sg13_hv_pmos" and on_net(nodes[1], net):
-                    size = (nanometres(values["w"]), nanometres(values["l"]))
-                    gates[size] = gates.get(size, 0) + int(spice_number(values.get("m", "1")))
-                elif model in RESISTORS and (on_net(nodes[0], net) or on_net(nodes[1], net)):
-                    other = nodes[1] if on_net(nodes[0], net) else nodes[0]
-                    resistors.append((other, dict(values, kind=model)))
+    for element in elements:
+        nodes = element.nodes
+        if element.name[0].lower() == "c":
+            if len(nodes) != 2:
+                raise SettlingError(f"line {element.line}: {element.name} has {len(nodes)} nets, "
+                                    "not two")
+            if on_net(nodes[0], net) != on_net(nodes[1], net):
+                value = spice_number(element.model, "f")
+                if value < 0:
+                    raise SettlingError(f"line {element.line}: a capacitance of {value:g} F")
+                wiring += value
+        elif is_pmos(element):
+            if on_net(nodes[1], net):
+                size = (nanometres(element, "w"), nanometres(element, "l"))
+                gates[size] = gates.get(size, 0) + whole(element, "m", "1", 1)
+        elif element.name[0].lower() == "x" and element.model.lower() in RESISTORS \
+                and (on_net(nodes[0], net) or on_net(nodes[1], net)):
+            other = nodes[1] if on_net(nodes[0], net) else nodes[0]
+            resistors.append((other, element))
     if len(resistors) != 1:
         raise SettlingError(f"found {len(resistors)} poly resistors on {net}, expected 1")
     return wiring, gates, resistors[0]
 
 
-def diode_count(netlists, node):
+def diode_count(elements, node):
     """Diode-connected reference cells on the resistor's far end."""
     count = 0
-    for text in netlists:
-        for words in instances(text):
-            nodes = [word for word in words[1:] if "=" not in word]
-            if words[0].lower().startswith("x") and nodes[-1] == "sg13_hv_pmos" \
-                    and nodes[0] == node and nodes[1] == node:
-                count += int(spice_number(parameters(words).get("m", "1")))
+    for element in elements:
+        if is_pmos(element) and element.nodes[0] == node and element.nodes[1] == node:
+            count += whole(element, "m", "1", 1)
     if not count:
         raise SettlingError(f"no diode-connected reference cell on {node}")
     return count
@@ -245,13 +337,34 @@ def res_corner(corner):
 
 
 def printed(text, name):
-    values = dict(FIGURE.findall(text))
-    if name not in values:
+    """A figure that the bench printed once, which must be finite and above zero."""
+    words = [word for key, word in FIGURE.findall(text) if key == name]
+    if not words:
         raise SettlingError(f"the bench printed no {name}")
+    if len(words) > 1:
+        raise SettlingError(f"the bench printed {name} {len(words)} times")
     try:
-        return float(values[name])
-    except ValueError:
-        raise SettlingError(f"{name} = {values[name]} is not a number") from None
+        value = sim.spice_number(words[0])
+    except sim.NetlistError:
+        raise SettlingError(f"{name} = {words[0]} is not a finite number") from None
+    if value <= 0:
+        raise SettlingError(f"{name} = {words[0]} is not above zero")
+    return value
+
+
+def temperature(value):
+    """A temperature in C, given as a number or as the word of an argument."""
+    if isinstance(value, str):
+        try:
+            value = sim.spice_number(value)
+        except sim.NetlistError:
+            raise SettlingError(f"a temperature of {value} C is not a finite number") from None
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise SettlingError(f"a temperature of {value!r} is not a number")
+    if not (math.isfinite(value) and value > ABSOLUTE_ZERO):
+        raise SettlingError(f"a temperature of {value:g} C is not a finite one above "
+                            f"{ABSOLUTE_ZERO:g} C")
+    return value
 
 
 def environment(name):
@@ -269,17 +382,20 @@ DECOUPLING = (10000, 10000)
 
 def hand_time_constant(folder, corner, temp):
     """(R + 1 / (n gm)) x C on VBP, with its parts."""
+    temp = temperature(temp)
     log = (folder / "run.log").read_text()
-    netlists = [(folder / "cells.spice").read_text(), (folder / "run.sp").read_text()]
-    wiring, gates, (far_end, values) = vbp_load(netlists)
+    elements = (cell_elements((folder / "cells.spice").read_text())
+                + deck_elements((folder / "run.sp").read_text()))
+    wiring, gates, (far_end, resistor) = vbp_load(elements)
     other = set(gates) - {LSB_CELL, DECOUPLING}
     if other:
         raise SettlingError(f"gates on VBP of a size the bench has no replica for: {sorted(other)}")
     capacitance = (gates.get(LSB_CELL, 0) * printed(log, "lsb_gate_ff")
                    + gates.get(DECOUPLING, 0) * printed(log, "decoupling_ff")) * 1e-15 + wiring
-    resistance = resistor_ohm(kit_resistor(values["kind"], res_corner(corner)), spice_number(values["w"]),
-                           spice_number(values["l"]), int(spice_number(values.get("b", "0"))), temp)
-    diodes = diode_count(netlists, far_end)
+    model = kit_resistor(resistor.model.lower(), res_corner(corner))
+    resistance = resistor_ohm(model, length(resistor, "w"), length(resistor, "l"),
+                              whole(resistor, "b", "0", 0), temp)
+    diodes = diode_count(elements, far_end)
     diode = 1 / (diodes * printed(log, "diode_gm_us") * 1e-6)
     return {
         "r_hand_mohm": resistance / 1e6,
@@ -293,7 +409,7 @@ def hand_time_constant(folder, corner, temp):
 
 
 def mirror(folder, corner, temp):
-    times, (current, _, drive) = read_columns(folder / "mirror_step.txt", 3)
+    times, (current, _, drive) = record(folder, "mirror_step.txt", 3)
     start = step_time(times, drive)
     final = final_value(times, current, start)
     result = {"settle_us": settling_time(times, current, start, final) * 1e6,
@@ -304,7 +420,7 @@ def mirror(folder, corner, temp):
 
 
 def powerup(folder):
-    times, (current,) = read_columns(folder / "powerup.txt", 1)
+    times, (current,) = record(folder, "powerup.txt", 1)
     final = printed((folder / "run.log").read_text(), "outp_op_ua") * 1e-6
     return {"powerup_us": settling_time(times, current, 0.0, final) * 1e6}
 
@@ -314,14 +430,15 @@ def main(argv=None):
     parser.add_argument("bench", choices=["mirror", "powerup"])
     parser.add_argument("--folder", help="run folder (default $SIGNOFF_DIR)")
     parser.add_argument("--corner", help="corner name (default $SIGNOFF_CORNER)")
-    parser.add_argument("--temp", type=float, help="temperature in C (default $SIGNOFF_TEMP)")
+    parser.add_argument("--temp", help="temperature in C (default $SIGNOFF_TEMP)")
     arguments = parser.parse_args(argv)
 
     try:
         folder = Path(arguments.folder or environment("SIGNOFF_DIR"))
         if arguments.bench == "mirror":
             corner = arguments.corner or environment("SIGNOFF_CORNER")
-            temp = arguments.temp if arguments.temp is not None else float(environment("SIGNOFF_TEMP"))
+            temp = temperature(arguments.temp if arguments.temp is not None
+                               else environment("SIGNOFF_TEMP"))
             result = mirror(folder, corner, temp)
         else:
             result = powerup(folder)
