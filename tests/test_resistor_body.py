@@ -3,15 +3,15 @@ import sys
 
 import pytest
 
-from cirmap.checks.resistor_body import BodyError, main, resistors, wrong_bodies
+from cirmap.checks.resistor_body import BodyError, drawn_count, main, resistors, wrong_bodies
 from conftest import ROOT
 
 CASES = ROOT / "tests/cases/resistor_body"
 CELL = "dac_well_supply"
 
 
-def check(name, body="VDD"):
-    return main([str(CASES / name), "--cell", CELL, "--body", body])
+def check(name, body="VDD", cell=CELL):
+    return main([str(CASES / name), "--cell", cell, "--body", body])
 
 
 # netlists that signoff extracted from the drawn cell, and from a copy without its n-well
@@ -47,12 +47,12 @@ def test_garbled_line_fails(capsys):
 
 def test_cut_file_fails(capsys):
     assert check("cut.spice") == 1
-    assert "no whole .subckt dac_well_supply" in capsys.readouterr().out
+    assert ".subckt dac_well_supply has no .ends, so the netlist is cut short" in capsys.readouterr().out
 
 
 def test_empty_netlist_fails(capsys):
     assert check("empty.spice") == 1
-    assert "no whole .subckt dac_well_supply" in capsys.readouterr().out
+    assert "the netlist has no .subckt dac_well_supply" in capsys.readouterr().out
 
 
 def test_cell_without_a_poly_resistor_fails(tmp_path):
@@ -71,7 +71,7 @@ def test_rhigh_without_a_body_fails(tmp_path):
 
 def test_other_cell_name_fails(capsys):
     assert main([str(CASES / "vdd.spice"), "--cell", "nosuch", "--body", "VDD"]) == 1
-    assert "no whole .subckt nosuch" in capsys.readouterr().out
+    assert "the netlist has no .subckt nosuch" in capsys.readouterr().out
 
 
 def test_module_exits_non_zero_on_a_bad_body():
@@ -89,3 +89,33 @@ def test_rppd_body_is_checked_as_well(tmp_path):
     assert main([str(netlist), "--cell", "dac_mirror", "--body", "VDD"]) == 1
     netlist.write_text(netlist.read_text().replace("VBP VSS rppd", "VBP VDD rppd"))
     assert main([str(netlist), "--cell", "dac_mirror", "--body", "VDD"]) == 0
+
+
+# the drawn mirror holds an rppd on VBP and an rhigh on VBC
+def mirror(name):
+    return check(name, cell="dac_mirror")
+
+
+def test_whole_mirror_passes(capsys):
+    assert mirror("mirror.spice") == 0
+    assert "PASS dac_mirror: 2 poly resistors with the body on VDD" in capsys.readouterr().out
+
+
+def test_model_name_in_capitals_is_checked(capsys):
+    assert mirror("capitals.spice") == 1
+    assert "X34 has its body on VSS, not VDD" in capsys.readouterr().out
+    assert [r.name for r in resistors(CASES / "capitals.spice", "dac_mirror")] == ["X34", "X66"]
+
+
+@pytest.mark.parametrize("name, count", [("one_fewer.spice", 1), ("one_more.spice", 3)])
+def test_one_resistor_fewer_or_more_than_the_circuit_fails(capsys, name, count):
+    assert mirror(name) == 1
+    assert (f"FAIL dac_mirror: the netlist holds {count} poly resistors, the circuit 2"
+            in capsys.readouterr().out)
+
+
+def test_count_comes_from_the_cell_registry():
+    assert drawn_count("dac_mirror") == 2
+    assert drawn_count("dac_well_supply") == 1
+    with pytest.raises(BodyError, match="no published cell 'nosuch'"):
+        drawn_count("nosuch")

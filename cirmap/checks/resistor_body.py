@@ -5,10 +5,11 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-MODELS = ("rhigh", "rppd", "rsil")
+from cirmap import cells, sim
+from cirmap.circuit import Circuit
+from cirmap.devices import Resistor as ResistorDevice
 
-# element letters that Magic's netlists hold, each with the fewest nets it takes
-ELEMENTS = {"X": 1, "M": 4, "R": 2, "C": 2, "D": 2, "Q": 3}
+MODELS = ("rhigh", "rppd", "rsil")
 
 
 class BodyError(Exception):
@@ -25,36 +26,6 @@ class Resistor:
         return self.nets[2]
 
 
-def _lines(text):
-    """Logical lines with their first line numbers, continuations joined."""
-    joined = []
-    for number, raw in enumerate(text.splitlines(), start=1):
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not joined:
-                raise BodyError(f"line {number}: a continuation with no line before it")
-            joined[-1] = (joined[-1][0], f"{joined[-1][1]} {line[1:].strip()}")
-        else:
-            joined.append((number, line))
-    return joined
-
-
-def _element(number, line):
-    """Name, nets and model of one element line."""
-    tokens = line.split()
-    letter = tokens[0][0].upper()
-    if letter not in ELEMENTS:
-        raise BodyError(f"line {number}: cannot read {line!r}")
-    plain = [t for t in tokens if "=" not in t]
-    if tokens[:len(plain)] != plain:
-        raise BodyError(f"line {number}: a parameter before the nets in {line!r}")
-    if len(plain) < ELEMENTS[letter] + 2:
-        raise BodyError(f"line {number}: too few nets in {line!r}")
-    return plain[0], tuple(plain[1:-1]), plain[-1]
-
-
 def resistors(path, cell):
     """Every poly resistor inside the subcircuit cell of the netlist at path."""
     path = Path(path)
@@ -64,33 +35,41 @@ def resistors(path, cell):
         text = path.read_text()
     except (OSError, UnicodeDecodeError) as error:
         raise BodyError(f"cannot read {path}: {error}") from None
+    try:
+        elements = sim.subcircuit(text, cell)
+    except sim.NetlistError as error:
+        raise BodyError(f"{path}: {error}") from None
 
-    found, inside, closed = [], False, False
-    for number, line in _lines(text):
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            if len(words) < 2:
-                raise BodyError(f"line {number}: a .subckt with no name")
-            inside = words[1] == cell
+    found = []
+    for element in elements:
+        if element.model.lower() not in MODELS:
             continue
-        if keyword == ".ends":
-            closed = closed or inside
-            inside = False
-            continue
-        if keyword.startswith("."):
-            continue
-        name, nets, model = _element(number, line)
-        if not inside or model not in MODELS:
-            continue
-        if len(nets) != 3:
-            raise BodyError(f"line {number}: {name} has {len(nets)} nets, not p, n and body")
-        found.append(Resistor(name, nets))
-    if not closed:
-        raise BodyError(f"{path} has no whole .subckt {cell}")
+        if len(element.nodes) != 3:
+            raise BodyError(f"line {element.line}: {element.name} has {len(element.nodes)} nets, "
+                            "not p, n and body")
+        found.append(Resistor(element.name, element.nodes))
     if not found:
         raise BodyError(f"{path} has no poly resistor in {cell}")
     return found
+
+
+def drawn_count(cell):
+    """Poly resistors in the cell's circuit, those of its own subcircuits included."""
+    try:
+        circuit = cells.named(cell).circuit
+    except cells.CellError as error:
+        raise BodyError(str(error)) from None
+
+    def count(circuit):
+        total = 0
+        for instance in circuit.instances:
+            if isinstance(instance.master, Circuit):
+                total += count(instance.master)
+            elif isinstance(instance.master, ResistorDevice) and instance.master.kind in MODELS:
+                total += 1
+        return total
+
+    return count(circuit)
 
 
 def wrong_bodies(found, body):
@@ -106,14 +85,20 @@ def main(argv=None):
 
     try:
         found = resistors(arguments.netlist, arguments.cell)
+        expected = drawn_count(arguments.cell)
     except BodyError as error:
         print(f"resistor_body FAIL {error}")
         return 1
-    wrong = wrong_bodies(found, arguments.body)
-    for resistor in wrong:
+    failed = False
+    if len(found) != expected:
+        print(f"resistor_body FAIL {arguments.cell}: the netlist holds {len(found)} poly resistors, "
+              f"the circuit {expected}")
+        failed = True
+    for resistor in wrong_bodies(found, arguments.body):
         print(f"resistor_body FAIL {arguments.cell}: {resistor.name} has its body on "
               f"{resistor.body}, not {arguments.body}")
-    if wrong:
+        failed = True
+    if failed:
         return 1
     print(f"resistor_body PASS {arguments.cell}: {len(found)} poly resistors with the body on "
           f"{arguments.body}")
