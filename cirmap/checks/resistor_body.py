@@ -5,9 +5,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from cirmap import cells, sim
-from cirmap.circuit import Circuit
-from cirmap.devices import Resistor as ResistorDevice
+from cirmap import sim
 
 MODELS = ("rhigh", "rppd", "rsil")
 
@@ -26,23 +24,29 @@ class Resistor:
         return self.nets[2]
 
 
-def resistors(path, cell):
-    """Every poly resistor inside the subcircuit cell of the netlist at path."""
+def read(path, cell):
+    """The elements of the subcircuit cell of the netlist at path, and the netlist's text."""
     path = Path(path)
     if not path.is_file():
         raise BodyError(f"no netlist at {path}")
     try:
         text = path.read_text()
+        return sim.subcircuit(text, cell), text
     except (OSError, UnicodeDecodeError) as error:
         raise BodyError(f"cannot read {path}: {error}") from None
-    try:
-        elements = sim.subcircuit(text, cell)
     except sim.NetlistError as error:
         raise BodyError(f"{path}: {error}") from None
 
+
+def is_poly(element):
+    return element.model.lower() in MODELS
+
+
+def resistors(path, cell):
+    """Every poly resistor inside the subcircuit cell of the netlist at path."""
     found = []
-    for element in elements:
-        if element.model.lower() not in MODELS:
+    for element in read(path, cell)[0]:
+        if not is_poly(element):
             continue
         if len(element.nodes) != 3:
             raise BodyError(f"line {element.line}: {element.name} has {len(element.nodes)} nets, "
@@ -53,23 +57,28 @@ def resistors(path, cell):
     return found
 
 
-def drawn_count(cell):
-    """Poly resistors in the cell's circuit, those of its own subcircuits included."""
-    try:
-        circuit = cells.named(cell).circuit
-    except cells.CellError as error:
-        raise BodyError(str(error)) from None
+def schematic_count(path, cell):
+    """Poly resistors in the cell's schematic netlist, those of its own subcircuits included."""
+    _, text = read(path, cell)
+    defined = {line.split()[1].lower() for _, line in sim.logical_lines(text)
+               if line.split()[0].lower() == ".subckt" and len(line.split()) > 1}
 
-    def count(circuit):
+    def count(name, outer):
+        if name in outer:
+            raise BodyError(f"{path}: {name} contains itself")
+        try:
+            elements = sim.subcircuit(text, name)
+        except sim.NetlistError as error:
+            raise BodyError(f"{path}: {error}") from None
         total = 0
-        for instance in circuit.instances:
-            if isinstance(instance.master, Circuit):
-                total += count(instance.master)
-            elif isinstance(instance.master, ResistorDevice) and instance.master.kind in MODELS:
+        for element in elements:
+            if element.name[0] in "Xx" and element.model.lower() in defined:
+                total += count(element.model.lower(), outer | {name})
+            elif is_poly(element):
                 total += 1
         return total
 
-    return count(circuit)
+    return count(cell.lower(), set())
 
 
 def wrong_bodies(found, body):
@@ -81,18 +90,21 @@ def main(argv=None):
     parser.add_argument("netlist")
     parser.add_argument("--cell", required=True)
     parser.add_argument("--body", required=True, help="net that every resistor body must be on")
+    parser.add_argument("--schematic", help="the cell's schematic netlist, which the build writes "
+                        "from its circuit (default: build/netlist/CELL.spice)")
     arguments = parser.parse_args(argv)
+    schematic = arguments.schematic or Path("build/netlist") / f"{arguments.cell}.spice"
 
     try:
         found = resistors(arguments.netlist, arguments.cell)
-        expected = drawn_count(arguments.cell)
+        expected = schematic_count(schematic, arguments.cell)
     except BodyError as error:
         print(f"resistor_body FAIL {error}")
         return 1
     failed = False
     if len(found) != expected:
         print(f"resistor_body FAIL {arguments.cell}: the netlist holds {len(found)} poly resistors, "
-              f"the circuit {expected}")
+              f"the schematic {expected}")
         failed = True
     for resistor in wrong_bodies(found, arguments.body):
         print(f"resistor_body FAIL {arguments.cell}: {resistor.name} has its body on "
