@@ -1,4 +1,4 @@
-"""ngspice runs of our own: schematic studies and the tests' hand-calculation decks."""
+"""ngspice runs of our own, and the netlist reader that the post scripts and checks share."""
 
 import math
 import os
