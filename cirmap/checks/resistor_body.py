@@ -5,10 +5,9 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-MODELS = ("rhigh", "rppd", "rsil")
+from cirmap import sim
 
-# element letters that Magic's netlists hold, each with the fewest nets it takes
-ELEMENTS = {"X": 1, "M": 4, "R": 2, "C": 2, "D": 2, "Q": 3}
+MODELS = ("rhigh", "rppd", "rsil")
 
 
 class BodyError(Exception):
@@ -25,72 +24,61 @@ class Resistor:
         return self.nets[2]
 
 
-def _lines(text):
-    """Logical lines with their first line numbers, continuations joined."""
-    joined = []
-    for number, raw in enumerate(text.splitlines(), start=1):
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not joined:
-                raise BodyError(f"line {number}: a continuation with no line before it")
-            joined[-1] = (joined[-1][0], f"{joined[-1][1]} {line[1:].strip()}")
-        else:
-            joined.append((number, line))
-    return joined
-
-
-def _element(number, line):
-    """Name, nets and model of one element line."""
-    tokens = line.split()
-    letter = tokens[0][0].upper()
-    if letter not in ELEMENTS:
-        raise BodyError(f"line {number}: cannot read {line!r}")
-    plain = [t for t in tokens if "=" not in t]
-    if tokens[:len(plain)] != plain:
-        raise BodyError(f"line {number}: a parameter before the nets in {line!r}")
-    if len(plain) < ELEMENTS[letter] + 2:
-        raise BodyError(f"line {number}: too few nets in {line!r}")
-    return plain[0], tuple(plain[1:-1]), plain[-1]
-
-
-def resistors(path, cell):
-    """Every poly resistor inside the subcircuit cell of the netlist at path."""
+def read(path, cell):
+    """The elements of the subcircuit cell of the netlist at path, and the netlist's text."""
     path = Path(path)
     if not path.is_file():
         raise BodyError(f"no netlist at {path}")
     try:
         text = path.read_text()
+        return sim.subcircuit(text, cell), text
     except (OSError, UnicodeDecodeError) as error:
         raise BodyError(f"cannot read {path}: {error}") from None
+    except sim.NetlistError as error:
+        raise BodyError(f"{path}: {error}") from None
 
-    found, inside, closed = [], False, False
-    for number, line in _lines(text):
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            if len(words) < 2:
-                raise BodyError(f"line {number}: a .subckt with no name")
-            inside = words[1] == cell
+
+def is_poly(element):
+    return element.model.lower() in MODELS
+
+
+def resistors(path, cell):
+    """Every poly resistor inside the subcircuit cell of the netlist at path."""
+    found = []
+    for element in read(path, cell)[0]:
+        if not is_poly(element):
             continue
-        if keyword == ".ends":
-            closed = closed or inside
-            inside = False
-            continue
-        if keyword.startswith("."):
-            continue
-        name, nets, model = _element(number, line)
-        if not inside or model not in MODELS:
-            continue
-        if len(nets) != 3:
-            raise BodyError(f"line {number}: {name} has {len(nets)} nets, not p, n and body")
-        found.append(Resistor(name, nets))
-    if not closed:
-        raise BodyError(f"{path} has no whole .subckt {cell}")
+        if len(element.nodes) != 3:
+            raise BodyError(f"line {element.line}: {element.name} has {len(element.nodes)} nets, "
+                            "not p, n and body")
+        found.append(Resistor(element.name, element.nodes))
     if not found:
         raise BodyError(f"{path} has no poly resistor in {cell}")
     return found
+
+
+def schematic_count(path, cell):
+    """Poly resistors in the cell's schematic netlist, those of its own subcircuits included."""
+    _, text = read(path, cell)
+    defined = {line.split()[1].lower() for _, line in sim.logical_lines(text)
+               if line.split()[0].lower() == ".subckt" and len(line.split()) > 1}
+
+    def count(name, outer):
+        if name in outer:
+            raise BodyError(f"{path}: {name} contains itself")
+        try:
+            elements = sim.subcircuit(text, name)
+        except sim.NetlistError as error:
+            raise BodyError(f"{path}: {error}") from None
+        total = 0
+        for element in elements:
+            if element.name[0] in "Xx" and element.model.lower() in defined:
+                total += count(element.model.lower(), outer | {name})
+            elif is_poly(element):
+                total += 1
+        return total
+
+    return count(cell.lower(), set())
 
 
 def wrong_bodies(found, body):
@@ -102,18 +90,27 @@ def main(argv=None):
     parser.add_argument("netlist")
     parser.add_argument("--cell", required=True)
     parser.add_argument("--body", required=True, help="net that every resistor body must be on")
+    parser.add_argument("--schematic", help="the cell's schematic netlist, which the build writes "
+                        "from its circuit (default: build/netlist/CELL.spice)")
     arguments = parser.parse_args(argv)
+    schematic = arguments.schematic or Path("build/netlist") / f"{arguments.cell}.spice"
 
     try:
         found = resistors(arguments.netlist, arguments.cell)
+        expected = schematic_count(schematic, arguments.cell)
     except BodyError as error:
         print(f"resistor_body FAIL {error}")
         return 1
-    wrong = wrong_bodies(found, arguments.body)
-    for resistor in wrong:
+    failed = False
+    if len(found) != expected:
+        print(f"resistor_body FAIL {arguments.cell}: the netlist holds {len(found)} poly resistors, "
+              f"the schematic {expected}")
+        failed = True
+    for resistor in wrong_bodies(found, arguments.body):
         print(f"resistor_body FAIL {arguments.cell}: {resistor.name} has its body on "
               f"{resistor.body}, not {arguments.body}")
-    if wrong:
+        failed = True
+    if failed:
         return 1
     print(f"resistor_body PASS {arguments.cell}: {len(found)} poly resistors with the body on "
           f"{arguments.body}")
