@@ -263,7 +263,8 @@ description must now carry and the pending key that holds it.
        tolerates. A series resistance is placed between the reference
        diodes and the array bias gates, and the array side is decoupled to
        VDD. The ripple study is run with that capacitance on IREF.
-     - ``unbuilt:dac:mirror``, and the project's own row
+     - ``mirror_ripple`` and ``mirror_ripple_fast`` on the drawn mirror
+       with 100 fF on IREF, and the project's own row
        ``miss:dac:iref_capacitance`` for the strict expected failure in
        ``tests/test_studies.py``.
    * - b
@@ -346,8 +347,8 @@ fix of each finding.
        run named under Timing in the README gives every drain ad 0.204p
        and pd 1.88u. LVS of ``dac_array`` and ``lsb_array_c2r2`` in
        ``signoff/dac.toml``, and ``tests/test_array.py`` for the tile's
-       pitch and pads. The centroid check on the drawn array is still
-       held by ``unbuilt:centroid:check``.
+       pitch and pads. The centroid check runs on the drawn array in
+       ``make check`` (``tests/test_centroid.py`` for its cases).
    * - 14
      - medium
      - A well tie with its buried-layer margin in every tile costs 15 % of
@@ -464,7 +465,8 @@ row gives the case that the study found, the change, and what now holds it.
      - ``python3 benches/dac/studies/core_topology.py ripple`` reads
        0.146, 0.124 and 0.167 % at tt, ss and ff with the bodies on VSS,
        against 0.045, 0.044 and 0.047 % on VDD.
-       The drawn well is held by ``unbuilt:dac:mirror``.
+       In the drawn mirror both bodies lie in the n-well on VDD, which
+       ``make check-bodies`` holds on signoff's extracted netlist.
    * - s3
      - medium
      - The plan's benches set rshunt to 1e12 Ohm. That puts 1 pS on OUTP
@@ -1119,3 +1121,147 @@ named in the row.
        bank. No row holds the figure.
      - ``s_vss_ff``, printed by ``banks_capacitance``; the drawn core's
        ``core_ripple``.
+
+Review of the mirror, the supply and the banks
+==============================================
+
+Reviewers with no part in the work put the five extracted parts into the
+core bench, drove the outputs with VDD at 0 V, fed the project 158 bad
+inputs, drew a random fault draw and read the code against the house
+style. Every core row still held on the extracted parts. The findings are
+numbered as in *Design review of the architecture*. The clamp's figures
+are from ``signoff sim signoff/dac.toml well_load`` and ``powerup`` on the
+tree of this change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 27 27 32
+
+   * - finding
+     - severity
+     - failing case
+     - change
+     - covered by
+   * - 27
+     - critical
+     - The plan's ``op`` bench took its 36 codes by ``alter`` in one
+       control loop, but ngspice starts every operating point afresh. On a
+       stand-in of 1,414 devices one operating point took 4.0 s at tt and
+       7.0 s at ss on KLU, so 123 runs would take 8.3 CPU-hours.
+     - Mismatch runs take two operating points (codes 0 and 255) and read
+       the unit currents from the 34 cascodes. The nominal runs keep all
+       36 codes and hold the two methods within 0.01 LSB. KLU in the deck,
+       and exactly one stable state for every latch and shifter at CLK
+       low.
+     - Not built yet: the ``op`` bench, timed on two cores on the first
+       extracted DAC, is held by ``dac:spec:linearity_yield`` and
+       ``unbuilt:dac:top``.
+   * - 28
+     - minor
+     - Binary units taken as I(1), I(2) and I(4) count I(0) three extra
+       times at code 8k + 7, and 0, 1, 2, 4, 8k and 255 are 36 codes.
+     - Binary unit b is I(b) - I(0).
+     - Not built yet: a test of the ``op`` post script with a nonzero
+       I(0), held by ``dac:spec:dnl`` and ``dac:spec:inl``.
+   * - 29
+     - minor
+     - The specification times ``carry_settling`` with CLK low, but the
+       plan's budget began at the falling clock edge and left out the
+       decoder, the latch and any hazard at the 127-to-128 carry.
+     - The ``settle`` bench measures from the change of D with CLK low.
+     - Not built yet: held by ``unbuilt:dac:top``.
+   * - 30
+     - minor
+     - The parts drawn alone already cover 24,971 um², and MIM decoupling
+       does not win the 25,000 um² stretch row.
+     - The area row is printed with a hand estimate by part.
+     - Not built yet: held by ``unbuilt:dac:top``.
+   * - 31
+     - medium
+     - The switch well's only tie was 2.5 MOhm. At ss 0.4 uA drawn from
+       VDDQ pulled it to 2.01 V, and on the core's schematic 1 uA took it
+       to 1.27 V (0.86 V at -40 C), under OUTP, where the OUTP current
+       fell by 245 nA (332 nA).
+     - A diode-connected pmosHV of 10 um by 0.5 um from VDD to VDDQ in
+       the resistor's n-well, above the well tie, with its drain joined
+       to the VDDQ column on Metal2 across the resistor. The cell keeps
+       its size. Unloaded the clamp carries nothing, and it adds 13.1 fF
+       from VDD to VDDQ at tt (the kit's model at zero bias), which lifts
+       the well's ripple at 1 MHz from 1.41 % to 1.44 % of VDD's.
+     - ``well_clamp_vddq`` and ``well_clamp_outp`` on the extracted parts
+       (the ``well_load`` bench): 2.269 V at ss, -40 C and 2.481 V at ss,
+       125 C, against 2.15 V, and an OUTP change of at most 0.028 nA
+       against 39 nA. ``tests/test_well.py`` holds the clamp's size, its
+       well and oxide, and the EXTBlock and pSD spaces. ``core_ripple``,
+       ``core_vddq`` and the power-up rows read as before to the digits
+       that the README gives (0.045 % ripple at tt, 2.9996 V at ss).
+   * - 32
+     - medium
+     - With VDD at 0 V and the outputs at 1.65 V, the current does not
+       enter the switch well as finding 22 said: SN sits at VDD, now 0 V,
+       so all 68 switches conduct, and most of it leaves through the
+       cascodes' drain junctions into the cascode bank's VDD well. A
+       floating VDD is back-powered to about 1.5 V.
+     - The datasheet gives the path, and VDD must be held low and able to
+       sink 1.6 mA, or the outputs left undriven, until VDD is up. The
+       clamp opens one more path, from the switch well through its drain
+       junction into VDD, and the ``powerup`` bench now reads 1.34,
+       1.555, 1.567 and 1.23 mA at tt, ss, ff and ss with -40 C (1.25,
+       0.91, 1.56 and 1.22 mA before).
+     - ``unpowered_outputs_ma`` of the ``powerup`` bench;
+       ``unbuilt:views:dac_datasheet``. The power-up time on the extracted
+       core is held by ``dac:spec:powerup_outp``.
+   * - 33
+     - low
+     - On the extracted parts the ripple read 0.054 to 0.059 % with
+       nothing on IREF and 0.069 % at ff with 100 fF, against the README's
+       schematic 0.044 to 0.047 %. With 300 fF it read 0.0976 %.
+     - The core's figures are quoted from the extraction once the core is
+       drawn, and the DAC states 100 fF on IREF.
+     - ``dac:spec:core_ripple`` on the drawn core; the README's port
+       table of the core.
+   * - 34
+     - medium
+     - Four bad inputs gave a figure that met its bound: a cascode bank
+       netlist cut 13 lines short (VBC to VSS 0 fF), a mirror step record
+       cut at 175.6 of 420 us, ``diode_gm_us = inf`` (a time-constant
+       ratio of 0.91), and a resistor model in capitals or one resistor
+       fewer in the body check. Of 158 bad inputs 23 gave a raw Python
+       error or a misleading message and 19 were accepted.
+     - One netlist reader in ``cirmap/sim.py`` reads a subcircuit to its
+       ``.ends``. The settling script checks the record against the
+       deck's ``.tran`` stop time and refuses non-finite or non-positive
+       figures and temperatures. The body check compares models without
+       regard to case and counts the schematic's poly resistors. Lengths
+       and counts are checked for type first, an empty channel is
+       refused, and ``python3 -m cirmap.cells`` refuses an extra
+       argument.
+     - ``tests/test_netlist_reader.py``, ``tests/test_banks.py``,
+       ``tests/test_array_capacitance.py``,
+       ``tests/test_mirror_bench.py``, ``tests/test_powerup_bench.py``,
+       ``tests/test_resistor_body.py`` and
+       ``tests/test_bad_arguments.py``.
+   * - 35
+     - low
+     - About one comment in nine was a bare label, the long drawers
+       carried their steps as comments, and the mirror's description still
+       said rhigh on VBP.
+     - Every drawer is a short function of named steps with a frozen
+       record, unusual offsets are named, shared tile helpers live in
+       ``tile.py``, and modules import names. Every GDS and netlist was
+       the same before and after, byte for byte, except the well supply's
+       clamp, which came in a change of its own.
+     - ``tests/test_core.py`` for the mirror's description and
+       ``tests/test_cells.py`` for the published reference unit.
+   * - c1
+     - medium
+     - Found while benching the clamp: with the switch bank's 106 nodes on
+       one instance, ngspice left the last seven (SN27 to SN33) at 0 V
+       when they were named VDD, like the corner parameter vdd, so units
+       27 to 33 split their current onto OUTN and the full scale read
+       18.37 uA. The same instance with another node name, or without the
+       parameter, was wired as written.
+     - The ``well_load`` deck drives the SN gates from a node of another
+       name through a 0 V source.
+     - ``tests/test_bench_decks.py`` refuses a bench instance of over 99
+       nodes that names a node like a corner parameter.
