@@ -1,6 +1,8 @@
 import pytest
 
-from conftest import ROOT, klayout_facts
+from conftest import ROOT, klayout_facts, patched_copy
+
+DECOUPLING = {"VBP": 12, "VBC": 5, "IREF": 5}
 
 
 @pytest.fixture(scope="module")
@@ -38,3 +40,24 @@ def test_bias_pins_leave_between_vdd_wires(facts):
 def test_every_port_is_labelled(facts):
     texts = {text for text, _, _ in facts["metal1_labels"] + facts["metal2_labels"]}
     assert texts == {"VDD", "VSS", "IREF", "VBP", "VBC"}
+
+
+def test_decoupling_gates_in_the_circuit_and_the_drawing(facts):
+    assert facts["circuit_capacitors"] == DECOUPLING
+    assert facts["drawn_capacitors"] == DECOUPLING
+
+
+# each planted patch leaves one gate out of one group, or out of every group
+@pytest.mark.parametrize("patch, circuit, drawn", [
+    ("mirror_vbp_capacitor_missing.patch", {"VBP": 11}, {"VBP": 11}),
+    ("mirror_vbc_capacitor_undrawn.patch", {}, {"VBC": 4}),
+    ("mirror_iref_capacitor_unlisted.patch", {"IREF": 4}, {}),
+    ("capacitor_grid_one_short.patch", {}, {"VBP": 11, "VBC": 4, "IREF": 4}),
+])
+def test_a_missing_decoupling_gate_is_seen(tmp_path, patch, circuit, drawn):
+    copy = patched_copy(patch, tmp_path / "copy")
+    found = klayout_facts("draw_mirror.py", copy, tmp_path)
+    assert found["circuit_capacitors"] == dict(DECOUPLING, **circuit)
+    assert found["drawn_capacitors"] == dict(DECOUPLING, **drawn)
+    with pytest.raises(AssertionError):
+        test_decoupling_gates_in_the_circuit_and_the_drawing(found)
