@@ -1,6 +1,7 @@
 import importlib.util
 import re
 import tomllib
+from collections import Counter
 
 import pytest
 
@@ -8,6 +9,7 @@ from cirmap import sim
 from cirmap.blocks.dac import banks
 from cirmap.blocks.dac.segmentation import UNITS
 from conftest import DAC_CORNERS, ROOT
+from planted import patched_deck
 
 CASES = ROOT / "tests/cases"
 
@@ -142,6 +144,71 @@ def test_bench_reads_a_known_capacitance(tmp_path):
     figures = sim.run(deck, tmp_path, files)
     assert figures["outp_c_ff"] == pytest.approx(47.0, rel=1e-3)
     assert figures["d0_v"] == pytest.approx(1.65, abs=1e-3)
+
+
+# the deck's connections at code 255
+BENCH = "benches/dac/banks.sp"
+SUPPLIES = {"VDDQ": "VDDQ", "VSS": "0", "OUTP": "OUTP", "OUTN": "OUTN"}
+
+
+def dut_nets(deck):
+    """The bench's net on each port of the switch bank, in the order of the cell's circuit."""
+    circuit = banks.switch_bank().circuit
+    lines = [line.split() for line in deck.replace("\n+", " ").splitlines()
+             if line.split()[:1] == ["Xdut"]]
+    if len(lines) != 1:
+        raise ValueError(f"the deck has {len(lines)} Xdut lines, not one")
+    nodes, master = lines[0][1:-1], lines[0][-1]
+    if master != circuit.name:
+        raise ValueError(f"Xdut is a {master}, not a {circuit.name}")
+    if len(nodes) != len(circuit.ports):
+        raise ValueError(f"Xdut has {len(nodes)} nodes for the {len(circuit.ports)} ports")
+    return dict(zip(circuit.ports, nodes))
+
+
+def code_255_faults(nets):
+    """Every port whose net does not put all units on OUTP, and every drain net that is shared."""
+    wanted = dict(SUPPLIES)
+    for unit in range(UNITS):
+        wanted[f"SP{unit}"], wanted[f"SN{unit}"] = "0", "VDDQ"
+    faults = [f"{port} on {nets[port]}" for port, net in wanted.items() if nets[port] != net]
+    uses = Counter(nets.values())
+    faults += [f"D{unit} shares net {nets[f'D{unit}']}" for unit in range(UNITS)
+               if uses[nets[f"D{unit}"]] > 1]
+    return faults
+
+
+def test_ports_follow_the_signoff_configuration():
+    config = tomllib.loads((ROOT / "signoff/dac.toml").read_text())
+    listed = next(c["ports"] for c in config["cell"] if c["name"] == "dac_switch_bank")
+    assert listed.split() == banks.switch_bank().circuit.ports
+
+
+def test_bench_puts_every_unit_on_outp():
+    nets = dut_nets((ROOT / BENCH).read_text())
+    assert code_255_faults(nets) == []
+    assert len({nets[f"D{unit}"] for unit in range(UNITS)}) == UNITS
+
+
+@pytest.mark.parametrize("patch, faults", [
+    ("banks_sp0_on_vddq.patch", ["SP0 on VDDQ"]),
+    ("banks_sn5_on_vss.patch", ["SN5 on 0"]),
+    ("banks_shared_drain.patch", ["D27 shares net D27", "D28 shares net D27"]),
+])
+def test_a_wrong_connection_of_the_bench_is_seen(tmp_path, patch, faults):
+    assert code_255_faults(dut_nets(patched_deck(patch, BENCH, tmp_path))) == faults
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda t: t.replace("Xdut VDDQ", "Xbank VDDQ"), "0 Xdut lines"),
+    (lambda t: t.replace("+ D27 D28 D29 D30 D31 D32 D33\n", ""), "99 nodes for the 106 ports"),
+    (lambda t: t.replace("+ dac_switch_bank", "+ dac_cascode_bank"), "not a dac_switch_bank"),
+])
+def test_a_garbled_bench_fails(edit, message):
+    deck = (ROOT / BENCH).read_text()
+    assert edit(deck) != deck
+    with pytest.raises(ValueError, match=message):
+        dut_nets(edit(deck))
 
 
 # the layout
