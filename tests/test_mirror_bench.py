@@ -1,11 +1,15 @@
+import cmath
 import importlib.util
 import math
+import random
 
 import pytest
 
 from cirmap import cells, sim
 from cirmap.blocks.dac import array, mirror  # noqa: F401
+from cirmap.blocks.dac.segmentation import UNITS
 from conftest import DAC_CORNERS, ROOT
+from planted import patched_deck
 
 CASES = ROOT / "tests/cases/settling"
 
@@ -217,21 +221,154 @@ def test_an_unknown_corner_fails(settling):
 
 
 # the bench on the schematic array, hand time constant against the fit
-def mirror_deck():
-    deck = (ROOT / "benches/dac/mirror.sp").read_text()
+def mirror_deck(text=None):
+    deck = text or (ROOT / "benches/dac/mirror.sp").read_text()
     return deck.replace(".option rshunt", ".include corner.inc\n.include cells.spice\n.option rshunt", 1)
 
 
+def without_step(deck):
+    """The deck's operating point and AC runs alone."""
+    head, marker, _ = deck.partition("* IREF step")
+    assert marker, "the deck has no IREF step"
+    return head + ".endc\n.end\n"
+
+
+def schematic_cells():
+    return cells.named("dac_mirror").circuit.spice() + cells.named("dac_array").circuit.spice()
+
+
+def run_cells(deck, folder, netlist, corner="ss"):
+    files = {"corner.inc": sim.corner_header(DAC_CORNERS[corner]), "cells.spice": netlist}
+    return sim.run(deck, folder, files)
+
+
 def test_hand_time_constant_meets_the_fit_at_ss_cold(settling, tmp_path):
-    netlist = cells.named("dac_mirror").circuit.spice() + cells.named("dac_array").circuit.spice()
     header = sim.corner_header(dict(DAC_CORNERS["ss"], temp=-40))
-    sim.run(mirror_deck(), tmp_path, {"corner.inc": header, "cells.spice": netlist})
+    sim.run(mirror_deck(), tmp_path, {"corner.inc": header, "cells.spice": schematic_cells()})
     (tmp_path / "run.log").write_text((tmp_path / "run.out").read_text())
     result = settling.mirror(tmp_path, "ss", -40)
     assert result["lsb_gates"] == 256 and result["decoupling_gates"] == 12
     assert result["tau_hand_us"] == pytest.approx(result["tau_sim_us"], rel=0.03)
     # 5.54 time constants from a 10 uA step to 39 nA
     assert result["settle_us"] == pytest.approx(5.54 * result["tau_sim_us"], rel=0.05)
+
+
+# repeatable figures
+FIGURES = {"full_scale_ua", "full_scale_ratio", "vbp_v", "vbc_v", "lsb_gate_ff", "decoupling_ff",
+           "diode_gm_us", "array_ripple_pct", "ideal_bias_ripple_pct", "bias_ripple_pct"}
+
+
+def reordered(netlist, seed):
+    """The same cells with the lines of each subcircuit shuffled, as another extraction orders them."""
+    rng = random.Random(seed)
+    lines, body = [], None
+    for line in netlist.replace("\n+", " ").splitlines():
+        word = line.split()[0].lower() if line.split() else ""
+        if word == ".ends":
+            rng.shuffle(body)
+            lines += body
+            body = None
+        if body is None:
+            lines.append(line)
+        else:
+            body.append(line)
+        if word == ".subckt":
+            body = []
+    if body is not None:
+        raise ValueError("a subcircuit has no .ends")
+    return "\n".join(lines) + "\n"
+
+
+def test_two_runs_print_the_same_figures(tmp_path):
+    deck, netlist = without_step(mirror_deck()), schematic_cells()
+    first = run_cells(deck, tmp_path / "first", netlist)
+    assert set(first) == FIGURES
+    assert run_cells(deck, tmp_path / "second", netlist) == first
+
+
+# KLU read the full scale 1.5e-5 apart on two extractions of one array that differed in their
+# node order alone. Sparse holds these figures within about 1e-8 of each other.
+@pytest.mark.parametrize("seed", [7, 8])
+def test_figures_do_not_follow_the_node_order(tmp_path, seed):
+    deck, netlist = without_step(mirror_deck()), schematic_cells()
+    given = run_cells(deck, tmp_path / "given", netlist)
+    other = run_cells(deck, tmp_path / "reordered", reordered(netlist, seed))
+    assert set(other) == FIGURES
+    for name, value in given.items():
+        assert other[name] == pytest.approx(value, rel=1e-7, abs=1e-12), name
+
+
+def test_reordering_keeps_every_line():
+    netlist = schematic_cells()
+    shuffled = reordered(netlist, 7)
+    assert shuffled != netlist.replace("\n+", " ")
+    assert sorted(shuffled.splitlines()) == sorted(netlist.replace("\n+", " ").splitlines())
+    with pytest.raises(ValueError, match="no .ends"):
+        reordered(".subckt cut A B\nR1 A B 1k\n", 7)
+
+
+# the three ripple figures on stand-in cells of known transconductance
+OMEGA = 2 * math.pi * 1e6
+FEED, BIAS, BIAS_C = 400e3, 1e6, 10e-12
+IREF_C, VBP_C = 100e-15, 5e-15
+UNIT_GM = [10e-9 * (unit + 1) for unit in range(UNITS)]
+UNIT_C = [2e-18 * (unit + 1) for unit in range(UNITS)]
+
+
+def stand_in_cells():
+    nets = " ".join(f"S{unit}" for unit in range(UNITS))
+    units = "".join(f"G{unit} VDD S{unit} VDD VBP {gm:.6g}\nC{unit} S{unit} VSS {c:.6g}\n"
+                    for unit, (gm, c) in enumerate(zip(UNIT_GM, UNIT_C)))
+    return (f".subckt dac_mirror VDD VSS IREF VBP VBC\nRfeed VDD IREF {FEED:g}\n"
+            f"Rbias IREF VBP {BIAS:g}\nCbias VBP VDD {BIAS_C:g}\nRcascode IREF VBC {BIAS:g}\n"
+            f".ends dac_mirror\n.subckt dac_array VDD VSS VBP {nets}\n{units}.ends dac_array\n")
+
+
+def hand_ripple(iref):
+    """The deck's three ripple figures by hand, 1 V of AC on VDD taken as 100 mV."""
+    full_scale = sum(UNIT_GM) * iref * FEED
+
+    def array_current(ideal):
+        # nodal equations of IREF and VBP, with the deck's own capacitors and its AC follower
+        a, b = 1 / FEED + 1 / BIAS + 1j * OMEGA * IREF_C, -1 / BIAS
+        c, d = -1 / BIAS, 1 / BIAS + 1j * OMEGA * (BIAS_C + VBP_C + ideal)
+        e, f = 1 / FEED, 1j * OMEGA * (BIAS_C + ideal)
+        vbp = (a * f - c * e) / (a * d - b * c)
+        return sum(UNIT_GM) * (1 - vbp) - 1j * OMEGA * sum(UNIT_C)
+
+    through_bias, ideal = array_current(1e-21), array_current(1.0)
+    share = 0.1 / full_scale * 100
+    return {"array_ripple_pct": abs(through_bias) * share,
+            "ideal_bias_ripple_pct": abs(ideal) * share,
+            "bias_ripple_pct": abs(through_bias - ideal) * share}, full_scale
+
+
+def stand_in_figures(deck, folder):
+    return run_cells(without_step(mirror_deck(deck)), folder, stand_in_cells(), corner="tt")
+
+
+def test_ripple_figures_of_the_stand_in_cells(tmp_path):
+    hand, full_scale = hand_ripple(DAC_CORNERS["tt"]["params"]["iref"])
+    figures = stand_in_figures(None, tmp_path)
+    assert figures["full_scale_ua"] == pytest.approx(full_scale * 1e6, rel=1e-3)
+    for name, value in hand.items():
+        assert figures[name] == pytest.approx(value, rel=1e-3), name
+
+
+def test_ideal_bias_leaves_the_s_nets_capacitance_alone():
+    # 1.19 fF at 1 MHz under 100 mV against 5.95 uA
+    hand, full_scale = hand_ripple(2.5e-6)
+    assert full_scale == pytest.approx(5.95e-6)
+    assert hand["ideal_bias_ripple_pct"] == pytest.approx(OMEGA * 1.19e-15 * 0.1 / 5.95e-6 * 100)
+
+
+def test_a_doubled_ideal_bias_figure_is_seen(tmp_path):
+    deck = patched_deck("mirror_ideal_ripple_doubled.patch", "benches/dac/mirror.sp", tmp_path)
+    hand, _ = hand_ripple(DAC_CORNERS["tt"]["params"]["iref"])
+    figures = stand_in_figures(deck, tmp_path / "run")
+    assert figures["ideal_bias_ripple_pct"] == pytest.approx(2 * hand["ideal_bias_ripple_pct"],
+                                                             rel=1e-3)
+    assert figures["bias_ripple_pct"] == pytest.approx(hand["bias_ripple_pct"], rel=1e-3)
 
 
 def test_post_script_without_a_folder_fails(settling, monkeypatch, capsys):

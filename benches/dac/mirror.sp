@@ -1,5 +1,5 @@
 * dac_mirror: the extracted array biased by the mirror, S nets held a fixed voltage below VDD
-.option rshunt=1e15 klu
+.option rshunt=1e15
 .param vsd = 0.7
 .param tstep = 20u
 
@@ -60,6 +60,8 @@ Vdrain DRAIN VDD {-vsd}
 Xdecoupling VDD DIODE VDD VDD sg13_hv_pmos w=10u l=10u ng=1
 
 .control
+* The operating point and the AC runs stay on Sparse. On KLU the extracted array's node order,
+* which changes from one extraction to the next, moved the full scale in its fifth digit.
 set numdgt=8
 op
 let itotal = i(vs0) + i(vs1) + i(vs2) + i(vs3) + i(vs4) + i(vs5) + i(vs6) + i(vs7) + i(vs8) + i(vs9) + i(vs10) + i(vs11) + i(vs12) + i(vs13) + i(vs14) + i(vs15) + i(vs16) + i(vs17) + i(vs18) + i(vs19) + i(vs20) + i(vs21) + i(vs22) + i(vs23) + i(vs24) + i(vs25) + i(vs26) + i(vs27) + i(vs28) + i(vs29) + i(vs30) + i(vs31) + i(vs32) + i(vs33)
@@ -85,7 +87,8 @@ let ideal_bias_ripple_pct = mag(ac2.iac) * 0.1 / op1.full_scale * 100
 let bias_ripple_pct = mag(ac1.iac - ac2.iac) * 0.1 / op1.full_scale * 100
 print array_ripple_pct ideal_bias_ripple_pct bias_ripple_pct
 
-* IREF step
+* IREF step, back on KLU, which runs it about four times faster than Sparse
+option klu
 tran 0.1u 420u 0 1u
 let itotal = i(vs0) + i(vs1) + i(vs2) + i(vs3) + i(vs4) + i(vs5) + i(vs6) + i(vs7) + i(vs8) + i(vs9) + i(vs10) + i(vs11) + i(vs12) + i(vs13) + i(vs14) + i(vs15) + i(vs16) + i(vs17) + i(vs18) + i(vs19) + i(vs20) + i(vs21) + i(vs22) + i(vs23) + i(vs24) + i(vs25) + i(vs26) + i(vs27) + i(vs28) + i(vs29) + i(vs30) + i(vs31) + i(vs32) + i(vs33)
 wrdata mirror_step.txt itotal v(vbp) i(viref)
