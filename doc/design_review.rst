@@ -14,8 +14,8 @@ a 4 um by 0.5 um cascode. All three are signed off for DRC, LVS and
 extraction in ``signoff/dac.toml``. ``dac_core`` holds the 34 units, their
 switch pairs in a quiet well fed by ``dac_well_supply``, and the
 stacked-diode mirror ``dac_mirror``, whose bias reaches the array through
-about 1.1 MOhm and is decoupled to VDD. The mirror and the well supply are
-drawn and signed off alone. The ``unit``, ``unit8``, ``mirror``,
+about 1.1 MOhm and is decoupled to VDD. The mirror, the well supply with
+its clamp and both banks are drawn and signed off alone. The ``unit``, ``unit8``, ``mirror``,
 ``core`` and ``powerup`` benches run at tt, ss and ff, the first three on
 the extracted cells and the last two on the core's schematic. The study *DAC core:
 topology, bias and headroom* holds the figures that the rows below cite.
@@ -1265,3 +1265,50 @@ tree of this change.
        name through a 0 V source.
      - ``tests/test_bench_decks.py`` refuses a bench instance of over 99
        nodes that names a node like a corner parameter.
+
+The same review scored a random draw of 12 faults in the product code
+changed since the array landed (seed 20261224): 8 of the 11 that changed an
+output were caught by the tests and a ninth only by signoff's DRC. Each
+survivor now has a test that applies the fault, kept as a patch in
+``tests/cases``, to a copy and must see it. The same review saw two runs of
+one mirror operating point differ in the fifth digit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - fault
+     - test that now sees it
+   * - ``banks.sp`` with SP0 on VDDQ instead of 0, so unit 0 is off OUTP at
+       code 255 (56.27 against 57.13 fF, inside 60 fF, because 0 and VDDQ
+       are both AC ground)
+     - ``tests/test_banks.py`` maps the bench's ``Xdut`` nodes onto the
+       switch bank's ports from its circuit and requires every SP on 0,
+       every SN on VDDQ and each D on a net of its own
+       (``banks_sp0_on_vddq.patch``, ``banks_sn5_on_vss.patch``,
+       ``banks_shared_drain.patch``).
+   * - ``mirror.sp`` with ``ideal_bias_ripple_pct`` doubled, a figure that
+       nothing read
+     - ``tests/test_mirror_bench.py`` runs the deck's ripple part on
+       stand-in cells of known transconductance and holds all three ripple
+       figures within 0.1 % of their hand values
+       (``mirror_ideal_ripple_doubled.patch``).
+   * - the well supply's n-well margin changed by half, caught only by
+       signoff's DRC (pSD.b and EXTB.c)
+     - ``tests/test_well.py`` holds the space from the resistor's EXTBlock
+       to every other pSD and the pSD space in the drawn cell
+       (``well_margin_halved.patch``).
+   * - a capacitor missing from each of the mirror's three groups, caught
+       only by the well supply's test and signoff's LVS
+     - ``tests/test_mirror.py`` counts the 12, 5 and 5 gates to VDD on VBP,
+       VBC and IREF in the circuit and in the drawn cell (four
+       ``mirror_*`` and ``capacitor_grid_one_short`` patches).
+   * - two runs of the mirror at ss read 19.90565 and 19.90596 uA
+     - Not a fault of the deck: signoff's extraction of ``dac_array``
+       numbers the nodes differently from run to run (4 netlists in 7
+       runs), and KLU's answer followed the order by 1.5e-5. The mirror
+       deck now takes its operating point and AC runs on Sparse, which
+       holds them within about 1e-8, and switches to KLU for the
+       transient. ``tests/test_mirror_bench.py`` runs the deck twice and
+       on cells in shuffled order and compares every figure. Two
+       extractions still differ in the seventh digit of the gain.

@@ -32,7 +32,7 @@ def check(schematics):
 # netlists that signoff extracted from the drawn cell, and from a copy without its n-well
 def test_body_on_the_well_passes(check, capsys):
     assert check("vdd.spice") == 0
-    assert "PASS dac_well_supply: 1 poly resistors with the body on VDD" in capsys.readouterr().out
+    assert "PASS dac_well_supply: 1 poly resistor with the body on VDD" in capsys.readouterr().out
 
 
 def test_body_on_the_substrate_fails(check, capsys):

@@ -112,8 +112,9 @@ def main(argv=None):
         failed = True
     if failed:
         return 1
-    print(f"resistor_body PASS {arguments.cell}: {len(found)} poly resistors with the body on "
-          f"{arguments.body}")
+    plural = "" if len(found) == 1 else "s"
+    print(f"resistor_body PASS {arguments.cell}: {len(found)} poly resistor{plural} with the body "
+          f"on {arguments.body}")
     return 0
 
 
