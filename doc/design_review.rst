@@ -1249,8 +1249,10 @@ tree of this change.
      - Every drawer is a short function of named steps with a frozen
        record, unusual offsets are named, shared tile helpers live in
        ``tile.py``, and modules import names. Every GDS and netlist was
-       the same before and after, byte for byte, except the well supply's
-       clamp, which came in a change of its own.
+       the same before and after, byte for byte (``cmp`` of the 12 GDS and
+       13 netlists of ``make -B``). The clamp came in a change of its own
+       and alters only ``dac_well_supply`` and the one line it adds to
+       ``dac_core``'s netlist.
      - ``tests/test_core.py`` for the mirror's description and
        ``tests/test_cells.py`` for the published reference unit.
    * - c1
