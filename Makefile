@@ -48,10 +48,10 @@ $(SCHEMATICS:%=build/netlist/%.spice): build/netlist/%.spice: $(SOURCES)
 	$(call klayout_build,$*)
 
 # the centroid check runs on every build of the array, and its positions feed the gradient loop
-build/centroid/dac_array.json: build/gds/dac_array.gds
+build/centroid/dac_array.json: build/gds/dac_array.gds | python-packages
 	$(PYTHON) -m cirmap.checks.centroid $< --cell dac_array --json $@
 
-check-centroid: build/gds/dac_array.gds
+check-centroid: build/gds/dac_array.gds | python-packages
 	@rm -f build/centroid/dac_array.json
 	$(PYTHON) -m cirmap.checks.centroid $< --cell dac_array --json build/centroid/dac_array.json
 	$(PYTHON) -m cirmap.models.gradient build/centroid/dac_array.json --folder build/centroid/gm_id_tt

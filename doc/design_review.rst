@@ -1194,7 +1194,8 @@ tree of this change.
        against 39 nA. ``tests/test_well.py`` holds the clamp's size, its
        well and oxide, and the EXTBlock and pSD spaces. ``core_ripple``,
        ``core_vddq`` and the power-up rows read as before to the digits
-       that the README gives (0.045 % ripple at tt, 2.9996 V at ss).
+       that the earlier README gave (the ripple 0.045 % at tt, now read
+       as 0.0449 %, and VDDQ 2.9996 V at ss).
    * - 32
      - medium
      - With VDD at 0 V and the outputs at 1.65 V, the current does not

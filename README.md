@@ -344,7 +344,7 @@ make          # every layout and netlist into build/, then the centroid check, w
 make check    # the Python packages where missing, the build, the centroid check and gradient loop, the unit tests, signoff, the resistor body check, then the Monte Carlo check
 ```
 
-`make check` does all the set-up that a fresh machine needs. It first installs pytest 9.2.0 and the klayout Python module 0.30.8 with pip when `import pytest` or `import klayout.db` fails (the pins are in the Makefile's `python-packages` target). Note that plain `make` runs the centroid check, which imports the klayout module, so on a machine that lacks the module run `make check` or `make python-packages` before a plain `make`.
+The two commands do all the set-up that a fresh machine needs. Both install pytest 9.2.0 and the klayout Python module 0.30.8 with pip when `import pytest` or `import klayout.db` fails (the pins are in the Makefile's `python-packages` target, which `make` reaches through the centroid check and `make check` runs first).
 
 The machine's shell sets `PDK=sky130A` for other work, and the Makefile and the Python code refuse it rather than quietly use another kit, which is why the block begins with the export. `PDK` must be `ihp-sg13g2` or unset. The kit is found at `$PDK_ROOT/ihp-sg13g2` (`/opt/pdk` by default). The drawing flow `flows/build.py` runs under `klayout -zz -r` and needs `KLAYOUT_PATH` and `PDK_ROOT`, which the Makefile sets. One cell can be drawn by hand like this:
 
@@ -405,27 +405,32 @@ Every cell kind is registered once in `cirmap/cells.py` with its description, it
 
 ## Timing
 
-The run that this README names is `make check` at commit 89175bb on 8 cores. Every figure in this README that names no other run comes from its centroid, signoff and Monte Carlo steps. It ended in `SIGNOFF OPEN`, with 1008 unit tests passed and 1 expected failure. Its step times:
+The run that this README names is `make check` at commit 89175bb on 8 cores, in a working tree whose `build/` was up to date. Every figure in this README that names no other run comes from its centroid, signoff and Monte Carlo steps. It ended in `SIGNOFF OPEN`, with 1008 unit tests passed and 1 expected failure, and took 332 s.
+
+The whole `bash .ci/run` on clean clones of the same commit, with the shared folder beside them, gave the times below. Both ended in `SIGNOFF OPEN` with the same figures. The 8-core run shared the machine with other work, which is why it took longer than the two-core run.
 
 | step | 8 cores | 2 cores (`taskset -c 0,1`) |
 | --- | --- | --- |
-| build, with the centroid check | 1 s | see below |
-| centroid check and gradient loop | 2 s | see below |
-| unit tests | 265 s | see below |
-| signoff dac | 61 s | see below |
-| resistor body check | 1 s | see below |
-| Monte Carlo check | 1 s | see below |
-| whole `make check` | 332 s | see below |
+| install | 0 s | 0 s |
+| build, with the centroid check | 36 s | 36 s |
+| centroid check and gradient loop | 2 s | 1 s |
+| unit tests | 313 s | 253 s |
+| signoff dac | 179 s | 219 s |
+| resistor body check | 1 s | 0 s |
+| Monte Carlo check | 1 s | 1 s |
+| whole run | 534 s | 511 s |
 
-The build found `build/` up to date in that run. From a clean tree it took 38 s on 8 cores and 36 s on two in the whole `.ci/run` at commit 465ebcf, which took 308 s and 437 s in all. `make check` has no timed step for the Python packages, and `.ci/run` times its own install step.
+`make check` installs the Python packages before its first timed step, and only where they are missing. This machine has them. At commit 465ebcf the whole run took 308 s on 8 cores and 437 s on two.
 
 At commit e178096, before the banks were drawn, the whole `.ci/run` took 233 s on 8 cores and 354 s on two, with 157 and 163 s of unit tests, 45 and 159 s of signoff and 575 unit tests. The run at commit d753de3, before the mirror and the well supply were drawn, took 333 s on 8 cores and 670 s on two. Figures on this host move by a fifth or more between runs.
 
-The `well_load` bench on two cores with `taskset -c 0,1`:
+The well supply's new steps on two cores, at commit 89175bb and after it:
 
 | step | 2 cores |
 | --- | --- |
-| `signoff sim signoff/dac.toml well_load` (2 runs on the five extracted parts) | FILL-IN |
+| `signoff sim signoff/dac.toml well_load` (2 runs on the five extracted parts, with `taskset -c 2,3` beside the two-core run at commit 89175bb) | 23 s |
+| build `dac_well_supply` | 2.7 s |
+| `tests/test_well.py` and `tests/test_bench_decks.py` | 7.8 s |
 
 The mirror's and the well supply's own steps were timed one by one on two cores at commit e178096, the benches alone on the machine with `taskset -c 0,1`, the rest with `taskset -c 2,3` beside that commit's two-core run:
 
